@@ -1,0 +1,71 @@
+Level detector noise: divider and comparator input stage at the trip point
+
+.options sparse
+.param rbody=1.2meg vtrip=-1.2
+
+* SUPPLIES AND INPUTS
+vcc vcc 0 {vdd}
+vref_src vref_src 0 1.2
+rref vref_src vref 1k
+vpd_in pd_in 0 0
+xpd_buf pd_in 0 0 vcc vcc pd sky130_fd_sc_hd__buf_1
+vbb_src vbb 0 dc {vtrip} ac 1
+
+* BIAS
+isink_ref vcc sink_gate 1u
+xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink ibias sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror vcc 0 ibias pd bias_p bias_mirror
+
+* DIVIDER, AS IN THE LEVEL DETECTOR
+xswitch divider_top vbb vref vcc sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xupper tap divider_top 0 sky130_fd_pr__res_xhigh_po W=1.41 L=812.5 mult=1 m=1
+xlower vbb tap vbb sky130_fd_pr__res_xhigh_po W=1.41 L=812.5 mult=1 m=1
+xcap_upper tap divider_top sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1 m=1
+xcap_lower tap vbb sky130_fd_pr__cap_mim_m3_1 W=36.5 L=36.5 MF=1 m=1
+ctap_wire tap 0 5f
+
+* The body of res_xhigh_po is a voltage-dependent expression and is silent in .noise, so
+* its thermal noise is added here. Each linear resistor is cancelled by a noiseless
+* negative conductance, which leaves the operating point and the impedances unchanged.
+rnoise_upper divider_top tap {rbody}
+gcancel_upper divider_top tap divider_top tap {-1/rbody}
+rnoise_lower tap vbb {rbody}
+gcancel_lower tap vbb tap vbb {-1/rbody}
+
+* COMPARATOR INPUT STAGE, AS IN THE LEVEL DETECTOR
+* At the trip point the cross-coupled loads act as a second diode on each side.
+xtail1 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail3 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_tap left tap tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_ref right 0 tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_left left left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcross_left left left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode_right right right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcross_right right right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.control
+* TRIP POINT AND DIVIDER RESISTANCE
+op
+let vtrip_new = v(vbb) - v(tap)*2
+let rbody_new = (v(divider_top) - v(tap))/(-i(vref_src))
+alterparam vtrip = $&vtrip_new
+alterparam rbody = $&rbody_new
+reset
+
+* NOISE FROM 1 KHZ TO 25 MHZ
+* The input is the vbb source, so inoise is the tap-referred noise times 2, because the
+* compensated divider passes half of vbb to the tap at every frequency.
+noise v(left,right) vbb_src dec 20 1k 25meg 1
+setplot noise2
+let noise_uv = inoise_total*1e6
+let ripple_mv_est = 6*inoise_total*1000
+let kit_heads = onoise_total_r.xupper.rend1^2 + onoise_total_r.xupper.rend2^2 + onoise_total_r.xlower.rend1^2 + onoise_total_r.xlower.rend2^2
+let bodies = onoise_total_rnoise_upper^2 + onoise_total_rnoise_lower^2
+let divider_share_pct = 100*(kit_heads + bodies)/onoise_total^2
+let kit_heads_share_pct = 100*kit_heads/onoise_total^2
+print noise_uv divider_share_pct kit_heads_share_pct ripple_mv_est
+echo "ripple_mv_est is an estimate from .noise: 6 times the rms noise referred to vbb, 1 kHz to 25 MHz"
+.endc
+.end

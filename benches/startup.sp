@@ -1,0 +1,27 @@
+* startup: whole generator, en rising into 100 pF and 10 uA
+
+vcc vcc 0 {vdd}
+vref_src vref_in 0 1.2
+rref vref_in vref 1k
+iib ibias 0 1u
+rib ibias 0 20meg
+
+vclk clk_in 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
+ven en_in 0 pwl(0 0 200n 0 200.2n {vdd})
+vpd pd_in 0 0
+xbclk clk_in 0 0 vcc vcc clk sky130_fd_sc_hd__buf_2
+xben en_in 0 0 vcc vcc en sky130_fd_sc_hd__buf_2
+xbpd pd_in 0 0 vcc vcc pd sky130_fd_sc_hd__buf_2
+
+.include ../spice/vbb_generator.spice
+xgen vcc 0 vbb vref ibias clk en pd vbb_generator
+
+xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
+iload 0 vbb 10u
+
+.control
+save v(vbb) v(en)
+tran 1n 6u
+write startup.raw v(vbb) v(en)
+.endc
+.end

@@ -1,0 +1,7 @@
+.subckt vbb_core vcc vss vbb vref bias_p en pd phi_clamp phi_pump phi_pass pump_req
+x_pump vcc vss vbb phi_clamp phi_pump phi_pass pump_stage
+x_detector vcc vss vref vbb bias_p en pd pump_req level_detector
+
+* wire load estimates
+c_vbb_route vbb vss 30f
+.ends vbb_core
