@@ -1,41 +1,57 @@
-* pump stage, driven by kit buffers, into the 100 pF well
+Pump stage: strokes from vbb = vstart into the 100 pF well, driven by the clock driver
 .param vstart=0
+.csparam vdd_cs={vdd}
+
+* SUPPLIES AND INPUTS
 vcc vcc 0 {vdd}
+vclk_in clk_in 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
+vreq_in req_in 0 {vdd}
+ven_in en_in 0 {vdd}
+vpd_in pd_in 0 0
+xclk_buf clk_in 0 0 vcc vcc clk sky130_fd_sc_hd__buf_2
+xreq_buf req_in 0 0 vcc vcc req sky130_fd_sc_hd__buf_2
+xen_buf en_in 0 0 vcc vcc en sky130_fd_sc_hd__buf_2
+xpd_buf pd_in 0 0 vcc vcc pd sky130_fd_sc_hd__buf_2
+* the detector's weak output stage
+rreq req pump_req 20k
 
-* PHASES
-* 50 MHz, clamp off at 0, pass on at 1 ns, pump pulled down from 1.5 ns,
-* pass off at 10 ns, clamp on at 11 ns, pump pulled up from 11.5 ns
-vclamp clamp_in 0 pulse(0 {vdd} 20n 0.2n 0.2n 10.8n 20n)
-vpass pass_in 0 pulse(0 {vdd} 21n 0.2n 0.2n 8.8n 20n)
-vpump pump_in 0 pulse({vdd} 0 21.5n 0.2n 0.2n 9.8n 20n)
-vfloat float_in 0 pulse(0 {vdd} 20n 0.2n 0.2n 1.3n 10n)
-xbclamp clamp_in 0 0 vcc vcc phi_clamp sky130_fd_sc_hd__buf_2
-xbpass pass_in 0 0 vcc vcc phi_pass sky130_fd_sc_hd__buf_2
-xbpump pump_in float_in 0 0 vcc vcc phi_pump sky130_fd_sc_hd__ebufn_4
-
-* DEVICE UNDER TEST
+* DRIVER AND PUMP
+xclock vcc 0 clk en pd pump_req phi_clamp phi_pump phi_pass clock_driver
 x1 vcc 0 vbb phi_clamp phi_pump phi_pass pump_stage
+c_phi_clamp_route phi_clamp 0 10f
+c_phi_pass_route phi_pass 0 10f
+c_phi_pump_route phi_pump 0 20f
 
 * WELL
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 .ic v(vbb)={vstart}
 
 .control
-tran 50p 140n
+save v(vbb) v(x1.n3) v(x1.clamp_gate) v(x1.pass_gate) v(phi_pass)
+tran 0.1n 130n
+
+* N3 EXCURSIONS
 let below = v(vbb) - v(x1.n3)
-let above = v(x1.n3)
-meas tran n3_below_vbb_v max below from=20n to=140n
-meas tran n3_above_well_v max above from=20n to=140n
-meas tran clamp_gate_low_v min v(x1.clamp_gate) from=100n to=120n
+meas tran n3_below_vbb_v max below from=20n to=130n
+meas tran n3_above_well_v max v(x1.n3) from=20n to=130n
+
+* GATE LEVELS
 let pass_boost = v(x1.pass_gate) - v(vbb)
-meas tran pass_gate_high_v max pass_boost from=100n to=120n
-meas tran vbb_start find v(vbb) at=100.9n
-meas tran vbb_peak max v(vbb) from=100.9n to=104n
-let vbb_lift_mv = (vbb_peak - vbb_start) * 1000
-print vbb_lift_mv
-meas tran vbb_before find v(vbb) at=100n
-meas tran vbb_after find v(vbb) at=120n
-let stroke_pc = (vbb_before - vbb_after) * 100
-print stroke_pc
+meas tran clamp_gate_low_v min v(x1.clamp_gate) from=100n to=125n
+meas tran pass_gate_high_v max pass_boost from=100n to=125n
+
+* LIFT AT PASS TURN-ON
+meas tran pass_on when v(phi_pass)=vdd_cs/2 rise=4
+let lift_from = pass_on - 0.5n
+let lift_to = pass_on + 3n
+meas tran vbb_ref find v(vbb) at=$&lift_from
+meas tran vbb_peak max v(vbb) from=$&lift_from to=$&lift_to
+let vbb_lift_mv = (vbb_peak - vbb_ref) * 1000
+
+* STROKE CHARGE, MEAN OF FOUR
+meas tran vbb_first find v(vbb) at=45n
+meas tran vbb_last find v(vbb) at=125n
+let stroke_pc = (vbb_first - vbb_last) * 100 / 4
+print vbb_lift_mv stroke_pc
 .endc
 .end

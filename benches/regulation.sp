@@ -5,8 +5,11 @@
 vcc vcc 0 {vdd}
 vref_src vref_in 0 1.2
 rref vref_in vref 1k
-iib ibias 0 1u
-rib ibias 0 20meg
+
+* BIAS SINK
+isink_ref vcc sink_gate 1u
+xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink ibias sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CLOCK AND CONTROLS
 vclk clk_in 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)

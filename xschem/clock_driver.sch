@@ -340,13 +340,13 @@ C {lab_pin.sym} 920 400 0 1 {name=b58 lab=vss}
 T {minimum size} 870 450 0 0 0.2 0.2 {}
 T {PUMP DRIVER} -40 780 0 0 0.4 0.4 {}
 T {Each side turns on 0.3 to 0.5 ns after its phase and off with it, and phi_pump floats in between.} -40 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M59 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M59 L=0.6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=g59 lab=clamp_pre_n}
 C {lab_pin.sym} 20 870 0 1 {name=s59 lab=vcc}
 C {lab_pin.sym} 20 930 0 1 {name=d59 lab=pullup_timer}
 C {lab_pin.sym} 20 900 0 1 {name=b59 lab=vcc}
 T {turns the pull-up off as phi_clamp rises} -30 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M60 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M60 L=1.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=g60 lab=clamp_pre_n}
 C {lab_pin.sym} 20 1070 0 1 {name=d60 lab=pullup_timer}
 C {lab_pin.sym} 20 1130 0 1 {name=s60 lab=vss}
@@ -379,13 +379,13 @@ C {lab_pin.sym} 420 1070 0 1 {name=d65 lab=pullup_gate}
 C {lab_pin.sym} 420 1130 0 1 {name=s65 lab=vss}
 C {lab_pin.sym} 420 1100 0 1 {name=b65 lab=vss}
 T {drives the 15 um2 gate of the pull-up} 370 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 900 0 0 {name=M66 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 900 0 0 {name=M66 L=0.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 900 0 0 {name=g66 lab=pass_pre}
 C {lab_pin.sym} 720 870 0 1 {name=s66 lab=vcc}
 C {lab_pin.sym} 720 930 0 1 {name=d66 lab=pulldown_timer}
 C {lab_pin.sym} 720 900 0 1 {name=b66 lab=vcc}
 T {turns the pull-down off as phi_pass falls} 670 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=M67 L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=M67 L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 1100 0 0 {name=g67 lab=pass_pre}
 C {lab_pin.sym} 720 1070 0 1 {name=d67 lab=pulldown_timer}
 C {lab_pin.sym} 720 1130 0 1 {name=s67 lab=vss}

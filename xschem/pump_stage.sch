@@ -27,14 +27,14 @@ C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=n3}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=vss}
 T {wire load estimate} 210 -10 0 0 0.15 0.15 {}
 T {CLAMP AND PASS DEVICE} 400 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=Mclamp W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=Mclamp W=60 L=0.5 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=clamp_gate}
 C {lab_pin.sym} 420 30 0 0 {name=l9 lab=n3}
 C {lab_pin.sym} 420 0 0 0 {name=l10 lab=vss}
 T {n-well at ground: n3 is held below
 0.5 V by the clamp while phi_pump rises.
-W=40 keeps that rise under 0.5 V at 1 mA.} 440 40 0 0 0.15 0.15 {}
+W=60 keeps that rise under 0.5 V at 1.3 mA.} 440 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mpass W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l11 lab=n3}
 C {lab_pin.sym} 680 0 0 0 {name=l12 lab=pass_gate}
@@ -54,10 +54,10 @@ C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
 T {deep n-well to substrate junction estimate, 600 um2} 1220 -10 0 0 0.15 0.15 {}
 T {CLAMP GATE BOOST} 0 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cclamp_gate model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cclamp_gate model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l19 lab=clamp_gate}
 C {lab_pin.sym} 0 430 0 0 {name=l20 lab=clamp_drive}
-T {0.8 pF against about 80 fF of gate:
+T {1 pF against about 120 fF of gate:
 the low level is 0.9 vcc below ground.} 20 440 0 0 0.15 0.15 {}
 C {capa.sym} 100 400 0 0 {name=Cclamp_drive_bottom m=1 value=15f}
 C {lab_pin.sym} 100 370 0 0 {name=l21 lab=clamp_drive}
@@ -113,23 +113,23 @@ T {wire load estimate} 810 790 0 0 0.15 0.15 {}
 T {CLAMP DRIVE ORDER} 0 1060 0 0 0.3 0.3 {}
 T {clamp_drive = phi_clamp OR its delayed copy, clamp_drive_b = NAND of the two:
 clamp_gate rises first on phi_clamp rising, clamp_gate_b first on falling.} 0 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mclamp_delay1_p W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mclamp_delay1_p W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l51 lab=vcc}
 C {lab_pin.sym} -20 1200 0 0 {name=l52 lab=phi_clamp}
 C {lab_pin.sym} 20 1230 0 0 {name=l53 lab=clamp_delay_b}
 C {lab_pin.sym} 20 1200 0 0 {name=l54 lab=vcc}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Mclamp_delay1_n W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Mclamp_delay1_n W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l55 lab=clamp_delay_b}
 C {lab_pin.sym} -20 1300 0 0 {name=l56 lab=phi_clamp}
 C {lab_pin.sym} 20 1330 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l58 lab=vss}
-T {L=0.5 stages set about 0.4 ns} -40 1350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=Mclamp_delay2_p W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L=0.3 stages set about 0.25 ns} -40 1350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=Mclamp_delay2_p W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l59 lab=vcc}
 C {lab_pin.sym} 180 1200 0 0 {name=l60 lab=clamp_delay_b}
 C {lab_pin.sym} 220 1230 0 0 {name=l61 lab=clamp_delay}
 C {lab_pin.sym} 220 1200 0 0 {name=l62 lab=vcc}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=Mclamp_delay2_n W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=Mclamp_delay2_n W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1270 0 0 {name=l63 lab=clamp_delay}
 C {lab_pin.sym} 180 1300 0 0 {name=l64 lab=clamp_delay_b}
 C {lab_pin.sym} 220 1330 0 0 {name=l65 lab=vss}
@@ -192,22 +192,22 @@ T {bottom plate estimate} 1110 1290 0 0 0.15 0.15 {}
 T {PASS DRIVE ORDER} 0 1560 0 0 0.3 0.3 {}
 T {pass_drive = phi_pass AND its delayed copy, pass_drive_b = NOR of the two:
 pass_gate_b falls first on phi_pass rising, pass_gate first on falling.} 0 1590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=Mpass_delay1_p W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=Mpass_delay1_p W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l109 lab=vcc}
 C {lab_pin.sym} -20 1700 0 0 {name=l110 lab=phi_pass}
 C {lab_pin.sym} 20 1730 0 0 {name=l111 lab=pass_delay_b}
 C {lab_pin.sym} 20 1700 0 0 {name=l112 lab=vcc}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=Mpass_delay1_n W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=Mpass_delay1_n W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l113 lab=pass_delay_b}
 C {lab_pin.sym} -20 1800 0 0 {name=l114 lab=phi_pass}
 C {lab_pin.sym} 20 1830 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 20 1800 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=Mpass_delay2_p W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=Mpass_delay2_p W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1670 0 0 {name=l117 lab=vcc}
 C {lab_pin.sym} 180 1700 0 0 {name=l118 lab=pass_delay_b}
 C {lab_pin.sym} 220 1730 0 0 {name=l119 lab=pass_delay}
 C {lab_pin.sym} 220 1700 0 0 {name=l120 lab=vcc}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=Mpass_delay2_n W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=Mpass_delay2_n W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l121 lab=pass_delay}
 C {lab_pin.sym} 180 1800 0 0 {name=l122 lab=pass_delay_b}
 C {lab_pin.sym} 220 1830 0 0 {name=l123 lab=vss}
