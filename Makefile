@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists sim check test signoff clean
+.PHONY: all netlists sim plots check test signoff clean
 
 all: netlists
 
@@ -18,6 +18,12 @@ build/xschem/%.spice: xschem/%.sch
 
 sim: netlists
 	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=10u
+
+# doc/plots.py makes the datasheet's PNG files from these runs
+plots: netlists
+	signoff sim signoff/bias_pump.toml startup --corner tt
+	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=20u --samples 0
+	$(PYTHON) doc/plots.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -21,3 +21,78 @@ Fix: every well junction is a marked capacitor estimate beside the devices
 (p-well to deep n-well 150 fF, deep n-well to substrate 120 fF). The junction
 leakage of the well is covered by the bench's load current, which is far
 larger.
+
+The same fault in the level detector cost 90 uW. Its two
+``sky130_fd_pr__diode_pw2nd_05v5`` junctions pushed about 80 uA into the well,
+and the regulation bench at tt and 10 uA (schematic) read 143.6 uW of supply
+with the pump running nearly every period. With the junctions as capacitor
+estimates the same run reads 52.9 uW.
+
+Pump top plate kicked while floating
+------------------------------------
+
+The first clock driver released the phi_pump pull-up on the same edge that
+turned the clamp off. With both the top plate and N3 floating, the clamp gate's
+1.7 V swing coupled N3 up by 0.4 V through the clamp's overlap capacitance, and
+the pull-up's own gate did the same a moment later (pump bench at tt, from
+vbb = 0 V). The pull-down was released with phi_pass in the same way, and N3
+dipped 0.25 V below vbb as the pass gate fell.
+
+Fix: each side of the pump driver is now released 0.4 ns after its phase
+edge, while the other device still holds N3, and is enabled only after the
+pump stage has boosted the matching gate.
+
+Pump pull-down ahead of the pass device
+---------------------------------------
+
+With a 0.35 ns pull-down delay, phi_pump started to fall before the pass gate
+was boosted. The floating pair of N3 and the top plate has only about 100 fF
+to ground, so it fell at several volts per nanosecond and reached 0.63 V below
+vbb from vbb = 0 V (pump bench at tt). Starting the pull-up before the clamp
+was on lifted N3 0.7 V above its grounded well in the same way.
+
+Fix: the pull-down delay is 0.7 ns and the pull-up delay 0.64 ns at tt, the
+pump stage's edge-order delays were cut from 0.4 to 0.25 ns, and the clamp was
+widened from 40 to 60 um with a 1 pF gate capacitor. The peaks are 0.21 V
+below vbb and 0.38 V above ground at tt.
+
+Kit tri-state buffers as pump drivers
+-------------------------------------
+
+The first pump bench drove phi_pump with ``sky130_fd_sc_hd__ebufn_2``. Into
+2.5 pF it reached only 1.5 V within a half period, and the stroke fell to a
+third of its design value. The bench now uses the clock driver itself.
+
+Level detector
+--------------
+
+- lvt input devices over lvt diode loads left the pair without headroom at
+  ff_hot (source at 0.36 V against a 0.40 V load gate). Regular-Vt inputs
+  put the source near 1 V.
+- The first comparator took about 100 ns, because large load devices put
+  55 fF on each internal node and only 0.4 uA was left to slew it. The loads
+  are now 0.42/1 with a short lvt output device.
+- DC sweeps jump between the two states near the trip point, so the trip
+  points are taken on transient ramps.
+- The body of res_xhigh_po is a voltage-dependent expression and makes no
+  noise in .noise. The noise bench adds a linear 1.2 Mohm resistor in
+  parallel with a noiseless conductance of -1/R, taken from the operating
+  point at each corner.
+- An ideal 1 uA sink drove ibias below ground in power-down and turned on the
+  mirror's transmission gate. Every bench now sinks ibias through a kit NMOS
+  mirror.
+
+Clock driver
+------------
+
+- A high phase just longer than the dead time let the clamp fall while
+  phi_pass was still high (1.28 V of overlap at ff_hot). The clamp NAND now
+  also takes pass_pre_n.
+- A partial pass pulse only partly charged the hold timer, and the falling
+  dead time shrank to 0.34 ns. The timer's restore PMOS was widened from 1 to
+  3 um.
+- Dead times spread 2.2 times from ff_hot to ss_cold with a single long NMOS.
+  An L=2 NMOS into an NMOS gate capacitor cut the spread to 1.5 times.
+- Sizes first tuned with ``sky130.lib.spice`` came out 5 to 10% fast against
+  the continuous models that sign-off uses, so final sizing uses
+  ``signoff sim``.

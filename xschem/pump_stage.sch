@@ -27,7 +27,7 @@ C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=n3}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=vss}
 T {wire load estimate} 210 -10 0 0 0.15 0.15 {}
 T {CLAMP AND PASS DEVICE} 400 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=Mclamp W=60 L=0.5 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=Mclamp W=72 L=0.5 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=clamp_gate}
 C {lab_pin.sym} 420 30 0 0 {name=l9 lab=n3}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
 T {deep n-well to substrate junction estimate, 600 um2} 1220 -10 0 0 0.15 0.15 {}
 T {CLAMP GATE BOOST} 0 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cclamp_gate model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cclamp_gate model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l19 lab=clamp_gate}
 C {lab_pin.sym} 0 430 0 0 {name=l20 lab=clamp_drive}
 T {1 pF against about 120 fF of gate:
@@ -66,12 +66,12 @@ T {bottom plate estimate} 110 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=Cclamp_gate_b model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=l23 lab=clamp_gate_b}
 C {lab_pin.sym} 200 430 0 0 {name=l24 lab=clamp_drive_b}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 400 0 0 {name=Mclamp_restore W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 400 0 0 {name=Mclamp_restore W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 380 400 0 0 {name=l26 lab=clamp_gate_b}
 C {lab_pin.sym} 420 430 0 0 {name=l27 lab=clamp_gate}
 C {lab_pin.sym} 420 400 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=Mclamp_restore_b W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=Mclamp_restore_b W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l30 lab=clamp_gate}
 C {lab_pin.sym} 620 430 0 0 {name=l31 lab=clamp_gate_b}
@@ -96,12 +96,12 @@ T {bottom plate estimate} 110 790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=Cpass_gate_b model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l39 lab=pass_gate_b}
 C {lab_pin.sym} 200 830 0 0 {name=l40 lab=pass_drive_b}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 800 0 0 {name=Mpass_restore W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 800 0 0 {name=Mpass_restore W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l41 lab=pass_gate}
 C {lab_pin.sym} 380 800 0 0 {name=l42 lab=pass_gate_b}
 C {lab_pin.sym} 420 830 0 0 {name=l43 lab=vbb}
 C {lab_pin.sym} 420 800 0 0 {name=l44 lab=vbb}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 800 0 0 {name=Mpass_restore_b W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 800 0 0 {name=Mpass_restore_b W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l45 lab=pass_gate_b}
 C {lab_pin.sym} 580 800 0 0 {name=l46 lab=pass_gate}
 C {lab_pin.sym} 620 830 0 0 {name=l47 lab=vbb}
