@@ -35,19 +35,20 @@ vramp ramp 0 pwl(0 -1.18 100n -1.18 1700n -1.22 1800n -1.22 3400n -1.18
 rwell ramp vbb 10
 
 .control
-save v(vbb) v(pump_req) v(phi_pass)
+save v(vbb) v(ramp) v(pump_req) v(phi_pass)
 tran 0.5n 4100n
 
 * THRESHOLDS ON THE SLOW RAMP
+* Crossings are taken on the ramp itself, since each stroke spikes vbb by a few mV.
 meas tran slow_off when v(pump_req)=vdd_cs/2 fall=1 from=100n to=1800n
 meas tran slow_on when v(pump_req)=vdd_cs/2 rise=1 from=1800n to=3500n
-meas tran lower_v find v(vbb) at=slow_off
-meas tran upper_v find v(vbb) at=slow_on
+meas tran lower_v find v(ramp) at=slow_off
+meas tran upper_v find v(ramp) at=slow_on
 
 * DELAYS ON THE 0.25 MV/NS RAMP
-meas tran cross_down when v(vbb)=lower_v fall=1 from=3500n to=3800n
+meas tran cross_down when v(ramp)=lower_v fall=1 from=3500n to=3800n
 meas tran req_off when v(pump_req)=vdd_cs/2 fall=1 from=3500n to=3800n
-meas tran cross_up when v(vbb)=upper_v rise=1 from=3800n to=4100n
+meas tran cross_up when v(ramp)=upper_v rise=1 from=3800n to=4100n
 meas tran stroke_on when v(phi_pass)=vdd_cs/2 rise=1 from=cross_up to=4100n
 let off_delay_ns = (req_off - cross_down) * 1e9
 let delay_ns = (stroke_on - cross_up) * 1e9

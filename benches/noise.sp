@@ -33,17 +33,21 @@ gcancel_upper divider_top tap divider_top tap {-1/rbody}
 rnoise_lower tap vbb {rbody}
 gcancel_lower tap vbb tap vbb {-1/rbody}
 
-* COMPARATOR INPUT STAGE, AS IN THE LEVEL DETECTOR
-* At the trip point the cross-coupled loads act as a second diode on each side.
+* COMPARATOR PREAMPLIFIER, AS IN THE LEVEL DETECTOR
+* The gain-stage copies stay for their gate load on left and right. Their drains go to
+* vcc instead of the gain-stage loads, since their drain noise never reaches left and right.
 xtail1 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail2 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail3 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_tap left tap tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin_ref right 0 tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdiode_left left left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcross_left left left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdiode_right right right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcross_right right right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode_left left left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xdiode_right right right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xcross_left left right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.525 nf=1 ad=0.15225 as=0.15225 pd=1.63 ps=1.63
+xcross_right right left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.525 nf=1 ad=0.15225 as=0.15225 pd=1.63 ps=1.63
+xcopy_left vcc left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xcopy_right vcc right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+cleft_wire left 0 2f
+cright_wire right 0 2f
 
 .control
 * TRIP POINT AND DIVIDER RESISTANCE

@@ -27,26 +27,40 @@ T {bottom plate estimate} 830 -840 0 0 0.2 0.2 {}
 T {bottom plate estimate} 1050 -840 0 0 0.2 0.2 {}
 T {wire load estimate} 1290 -840 0 0 0.2 0.2 {}
 T {COMPARATOR} -20 -740 0 0 0.4 0.4 {}
-T {Tail, three copies of the mirror unit (3 uA).} -20 -540 0 0 0.2 0.2 {}
+T {Tail, two copies of the mirror unit (2 uA).} -20 -540 0 0 0.2 0.2 {}
 T {Regular-Vt inputs, so the common source sits near 1 V
 and the lvt loads leave about 0.3 V across each input.
 The n-well is tied to the common source.} 640 -540 0 0 0.2 0.2 {}
-T {Allstot load. Equal diode and cross-coupled
-devices, so the positive feedback sits at the
-edge of latching and the hysteresis stays small.} -20 -240 0 0 0.2 0.2 {}
+T {Preamplifier load. The cross-coupled devices are 3/4
+of the diodes, so the stage gains about 7 in current
+ratio and never latches.} -20 -240 0 0 0.2 0.2 {}
 T {wire load estimate} 860 -240 0 0 0.2 0.2 {}
 T {wire load estimate} 1080 -240 0 0 0.2 0.2 {}
-T {OUTPUT STAGE} -20 -140 0 0 0.4 0.4 {}
-T {M10 sinks about four times the right diode current against
-the 2 uA pull-up, so the stage only draws current while
-pump_req is high. With no bias, park or pd holds pump_req low.} -20 60 0 0 0.2 0.2 {}
-T {wire load estimate} 640 60 0 0 0.2 0.2 {}
-T {WELLS} -20 160 0 0 0.4 0.4 {}
+T {GAIN STAGE} -20 -140 0 0 0.4 0.4 {}
+T {M40 and M41 copy the preamplifier diodes. Low-Vt loads
+with half-size cross-coupled devices keep the stage
+linear, so it leaves no latched state to recover from.} -20 60 0 0 0.2 0.2 {}
+T {wire load estimate} 1300 60 0 0 0.2 0.2 {}
+T {wire load estimate} 1520 60 0 0 0.2 0.2 {}
+T {OUTPUT STAGE} -20 160 0 0 0.4 0.4 {}
+T {Copies at twice the load size drive out both ways
+with the same current, so both edges are equally fast.} -20 360 0 0 0.2 0.2 {}
+T {wire load estimate} 860 360 0 0 0.2 0.2 {}
+T {wire load estimate} 1520 360 0 0 0.2 0.2 {}
+T {park forces pump_req low whatever the comparator holds.} -20 660 0 0 0.2 0.2 {}
+T {HYSTERESIS} -20 760 0 0 0.4 0.4 {}
+T {Each source is 0.42/9 against the 4/4 mirror unit (about 0.13 uA).
+M52 feeds pleft while pump_req is high and M53 feeds pright while
+it is low, which moves each threshold by about 3.5 mV at vbb.
+The sources are kept separate because a shared source would
+let the two switches short pleft to pright while sense is at
+mid-rail, and the output would then stall there.} -20 960 0 0 0.2 0.2 {}
+T {WELLS} -20 1060 0 0 0.4 0.4 {}
 T {p-well at vbb to deep n-well junction
 estimate, about 25 x 20 um. The kit's
-junction diode models leak here.} -20 360 0 0 0.2 0.2 {}
+junction diode models leak here.} -20 1260 0 0 0.2 0.2 {}
 T {deep n-well to substrate junction
-estimate, about 35 x 30 um} 200 360 0 0 0.2 0.2 {}
+estimate, about 35 x 30 um} 200 1260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -1580 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} -600 -1550 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -1520 0 0 {name=p3 lab=vref}
@@ -366,10 +380,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -630 0 0 {name=l73 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l74 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 20 -570 0 0 {name=l75 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 -600 0 0 {name=l76 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 20 -630 0 0 {name=l147 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l148 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 20 -570 0 0 {name=l149 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 -600 0 0 {name=l150 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -600 0 0 {name=M8
 L=4
 W=4
@@ -384,28 +398,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 -630 0 0 {name=l77 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 200 -600 0 0 {name=l78 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 240 -570 0 0 {name=l79 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 240 -600 0 0 {name=l80 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -600 0 0 {name=M9
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 460 -630 0 0 {name=l81 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 420 -600 0 0 {name=l82 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 460 -570 0 0 {name=l83 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 460 -600 0 0 {name=l84 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 240 -630 0 0 {name=l151 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 200 -600 0 0 {name=l152 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 240 -570 0 0 {name=l153 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 240 -600 0 0 {name=l154 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -600 0 0 {name=M1
 L=1
 W=8
@@ -420,10 +416,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -630 0 0 {name=l85 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 640 -600 0 0 {name=l86 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 680 -570 0 0 {name=l87 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 680 -600 0 0 {name=l88 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 680 -630 0 0 {name=l155 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 640 -600 0 0 {name=l156 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 680 -570 0 0 {name=l157 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l158 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -600 0 0 {name=M2
 L=1
 W=8
@@ -438,13 +434,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 -630 0 0 {name=l89 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 860 -600 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 900 -570 0 0 {name=l91 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 900 -600 0 0 {name=l92 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 900 -630 0 0 {name=l159 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 860 -600 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 900 -570 0 0 {name=l161 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 900 -600 0 0 {name=l162 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=M3
 L=1
-W=0.42
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -456,13 +452,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l93 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l94 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l163 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l164 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l166 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -300 0 0 {name=M4
 L=1
-W=0.42
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -474,13 +470,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 -330 0 0 {name=l97 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 200 -300 0 0 {name=l98 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 240 -270 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 240 -300 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -330 0 0 {name=l167 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 200 -300 0 0 {name=l168 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 240 -270 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -300 0 0 {name=l170 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -300 0 0 {name=M5
 L=1
-W=0.42
+W=0.525
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -492,13 +488,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 -330 0 0 {name=l101 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 420 -300 0 0 {name=l102 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 460 -270 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 460 -300 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 -330 0 0 {name=l171 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l172 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 460 -270 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 -300 0 0 {name=l174 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -300 0 0 {name=M6
 L=1
-W=0.42
+W=0.525
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -510,25 +506,61 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -330 0 0 {name=l105 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 640 -300 0 0 {name=l106 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 680 -270 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 -330 0 0 {name=l175 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 640 -300 0 0 {name=l176 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 680 -270 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l178 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 880 -300 0 0 {name=C6
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 880 -330 0 0 {name=l109 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 880 -270 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 -330 0 0 {name=l179 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 880 -270 0 0 {name=l180 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1100 -300 0 0 {name=C7
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 -330 0 0 {name=l111 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 1100 -270 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M10
+C {devices/lab_pin.sym} 1100 -330 0 0 {name=l181 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 1100 -270 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M40
+L=1
+W=0.7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l183 sig_type=std_logic lab=pleft}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l184 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l185 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 0 {name=M41
+L=1
+W=0.7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 -30 0 0 {name=l187 sig_type=std_logic lab=pright}
+C {devices/lab_pin.sym} 200 0 0 0 {name=l188 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 240 30 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l190 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=M42
 L=0.5
 W=0.84
 nf=1
@@ -539,16 +571,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l113 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l114 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 220 0 0 0 {name=M11
-L=4
-W=4
+C {devices/lab_pin.sym} 460 -30 0 0 {name=l191 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l192 sig_type=std_logic lab=pleft}
+C {devices/lab_pin.sym} 460 30 0 0 {name=l193 sig_type=std_logic lab=pleft}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l194 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 0 0 0 {name=M43
+L=0.5
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -557,16 +589,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 -30 0 0 {name=l117 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 200 0 0 0 {name=l118 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 240 30 0 0 {name=l119 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l120 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/pfet_01v8.sym} 440 0 0 0 {name=M12
-L=4
-W=4
+C {devices/lab_pin.sym} 680 -30 0 0 {name=l195 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 640 0 0 0 {name=l196 sig_type=std_logic lab=pright}
+C {devices/lab_pin.sym} 680 30 0 0 {name=l197 sig_type=std_logic lab=pright}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l198 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=M44
+L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -575,21 +607,125 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 -30 0 0 {name=l121 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l122 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 460 30 0 0 {name=l123 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 460 0 0 0 {name=l124 sig_type=std_logic lab=vcc}
-C {devices/capa.sym} 660 0 0 0 {name=C8
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l199 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 860 0 0 0 {name=l200 sig_type=std_logic lab=pright}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l201 sig_type=std_logic lab=pleft}
+C {devices/lab_pin.sym} 900 0 0 0 {name=l202 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M45
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -30 0 0 {name=l203 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l204 sig_type=std_logic lab=pleft}
+C {devices/lab_pin.sym} 1120 30 0 0 {name=l205 sig_type=std_logic lab=pright}
+C {devices/lab_pin.sym} 1120 0 0 0 {name=l206 sig_type=std_logic lab=vcc}
+C {devices/capa.sym} 1320 0 0 0 {name=C9
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 660 -30 0 0 {name=l125 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 660 30 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=M13
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l207 sig_type=std_logic lab=pleft}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1540 0 0 0 {name=C10
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1540 -30 0 0 {name=l209 sig_type=std_logic lab=pright}
+C {devices/lab_pin.sym} 1540 30 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M46
+L=0.5
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l211 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l212 sig_type=std_logic lab=pright}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l213 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l214 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 300 0 0 {name=M47
+L=0.5
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 270 0 0 {name=l215 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 200 300 0 0 {name=l216 sig_type=std_logic lab=pleft}
+C {devices/lab_pin.sym} 240 330 0 0 {name=l217 sig_type=std_logic lab=out_mirror}
+C {devices/lab_pin.sym} 240 300 0 0 {name=l218 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=M48
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 270 0 0 {name=l219 sig_type=std_logic lab=out_mirror}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l220 sig_type=std_logic lab=out_mirror}
+C {devices/lab_pin.sym} 460 330 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 300 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 660 300 0 0 {name=M49
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 270 0 0 {name=l223 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 640 300 0 0 {name=l224 sig_type=std_logic lab=out_mirror}
+C {devices/lab_pin.sym} 680 330 0 0 {name=l225 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 300 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 880 300 0 0 {name=C11
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 880 270 0 0 {name=l227 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 880 330 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M10
 L=0.15
 W=0.42
 nf=1
@@ -603,11 +739,36 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l127 sig_type=std_logic lab=pump_req}
-C {devices/lab_pin.sym} 860 0 0 0 {name=l128 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l129 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 900 0 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M14
+C {devices/lab_pin.sym} 1120 270 0 0 {name=l229 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l230 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1120 330 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 300 0 0 {name=l232 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 300 0 0 {name=M11
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 270 0 0 {name=l233 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1300 300 0 0 {name=l234 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1340 330 0 0 {name=l235 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1340 300 0 0 {name=l236 sig_type=std_logic lab=vcc}
+C {devices/capa.sym} 1540 300 0 0 {name=C8
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1540 270 0 0 {name=l237 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1540 330 0 0 {name=l238 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M13
 L=0.15
 W=0.42
 nf=1
@@ -621,11 +782,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -30 0 0 {name=l131 sig_type=std_logic lab=pump_req}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l132 sig_type=std_logic lab=park}
-C {devices/lab_pin.sym} 1120 30 0 0 {name=l133 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 0 0 0 {name=M15
+C {devices/lab_pin.sym} 20 570 0 0 {name=l239 sig_type=std_logic lab=pump_req}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l240 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l241 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l242 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 220 600 0 0 {name=M14
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 570 0 0 {name=l243 sig_type=std_logic lab=pump_req}
+C {devices/lab_pin.sym} 200 600 0 0 {name=l244 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 240 630 0 0 {name=l245 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 600 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 440 600 0 0 {name=M15
 L=0.15
 W=0.84
 nf=1
@@ -639,11 +818,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 -30 0 0 {name=l135 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1300 0 0 0 {name=l136 sig_type=std_logic lab=park}
-C {devices/lab_pin.sym} 1340 30 0 0 {name=l137 sig_type=std_logic lab=nor_mid}
-C {devices/lab_pin.sym} 1340 0 0 0 {name=l138 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 0 0 0 {name=M16
+C {devices/lab_pin.sym} 460 570 0 0 {name=l247 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l248 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 460 630 0 0 {name=l249 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l250 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_01v8.sym} 660 600 0 0 {name=M16
 L=0.15
 W=0.84
 nf=1
@@ -657,13 +836,121 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1560 -30 0 0 {name=l139 sig_type=std_logic lab=nor_mid}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l140 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1560 30 0 0 {name=l141 sig_type=std_logic lab=pump_req}
-C {devices/lab_pin.sym} 1560 0 0 0 {name=l142 sig_type=std_logic lab=vcc}
-C {capa.sym} 0 300 0 0 {name=Cpwell_junction m=1 value=190f}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l143 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l144 sig_type=std_logic lab=vbb}
-C {capa.sym} 220 300 0 0 {name=Cdnwell_junction m=1 value=200f}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l145 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 570 0 0 {name=l251 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 640 600 0 0 {name=l252 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 680 630 0 0 {name=l253 sig_type=std_logic lab=pump_req}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l254 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M50
+L=9
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l255 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l256 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l257 sig_type=std_logic lab=hyst_left}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l258 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_01v8.sym} 220 900 0 0 {name=M51
+L=9
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 870 0 0 {name=l259 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 200 900 0 0 {name=l260 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 240 930 0 0 {name=l261 sig_type=std_logic lab=hyst_right}
+C {devices/lab_pin.sym} 240 900 0 0 {name=l262 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_01v8.sym} 440 900 0 0 {name=M52
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 870 0 0 {name=l263 sig_type=std_logic lab=hyst_left}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l264 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 460 930 0 0 {name=l265 sig_type=std_logic lab=pleft}
+C {devices/lab_pin.sym} 460 900 0 0 {name=l266 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_01v8.sym} 660 900 0 0 {name=M53
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 870 0 0 {name=l267 sig_type=std_logic lab=hyst_right}
+C {devices/lab_pin.sym} 640 900 0 0 {name=l268 sig_type=std_logic lab=sense_b}
+C {devices/lab_pin.sym} 680 930 0 0 {name=l269 sig_type=std_logic lab=pright}
+C {devices/lab_pin.sym} 680 900 0 0 {name=l270 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_01v8.sym} 880 900 0 0 {name=M54
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 870 0 0 {name=l271 sig_type=std_logic lab=sense_b}
+C {devices/lab_pin.sym} 860 900 0 0 {name=l272 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 900 930 0 0 {name=l273 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 900 900 0 0 {name=l274 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 900 0 0 {name=M55
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 870 0 0 {name=l275 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l276 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1120 930 0 0 {name=l277 sig_type=std_logic lab=sense_b}
+C {devices/lab_pin.sym} 1120 900 0 0 {name=l278 sig_type=std_logic lab=vcc}
+C {capa.sym} 0 1200 0 0 {name=Cpwell_junction m=1 value=190f}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l143 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l144 sig_type=std_logic lab=vbb}
+C {capa.sym} 220 1200 0 0 {name=Cdnwell_junction m=1 value=200f}
+C {devices/lab_pin.sym} 220 1170 0 0 {name=l145 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 220 1230 0 0 {name=l146 sig_type=std_logic lab=vss}
