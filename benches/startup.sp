@@ -22,6 +22,10 @@ xgen vcc 0 vbb vref ibias clk en pd vbb_generator
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 iload 0 vbb 10u
 
+* The parked divider floats at its vref end, and the res_xhigh_po expression can
+* overflow in the first Newton step of the operating point unless it is guided.
+.nodeset v(xgen.x_core.x_detector.tap)=0 v(xgen.x_core.x_detector.divider_top)=0
+
 .control
 save v(vbb) v(en)
 tran 1n 6u

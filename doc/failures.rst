@@ -96,3 +96,13 @@ Clock driver
 - Sizes first tuned with ``sky130.lib.spice`` came out 5 to 10% fast against
   the continuous models that sign-off uses, so final sizing uses
   ``signoff sim``.
+
+Operating point overflow in the parked divider
+----------------------------------------------
+
+The startup bench at ff_hot stopped with "out of range for ^" in the body of
+the lower res_xhigh_po half. The generator starts parked, so the divider
+floats at its vref end, and the resistor's voltage-dependent expression
+overflowed in the first Newton step. gmin stepping then found the right point,
+but the error voids the run. The bench now sets the tap and the top of the
+divider to 0 V with .nodeset.

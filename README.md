@@ -62,7 +62,7 @@ rows ends in SIGNOFF OPEN.
 | `make sim` | builds the netlists and runs the whole generator at typical, 10 uA |
 | `make check` | the Python tests, then `signoff run` on each configuration in `signoff/` (what CI runs) |
 
-Python 3 with numpy, scipy and pytest is needed (`pip install -e '.[test]'`).
+Python 3 with numpy, scipy and pytest is needed (`pip install -e '.[test]'`), and matplotlib for `make plots`. Every package that the specification names is served, so nothing stands in for one. The raw-file reader is the project's own short numpy reader.
 
 ## Layout of the repository
 
