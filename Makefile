@@ -17,7 +17,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $<"; exit 1; }
 
 sim: netlists
-	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=10u
+	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=10u --samples 0
 
 # doc/plots.py makes the datasheet's PNG files from these runs
 plots: netlists

@@ -26,14 +26,16 @@ A stroke runs in four steps, all from the clock driver:
 1. phi_clamp rises, and the clamp turns off. The phi_pump pull-up is released
    0.4 ns later.
 2. phi_pass rises, and the pump stage boosts the pass gate. N3 and the
-   floating top plate drop together to vbb, which lifts the well by under
-   3 mV. The current-limited pull-down then takes phi_pump to ground in about
-   3.8 ns (tt), and the charge leaves the well through the pass device.
+   floating top plate drop together to vbb, which lifts the well by
+   2.8 mV (pump bench, vbb_lift_mv, tt, schematic). The current-limited
+   pull-down then takes phi_pump to ground (3.76 ns from 10 to 90%, clock
+   bench, tt, schematic), and the charge leaves the well through the pass
+   device.
 3. phi_pass falls, and the pass device turns off. The pull-down is released
    0.4 ns later.
 4. phi_clamp falls, and the clamp turns on. N3 returns to ground with the top
    plate floating, and the slew-limited pull-up then lifts phi_pump to vcc
-   (3.5 ns at tt) while the clamp holds N3.
+   (3.47 ns, clock bench, tt, schematic) while the clamp holds N3.
 
 Each boosted gate has a cross-coupled restore with a small complement
 capacitor. The pump stage delays one edge of each gate drive by about 0.25 ns,
@@ -52,8 +54,8 @@ Clock driver
 The clock passes a buffer, and the detector's request passes a latch that is
 open while the clock is low. The latch output gates the clock, so only whole
 high phases reach the phase generator. Timers made of a long NMOS discharging
-an NMOS gate capacitor set the dead times (1.0 ns at tt, 0.82 ns at ff_hot),
-and a high pulse shorter than the dead time makes no pass pulse. en low or pd
+an NMOS gate capacitor set the dead times (0.96 ns at tt and 0.82 ns at
+ff_hot, clock bench, schematic), and a high pulse shorter than the dead time makes no pass pulse. en low or pd
 high forces the request low, and the phases park after the cycle under way.
 
 Level detector and bias mirror
@@ -62,9 +64,13 @@ Level detector and bias mirror
 A res_xhigh_po divider of two 1.2 Mohm halves runs from vref to vbb, so the tap
 crosses 0 V at vbb = -1.20 V. A MIM capacitor is placed across each half, and
 the lower one is larger by the tap's own load, so the tap follows vbb with no
-lag. A PMOS-input comparator with a cross-coupled load compares the tap with
-ground, and its tail current (3 uA) comes from the bias mirror, which takes the
-1 uA that the bench draws from ibias. With no tail current pump_req is low.
+lag. A PMOS-input comparator compares the tap with ground. A preamplifier
+with a partly cross-coupled load (3/4 of the diode size, so that it never
+latches) drives a gain stage and a mirror output stage, and two small
+switched current sources on the gain stage set the hysteresis. The slow-ramp
+thresholds are -1.1999 V and -1.1930 V (loop bench, tt, schematic). The tail
+current (two mirror units, 2 uA) comes from the bias mirror, which takes the
+1 uA that the bench draws from ibias.
 
 While en is low or pd is high, a level shifter between vcc and vbb opens the
 divider at vref through a 5 V PMOS and turns on a deep n-well NMOS that ties
