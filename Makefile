@@ -23,7 +23,7 @@ sim: netlists
 plots: netlists
 	signoff sim signoff/bias_pump.toml startup --corner tt
 	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=20u --samples 0
-	$(PYTHON) doc/plots.py
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -27,7 +27,7 @@ A stroke runs in four steps, all from the clock driver:
    0.4 ns later.
 2. phi_pass rises, and the pump stage boosts the pass gate. N3 and the
    floating top plate drop together to vbb, which lifts the well by
-   2.8 mV (pump bench, vbb_lift_mv, tt, schematic). The current-limited
+   2.9 mV (pump bench, vbb_lift_mv, tt from vbb = -1.20 V, schematic). The current-limited
    pull-down then takes phi_pump to ground (3.76 ns from 10 to 90%, clock
    bench, tt, schematic), and the charge leaves the well through the pass
    device.

@@ -106,3 +106,17 @@ floats at its vref end, and the resistor's voltage-dependent expression
 overflowed in the first Newton step. gmin stepping then found the right point,
 but the error voids the run. The bench now sets the tap and the top of the
 divider to 0 V with .nodeset.
+
+Weak clamp-gate restore at ss_cold
+----------------------------------
+
+At ss_cold the clamp gate sat 0.35 V above ground while the clamp was off, so
+its boosted low level was only -1.17 V and N3 rose 0.69 V above its grounded
+well at the first strokes from vbb = 0 V (pump bench, ss_cold, schematic). The
+1 um restore devices could not return the gate node's charge, which the
+clamp's channel and overlap capacitance move on every stroke, against the
+1 pF coupling capacitor within a period at that corner.
+
+Fix: the clamp-gate restores are 4 um and the pass-gate restores 2 um wide,
+and the clamp grew to 72 um with a 1.15 pF gate capacitor. The worst peak
+above the well is 0.49 V, at ss_cold from vbb = 0 V.

@@ -34,7 +34,48 @@ skip mode.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/bias_pump.toml`, the run
+that CI makes, on the schematic with estimated wire loads. None is from an
+extracted layout or from the model, since neither exists yet. Worst is over
+the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the
+row, and tt is the typical corner alone.
+
+| Row of the specification | Limit | Worst (where) | tt | Bench | Status |
+|---|---|---|---|---|---|
+| Unregulated \|Vbb\|/Vcc, no load, 1.62 V | at least 0.90 | 0.944 (ff_hot, 85 C) | 0.949 (85 C) | unregulated | met |
+| Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.1960 V (sf_cold, 25 uA) | -1.1971 V (25 uA) | regulation | met |
+| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.2565 V (tt, 0 uA) | -1.2565 V (0 uA) | regulation | met |
+| Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | | -1.2017 V | regulation | met |
+| Ripple at 20 uA | at most 60 mV | 34.2 mV (ff_hot) | 26.3 mV | regulation | met |
+| Limit cycle at 0 and 25 uA | at most 60 mV | 34.2 mV (ff_hot, 25 uA) | 29.4 mV (25 uA) | regulation | met |
+| Start-up into 100 pF and 10 uA, to 5% | at most 6 us | 1.49 us (sf_cold) | 0.99 us | startup | met |
+| Supply power at 10 uA, 1.8 V, 27 C | at most 150 uW | | 58.9 uW | regulation | met |
+| Stretch: output over supply power at 20 uA | at least 40% | | 25.6% | regulation | missed (stretch) |
+| Model ripple against transistors at 20 uA | within 25% | | | model | not built |
+| Comparator noise contribution to ripple (estimate from .noise) | none | 4.5 mV | 3.7 mV | noise | printed |
+
+The project's own rows hold the design-review cases and each block's bench.
+
+| Project row | Limit | Worst (where) | tt | Bench | Status |
+|---|---|---|---|---|---|
+| vbb at the end of start-up | -1.28 to -1.12 V | -1.1799 V (ss_cold) | -1.1896 V | startup | met |
+| Peak of vbb - N3, from vbb = 0 and -1.20 V | at most 0.5 V | 0.210 V (tt, 0 V) | 0.210 V | pump | met |
+| Peak of N3 above the clamp well | at most 0.5 V | 0.490 V (ss_cold, 0 V) | 0.352 V | pump | met |
+| Falling trip point against -1.20 V | within 10 mV | -5.1 mV (fs_cold) | -3.6 mV | detector | met |
+| vref current while regulating | at most 1.5 uA | 1.18 uA (ff_hot) | 1.00 uA | detector | met |
+| Parked vbb, clock running and stopped | within 50 mV | 0.012 mV | 0.001 mV | park | met |
+| vref current while parked | at most 10 nA | 0.0008 nA | 0.0006 nA | park | met |
+| Least dead time | at least 0.5 ns | 0.82 ns (ff_hot) | 0.97 ns | clock | met |
+| Runt high phase swallowed | 1 | 1 | 1 | clock | met |
+| Longer half period | at most 10 ns | 10.13 ns (ss_cold) | 6.50 ns | clock | missed, listed |
+| Threshold crossing to next stroke, 0.25 mV/ns | at most 40 ns | 38.7 ns (ff_hot) | 18.7 ns | loop | met |
+| Comparator tail current | 1.5 to 3 uA | 1.94 uA (sf_cold) | 1.99 uA | mirror | met |
+
+At tt and 10 uA the supply splits into 35.2 uW for the clock driver (clock
+path and pump driver, which carries the pumped charge), 8.1 uW for the pump
+stage's gate drivers and 12.4 uW for the detector and mirror. The loop then
+runs two strokes per burst with a 4.24 MHz skip-mode spur at -42.2 dBV. What
+is not met or not built yet is listed in `signoff/pending`.
 
 ## Ports
 
