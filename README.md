@@ -102,6 +102,7 @@ rows ends in SIGNOFF OPEN.
 |---|---|
 | `make sim` | builds the netlists and runs the whole generator at typical, 10 uA |
 | `make check` | the Python tests, then `signoff run` on each configuration in `signoff/` (what CI runs) |
+| `make plots` | the tt start-up and regulation runs, and the datasheet's PNG files from them |
 
 Python 3 with numpy, scipy and pytest is needed (`pip install -e '.[test]'`), and matplotlib for `make plots`. Every package that the specification names is served, so nothing stands in for one. The raw-file reader is the project's own short numpy reader.
 
