@@ -15,31 +15,32 @@ Pump stage
 The pump capacitor (2.48 pF, cap_mim_m3_1, 35 x 35 um) runs from phi_pump to
 the pump node N3. A g5v0d10v5 PMOS clamp (72/0.5) ties N3 to ground, and a
 g5v0d10v5 NMOS (40/0.5) in a p-well at vbb passes N3 to the well. Each gate is
-boosted by its own MIM capacitor, so the clamp gate swings from ground to about
-0.9 vcc below ground, and the pass gate from vbb to about 0.9 vcc above it.
+boosted by its own MIM capacitor. The clamp gate swings from ground to
+-1.66 V, and the pass gate from vbb to 1.60 V above it (pump bench,
+clamp_gate_low_v and pass_gate_high_v, tt from vbb = -1.20 V, schematic).
 This is the hybrid pumping circuit of "An Efficient Back-Bias Generator with
 Hybrid Pumping Circuit for 1.5-V DRAM's" (Section III), and it takes N3 to
 -vcc with no threshold loss.
 
 A stroke runs in four steps, all from the clock driver:
 
-1. phi_clamp rises, and the clamp turns off. The phi_pump pull-up is released
-   0.4 ns later.
+1. phi_clamp rises, and the clamp turns off. A short timer later the phi_pump
+   pull-up is released.
 2. phi_pass rises, and the pump stage boosts the pass gate. N3 and the
    floating top plate drop together to vbb, which lifts the well by
-   2.9 mV (pump bench, vbb_lift_mv, tt from vbb = -1.20 V, schematic). The current-limited
-   pull-down then takes phi_pump to ground (3.76 ns from 10 to 90%, clock
-   bench, tt, schematic), and the charge leaves the well through the pass
-   device.
-3. phi_pass falls, and the pass device turns off. The pull-down is released
-   0.4 ns later.
+   2.9 mV (pump bench, vbb_lift_mv, tt from vbb = -1.20 V, schematic). The
+   current-limited pull-down starts 0.70 ns after phi_pass and takes
+   phi_pump to ground in 3.76 ns from 10 to 90% (clock bench, tt,
+   schematic), and the charge leaves the well through the pass device.
+3. phi_pass falls, and the pass device turns off. A short timer later the
+   pull-down is released.
 4. phi_clamp falls, and the clamp turns on. N3 returns to ground with the top
    plate floating, and the slew-limited pull-up then lifts phi_pump to vcc
    (3.47 ns, clock bench, tt, schematic) while the clamp holds N3.
 
 Each boosted gate has a cross-coupled restore with a small complement
-capacitor. The pump stage delays one edge of each gate drive by about 0.25 ns,
-so the complement node always moves first and no restore conducts while its
+capacitor. The pump stage delays one edge of each gate drive by two small
+inverters, so the complement node always moves first and no restore conducts while its
 node is boosted. This holds from vbb = 0 V to vbb = -vcc, since every restore
 is referred to the rail that it restores to.
 
@@ -54,7 +55,7 @@ Clock driver
 The clock passes a buffer, and the detector's request passes a latch that is
 open while the clock is low. The latch output gates the clock, so only whole
 high phases reach the phase generator. Timers made of a long NMOS discharging
-an NMOS gate capacitor set the dead times (0.96 ns at tt and 0.82 ns at
+an NMOS gate capacitor set the dead times (0.97 ns at tt and 0.82 ns at
 ff_hot, clock bench, schematic), and a high pulse shorter than the dead time makes no pass pulse. en low or pd
 high forces the request low, and the phases park after the cycle under way.
 

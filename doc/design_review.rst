@@ -20,7 +20,7 @@ the sign-off run of signoff/bias_pump.toml at the five corners.
    * - DR1
      - With a dead time before the pass device turns on, N3 falls to -k vcc within the phi_pump edge and its n+ injects into the p-well.
      - serious
-     - phi_pump floats while the pass device turns on, and its current-limited pull-down starts 0.7 ns after phi_pass, once the pass gate is boosted.
+     - phi_pump floats while the pass device turns on, and its current-limited pull-down starts after phi_pass, once the pass gate is boosted (0.70 ns at tt, clock bench).
      - pump bench, row pump_n3_below_vbb (at most 0.5 V) from vbb = 0 V and -1.20 V. Met at every corner, worst 0.21 V at tt from 0 V.
    * - DR2
      - The rise of phi_pump lifts N3 above ground before the clamp turns on, and a clamp n-well at ground forward-biases.
@@ -85,7 +85,7 @@ the sign-off run of signoff/bias_pump.toml at the five corners.
    * - R2-1
      - Phases cannot tell when N3 crosses ground, so a phase-switched clamp well is pulled toward -1.2 V in regulation and its junction to the substrate conducts unseen.
      - serious
-     - Fixed as suggested: the clamp n-well is tied to ground, and the pump pull-up is slowed (3.5 ns at tt) and starts after the clamp is on.
+     - Fixed as suggested: the clamp n-well is tied to ground, and the pump pull-up is slowed (3.47 ns at tt, clock bench) and starts after the clamp is on.
      - pump bench, row pump_n3_above_well, worst 0.49 V at ss_cold. The well is ground by construction, so its least voltage is 0 V. The kit's junction diode models leak in ngspice (see the design failures), so no well diode is instanced.
    * - R2-2
      - ss at 1.98 V and 20 uA gives 19.5 mV strokes with the slow loop delay, three strokes of ripple, over 60 mV. No locked corner covers it.

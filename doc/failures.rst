@@ -38,8 +38,8 @@ the pull-up's own gate did the same a moment later (pump bench at tt, from
 vbb = 0 V). The pull-down was released with phi_pass in the same way, and N3
 dipped 0.25 V below vbb as the pass gate fell.
 
-Fix: each side of the pump driver is now released 0.4 ns after its phase
-edge, while the other device still holds N3, and is enabled only after the
+Fix: each side of the pump driver is now released through a short timer
+after its phase edge, while the other device still holds N3, and is enabled only after the
 pump stage has boosted the matching gate.
 
 Pump pull-down ahead of the pass device
@@ -51,10 +51,11 @@ to ground, so it fell at several volts per nanosecond and reached 0.63 V below
 vbb from vbb = 0 V (pump bench at tt). Starting the pull-up before the clamp
 was on lifted N3 0.7 V above its grounded well in the same way.
 
-Fix: the pull-down delay is 0.7 ns and the pull-up delay 0.64 ns at tt, the
-pump stage's edge-order delays were cut from 0.4 to 0.25 ns, and the clamp was
-widened from 40 to 60 um with a 1 pF gate capacitor. The peaks are 0.21 V
-below vbb and 0.38 V above ground at tt.
+Fix: the pull-down delay is 0.70 ns and the pull-up delay 0.64 ns (clock
+bench at tt, schematic), the pump stage's edge-order inverters were shortened
+from L=0.5 to L=0.3, and the clamp was
+widened from 40 to 60 um with a 1 pF gate capacitor. The peaks were then 0.21 V
+below vbb and 0.38 V above ground (pump bench at tt, schematic).
 
 Kit tri-state buffers as pump drivers
 -------------------------------------
@@ -78,6 +79,20 @@ Level detector
   noise in .noise. The noise bench adds a linear 1.2 Mohm resistor in
   parallel with a noiseless conductance of -1/R, taken from the operating
   point at each corner.
+- The first comparator's trip points moved with the ramp rate. On a
+  0.025 mV/ns ramp its hysteresis was only 2.3 mV, and a rising 0.25 mV/ns
+  ramp took 48.9 ns to start a stroke (loop bench at tt, schematic, with
+  the crossing then taken on vbb). A
+  preamplifier with a partly cross-coupled load that never latches now
+  drives a gain stage and a mirror output stage, and the hysteresis comes
+  from two small switched current sources on the gain stage. The same bench,
+  with the crossings taken on the ramp, reads 6.8 mV and 18.7 ns.
+- Hysteresis injected at the preamplifier was 17 to 34 mV at vbb, so it
+  moved to the gain stage, where the preamplifier's gain divides it.
+- Hysteresis switches gated from the analog output node, and a single source
+  shared by both sides, stalled the output near mid-rail at ff_hot. Each side
+  now has its own source, switched from the full-swing sense and sense_b
+  nodes.
 - An ideal 1 uA sink drove ibias below ground in power-down and turned on the
   mirror's transmission gate. Every bench now sinks ibias through a kit NMOS
   mirror.
@@ -120,3 +135,14 @@ clamp's channel and overlap capacitance move on every stroke, against the
 Fix: the clamp-gate restores are 4 um and the pass-gate restores 2 um wide,
 and the clamp grew to 72 um with a 1.15 pF gate capacitor. The worst peak
 above the well is 0.49 V, at ss_cold from vbb = 0 V.
+
+Testbench measurement faults
+----------------------------
+
+- The loop bench first took the threshold crossings on v(vbb). The well is
+  forced through 10 ohm, and each stroke spikes it by 7 to 8 mV, so the
+  turn-off crossing fired 25 to 30 ns early and read 47 ns instead of 15 ns.
+  The crossings and thresholds are now taken on the ramp source.
+- The regulation bench first named the blocks' supply currents through
+  .probe. ngspice names such currents only for top-level instances and wrote
+  no raw file, so each block now has its own 0 V sense source in the bench.
