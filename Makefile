@@ -3,11 +3,17 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists sim plots check test signoff clean
+CORE_LEAVES := pump_stage level_detector
+
+.PHONY: all netlists lvs-netlist layout sim plots crossings mismatch check test signoff clean
 
 all: netlists
 
 netlists: $(LEAVES)
+
+lvs-netlist: build/lvs/vbb_core.spice
+
+layout: build/layout/vbb_core.gds
 
 # xschem leaves
 # Parallel xschem runs lose their netlist without their own undo store and a $HOME/.xschem folder.
@@ -15,6 +21,32 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $<"; exit 1; }
+
+# LVS netlist of the drawn core
+# Estimate capacitors carry lvs_ignore=open and leave this netlist. Anything left that is
+# not a kit device or one of the two leaves fails the build, since LVS cannot match it.
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1; set top_is_subckt 1' -o build/lvs $< >build/lvs/$*.log 2>&1
+	@test -s $@ || { cat build/lvs/$*.log; echo "xschem wrote no LVS netlist for $<"; exit 1; }
+
+build/lvs/vbb_core.spice: spice/vbb_core.spice $(CORE_LEAVES:%=build/lvs/%.spice)
+	cat $^ | grep -v '^\.end$$' >$@.tmp
+	@awk '/^[*+]/ || /^[ \t]*$$/ || /^\.(subckt|ends)/ {next} \
+	  /^[Xx]/ {model = ""; for (i = 2; i <= NF && $$i !~ /=/; i++) model = $$i; \
+	    if (model ~ /^sky130_fd_pr__/ || model == "pump_stage" || model == "level_detector") next} \
+	  {print "$@: not a kit device: " $$0; bad = 1} END {exit bad}' $@.tmp
+	mv $@.tmp $@
+
+# Drawn core
+# Magic runs in build/layout so that the device cells it generates land there.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/vbb_core.gds: layout/vbb_core.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vbb_core.tcl >vbb_core.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 build/layout/vbb_core.log; echo "Magic wrote no GDS for vbb_core"; exit 1; }
 
 sim: netlists
 	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=10u --samples 0
@@ -24,6 +56,23 @@ plots: netlists
 	signoff sim signoff/bias_pump.toml startup --corner tt
 	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=20u --samples 0
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# CROSSINGS AND MISMATCH
+# Recorded sweeps outside CI. Each writes its table to build/ and fails only when a run can't be read.
+CROSSINGS := ss_high_cold,ss_high_hot,sf_high_cold,sf_high_hot,fs_high_cold,fs_high_hot,ff_low_cold,ss_low_hot,ss_cold_passives_low,ff_hot_passives_high
+HIGH_SUPPLY := ss_high_cold,ss_high_hot,sf_high_cold,sf_high_hot,fs_high_cold,fs_high_hot
+
+crossings: netlists
+	signoff sim sweeps/crossings.toml pump clock detector mirror loop --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
+	signoff sim sweeps/crossings.toml regulation --corner $(HIGH_SUPPLY) --at iload=20u --samples 0 --out build/crossings/ripple
+	$(PYTHON) sweeps/summary.py crossings build/crossings/blocks/spec --extra loop.t_off_ns --extra loop.t_on_ns >build/crossings/blocks.rst
+	$(PYTHON) sweeps/summary.py crossings build/crossings/ripple/spec --extra regulation.strokes_per_burst >build/crossings/ripple.rst
+	@cat build/crossings/blocks.rst build/crossings/ripple.rst
+
+mismatch: netlists
+	signoff sim signoff/bias_pump.toml regulation --corner tt,ss_cold,ff_hot --at iload=0,25u --samples 100 --out build/mismatch
+	$(PYTHON) sweeps/summary.py mismatch build/mismatch/spec >build/mismatch/table.rst
+	@cat build/mismatch/table.rst
 
 test:
 	$(PYTHON) -m pytest -q tests

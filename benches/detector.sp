@@ -1,4 +1,4 @@
-Level detector with bias mirror: trip points, divider tracking and comparator delay
+Level detector of vbb_core with the bias mirror: trip points, divider tracking and comparator delay, pump at rest
 
 .param mode=0 vmid=-1.2 vhigh=-1.17
 
@@ -17,8 +17,18 @@ xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58
 xsink ibias sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror vcc 0 ibias pd bias_p bias_mirror
 
+* PUMP PHASES AT REST
+* phi_clamp low, phi_pump high and phi_pass low hold N3 at ground through the clamp.
+vclamp_in clamp_in 0 0
+vpump_in pump_in 0 {vdd}
+vpass_in pass_in 0 0
+xclamp_buf clamp_in 0 0 vcc vcc phi_clamp sky130_fd_sc_hd__buf_2
+xpump_buf pump_in 0 0 vcc vcc phi_pump sky130_fd_sc_hd__buf_2
+xpass_buf pass_in 0 0 vcc vcc phi_pass sky130_fd_sc_hd__buf_2
+
 * DEVICE UNDER TEST
-xdet vcc 0 vref vbb bias_p en pd pump_req level_detector
+.include ../spice/vbb_core.spice
+xcore vcc 0 vbb vref bias_p en pd phi_clamp phi_pump phi_pass pump_req vbb_core
 
 * LATCH INPUT OF THE CLOCK DRIVER
 cload pump_req 0 10f
@@ -34,7 +44,7 @@ rwell well_src vbb 10
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1 m=1
 
 .control
-save v(vbb) v(pump_req) v(vref) v(xdet.tap) v(vcc) i(vref_src)
+save v(vbb) v(pump_req) v(vref) v(xcore.x_detector.tap) v(vcc) i(vref_src)
 
 * RAMP
 tran 1n 800n
@@ -45,7 +55,7 @@ let hyst_mv = (trip_rise_v - trip_fall_v)*1000
 let trip_error_mv = (trip_fall_v + 1.2)*1000
 meas tran ivref_avg avg i(vref_src) from=100n to=800n
 let ivref_ua = -ivref_avg*1e6
-let tap_error = abs(v(xdet.tap) - (v(vref) + v(vbb))/2)
+let tap_error = abs(v(xcore.x_detector.tap) - (v(vref) + v(vbb))/2)
 meas tran tap_error_max max tap_error from=100n to=800n
 let tap_error_mv = tap_error_max*1000
 let middle = (trip_fall_v + trip_rise_v)/2
@@ -65,10 +75,10 @@ meas tran comp_fall_s trig at=150.5n targ v(pump_req) val=$&half fall=1
 meas tran comp_rise_s trig at=350.5n targ v(pump_req) val=$&half rise=1
 let comp_delay_ns = comp_fall_s*1e9
 let comp_rise_delay_ns = comp_rise_s*1e9
-meas tran tap_before find v(xdet.tap) at=150n
-meas tran tap_after find v(xdet.tap) at=250n
+meas tran tap_before find v(xcore.x_detector.tap) at=150n
+meas tran tap_after find v(xcore.x_detector.tap) at=250n
 let tap_95 = tap_before + 0.95*(tap_after - tap_before)
-meas tran tap_settle_s when v(xdet.tap)=$&tap_95 fall=1 from=150n
+meas tran tap_settle_s when v(xcore.x_detector.tap)=$&tap_95 fall=1 from=150n
 let step_delay_ns = (tap_settle_s - 150.5n)*1e9
 
 print step_delay_ns comp_delay_ns comp_rise_delay_ns

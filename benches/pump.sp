@@ -1,4 +1,4 @@
-Pump stage: strokes from vbb = vstart into the 100 pF well, driven by the clock driver
+Pump stage: strokes of vbb_core from vbb = vstart into the 100 pF well, driven by the clock driver
 .param vstart=0
 .csparam vdd_cs={vdd}
 
@@ -14,10 +14,20 @@ xen_buf en_in 0 0 vcc vcc en sky130_fd_sc_hd__buf_2
 xpd_buf pd_in 0 0 vcc vcc pd sky130_fd_sc_hd__buf_2
 * the detector's weak output stage
 rreq req pump_req 20k
+vref_src vref_src 0 1.2
+rref vref_src vref 1k
+
+* DETECTOR BIAS
+* A 4/4 PMOS diode, as in the bias mirror, takes the 1 uA bench current. The core's own
+* request only loads the latch input copy, since the bench forces the clock driver's.
+isink bias_p 0 1u
+xdiode bias_p bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreq_load core_req 0 0 vcc vcc core_req_b sky130_fd_sc_hd__inv_1
 
 * DRIVER AND PUMP
 xclock vcc 0 clk en pd pump_req phi_clamp phi_pump phi_pass clock_driver
-x1 vcc 0 vbb phi_clamp phi_pump phi_pass pump_stage
+.include ../spice/vbb_core.spice
+xcore vcc 0 vbb vref bias_p en pd phi_clamp phi_pump phi_pass core_req vbb_core
 c_phi_clamp_route phi_clamp 0 10f
 c_phi_pass_route phi_pass 0 10f
 c_phi_pump_route phi_pump 0 20f
@@ -27,17 +37,17 @@ xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 .ic v(vbb)={vstart}
 
 .control
-save v(vbb) v(x1.n3) v(x1.clamp_gate) v(x1.pass_gate) v(phi_pass)
+save v(vbb) v(xcore.x_pump.n3) v(xcore.x_pump.clamp_gate) v(xcore.x_pump.pass_gate) v(phi_pass)
 tran 0.1n 130n
 
 * N3 EXCURSIONS
-let below = v(vbb) - v(x1.n3)
+let below = v(vbb) - v(xcore.x_pump.n3)
 meas tran n3_below_vbb_v max below from=20n to=130n
-meas tran n3_above_well_v max v(x1.n3) from=20n to=130n
+meas tran n3_above_well_v max v(xcore.x_pump.n3) from=20n to=130n
 
 * GATE LEVELS
-let pass_boost = v(x1.pass_gate) - v(vbb)
-meas tran clamp_gate_low_v min v(x1.clamp_gate) from=100n to=125n
+let pass_boost = v(xcore.x_pump.pass_gate) - v(vbb)
+meas tran clamp_gate_low_v min v(xcore.x_pump.clamp_gate) from=100n to=125n
 meas tran pass_gate_high_v max pass_boost from=100n to=125n
 
 * LIFT AT PASS TURN-ON

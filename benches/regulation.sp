@@ -20,21 +20,8 @@ xben en_in 0 0 vcc vcc en sky130_fd_sc_hd__buf_2
 xbpd pd_in 0 0 vcc vcc pd sky130_fd_sc_hd__buf_2
 
 * GENERATOR
-* The blocks are placed here as vbb_generator places them, each fed through its
-* own sense source, so that the supply current can be split by block.
-vsense_pump vcc vcc_pump 0
-vsense_clock vcc vcc_clock 0
-vsense_detector vcc vcc_detector 0
-x_pump vcc_pump 0 vbb phi_clamp phi_pump phi_pass pump_stage
-x_detector vcc_detector 0 vref vbb bias_p en pd pump_req level_detector
-x_clock vcc_clock 0 clk en pd pump_req phi_clamp phi_pump phi_pass clock_driver
-x_bias vcc_detector 0 ibias pd bias_p bias_mirror
-c_vbb_route vbb 0 30f
-c_phi_clamp_route phi_clamp 0 10f
-c_phi_pass_route phi_pass 0 10f
-c_phi_pump_route phi_pump 0 20f
-c_pump_req_route pump_req 0 5f
-c_bias_route bias_p 0 5f
+.include ../spice/vbb_generator.spice
+xgen vcc 0 vbb vref ibias clk en pd vbb_generator
 
 * WELL AND LEAKAGE
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
@@ -47,13 +34,10 @@ let tstop = 0.6u + 3 * 100p * 40m / (iload_cs + 1u)
 if tstop > 12u
   let tstop = 12u
 end
-save v(vbb) v(phi_pass) vcc#branch vsense_pump#branch vsense_clock#branch vsense_detector#branch
+save v(vbb) v(xgen.phi_pass) vcc#branch
 tran 1n $&tstop
-let phase = v(phi_pass)
+let phase = v(xgen.phi_pass)
 let isupply = -vcc#branch
-let i_coupling = vsense_pump#branch
-let i_clock = vsense_clock#branch
-let i_detector = vsense_detector#branch
-write regulation.raw v(vbb) phase isupply i_coupling i_clock i_detector
+write regulation.raw v(vbb) phase isupply
 .endc
 .end

@@ -2,6 +2,4 @@
 x_pump vcc vss vbb phi_clamp phi_pump phi_pass pump_stage
 x_detector vcc vss vref vbb bias_p en pd pump_req level_detector
 
-* wire load estimates
-c_vbb_route vbb vss 30f
 .ends vbb_core

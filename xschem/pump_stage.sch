@@ -18,11 +18,11 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=phi_pump}
 T {2.5 pF: 15 to 20 mV strokes on 100 pF,
 33 uA at 1.62 V and vbb = -1.2 V.
 Top plate on n3, the less loaded side.} 20 40 0 0 0.15 0.15 {}
-C {capa.sym} 100 0 0 0 {name=Cpump_bottom m=1 value=45f}
+C {capa.sym} 100 0 0 0 {name=Cpump_bottom lvs_ignore=open m=1 value=45f}
 C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=phi_pump}
 C {lab_pin.sym} 100 30 0 0 {name=l4 lab=vss}
 T {bottom plate estimate} 110 -10 0 0 0.15 0.15 {}
-C {capa.sym} 200 0 0 0 {name=Cn3_wire m=1 value=10f}
+C {capa.sym} 200 0 0 0 {name=Cn3_wire lvs_ignore=open m=1 value=10f}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=n3}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=vss}
 T {wire load estimate} 210 -10 0 0 0.15 0.15 {}
@@ -44,12 +44,12 @@ T {p-well at vbb in deep n-well.
 Ron near 150 ohm holds vbb - n3
 under 0.5 V at the limited fall.} 740 40 0 0 0.15 0.15 {}
 T {DEEP N-WELL} 1000 -140 0 0 0.3 0.3 {}
-C {capa.sym} 1000 0 0 0 {name=Cpwell_junction m=1 value=150f}
+C {capa.sym} 1000 0 0 0 {name=Cpwell_junction lvs_ignore=open m=1 value=150f}
 C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=vcc}
 C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=vbb}
 T {p-well to deep n-well junction estimate, 400 um2.
 The kit's junction diode models leak here, see the design notes.} 1020 -10 0 0 0.15 0.15 {}
-C {capa.sym} 1200 0 0 0 {name=Cdnwell_junction m=1 value=120f}
+C {capa.sym} 1200 0 0 0 {name=Cdnwell_junction lvs_ignore=open m=1 value=120f}
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
 T {deep n-well to substrate junction estimate, 600 um2} 1220 -10 0 0 0.15 0.15 {}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 0 370 0 0 {name=l19 lab=clamp_gate}
 C {lab_pin.sym} 0 430 0 0 {name=l20 lab=clamp_drive}
 T {1 pF against about 120 fF of gate:
 the low level is 0.9 vcc below ground.} 20 440 0 0 0.15 0.15 {}
-C {capa.sym} 100 400 0 0 {name=Cclamp_drive_bottom m=1 value=15f}
+C {capa.sym} 100 400 0 0 {name=Cclamp_drive_bottom lvs_ignore=open m=1 value=15f}
 C {lab_pin.sym} 100 370 0 0 {name=l21 lab=clamp_drive}
 C {lab_pin.sym} 100 430 0 0 {name=l22 lab=vss}
 T {bottom plate estimate} 110 390 0 0 0.15 0.15 {}
@@ -80,7 +80,7 @@ T {Cross-coupled restores hold each node at ground
 while its partner is boosted, from any vbb.
 The partner node boosts first on every edge,
 so neither restore drains the boost.} 400 460 0 0 0.15 0.15 {}
-C {capa.sym} 800 400 0 0 {name=Cclamp_gate_wire m=1 value=5f}
+C {capa.sym} 800 400 0 0 {name=Cclamp_gate_wire lvs_ignore=open m=1 value=5f}
 C {lab_pin.sym} 800 370 0 0 {name=l33 lab=clamp_gate}
 C {lab_pin.sym} 800 430 0 0 {name=l34 lab=vss}
 T {wire load estimate} 810 390 0 0 0.15 0.15 {}
@@ -89,7 +89,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cpass_gate model=cap_mim_m3_1 
 C {lab_pin.sym} 0 770 0 0 {name=l35 lab=pass_gate}
 C {lab_pin.sym} 0 830 0 0 {name=l36 lab=pass_drive}
 T {0.6 pF: the high level is 0.88 vcc above vbb.} 20 840 0 0 0.15 0.15 {}
-C {capa.sym} 100 800 0 0 {name=Cpass_drive_bottom m=1 value=12f}
+C {capa.sym} 100 800 0 0 {name=Cpass_drive_bottom lvs_ignore=open m=1 value=12f}
 C {lab_pin.sym} 100 770 0 0 {name=l37 lab=pass_drive}
 C {lab_pin.sym} 100 830 0 0 {name=l38 lab=vss}
 T {bottom plate estimate} 110 790 0 0 0.15 0.15 {}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 620 770 0 0 {name=l45 lab=pass_gate_b}
 C {lab_pin.sym} 580 800 0 0 {name=l46 lab=pass_gate}
 C {lab_pin.sym} 620 830 0 0 {name=l47 lab=vbb}
 C {lab_pin.sym} 620 800 0 0 {name=l48 lab=vbb}
-C {capa.sym} 800 800 0 0 {name=Cpass_gate_wire m=1 value=5f}
+C {capa.sym} 800 800 0 0 {name=Cpass_gate_wire lvs_ignore=open m=1 value=5f}
 C {lab_pin.sym} 800 770 0 0 {name=l49 lab=pass_gate}
 C {lab_pin.sym} 800 830 0 0 {name=l50 lab=vss}
 T {wire load estimate} 810 790 0 0 0.15 0.15 {}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 920 1370 0 0 {name=l103 lab=clamp_nand_mid}
 C {lab_pin.sym} 880 1400 0 0 {name=l104 lab=clamp_delay}
 C {lab_pin.sym} 920 1430 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 920 1400 0 0 {name=l106 lab=vss}
-C {capa.sym} 1100 1300 0 0 {name=Cclamp_drive_b_bottom m=1 value=3f}
+C {capa.sym} 1100 1300 0 0 {name=Cclamp_drive_b_bottom lvs_ignore=open m=1 value=3f}
 C {lab_pin.sym} 1100 1270 0 0 {name=l107 lab=clamp_drive_b}
 C {lab_pin.sym} 1100 1330 0 0 {name=l108 lab=vss}
 T {bottom plate estimate} 1110 1290 0 0 0.15 0.15 {}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 1020 1870 0 0 {name=l161 lab=pass_drive_b}
 C {lab_pin.sym} 980 1900 0 0 {name=l162 lab=pass_delay}
 C {lab_pin.sym} 1020 1930 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 1020 1900 0 0 {name=l164 lab=vss}
-C {capa.sym} 1100 1800 0 0 {name=Cpass_drive_b_bottom m=1 value=3f}
+C {capa.sym} 1100 1800 0 0 {name=Cpass_drive_b_bottom lvs_ignore=open m=1 value=3f}
 C {lab_pin.sym} 1100 1770 0 0 {name=l165 lab=pass_drive_b}
 C {lab_pin.sym} 1100 1830 0 0 {name=l166 lab=vss}
 T {bottom plate estimate} 1110 1790 0 0 0.15 0.15 {}
