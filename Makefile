@@ -51,11 +51,15 @@ build/layout/vbb_core.gds: layout/vbb_core.tcl
 sim: netlists
 	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=10u --samples 0
 
-# doc/plots.py makes the datasheet's PNG files from these runs
-plots: netlists
+# doc/plots.py makes the datasheet's PNG files from these runs, and doc/layout_plot.py
+# the picture of the drawn core with the Python that has the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+plots: netlists lvs-netlist layout
 	signoff sim signoff/bias_pump.toml startup --corner tt
 	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=20u --samples 0
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/vbb_core.gds doc/vbb_core_layout.png
 
 # CROSSINGS AND MISMATCH
 # Recorded sweeps outside CI. Each writes its table to build/ and fails only when a run can't be read.
@@ -77,7 +81,7 @@ mismatch: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists lvs-netlist layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \
@@ -86,7 +90,7 @@ signoff: netlists
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-check: netlists test signoff
+check: netlists lvs-netlist layout test signoff
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ xgen vcc 0 vbb vref ibias clk en pd vbb_generator
 * WELL AND LEAKAGE
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 iload 0 vbb {iload}
-.ic v(vbb)=-1.19
+.ic v(vbb)=-1.21
 
 .control
 * three limit cycles at the slowest rise, set by load and the 1 uA divider

@@ -38,14 +38,6 @@ NUMBER = re.compile(
     re.IGNORECASE,
 )
 
-SPLIT_VECTORS = {
-    "i_pump": "pump_uw",
-    "i_coupling": "coupling_uw",
-    "i_clock": "clock_uw",
-    "i_detector": "detector_uw",
-}
-
-
 def parse_spice_number(text):
     """A SPICE value such as 10u, 1meg or 1.8 (units after the suffix are ignored)."""
     match = NUMBER.fullmatch(text.strip())
@@ -108,9 +100,6 @@ def regulation(environ):
         ("output_uw", output * 1e6),
         ("efficiency_pct", 100.0 * output / supply),
     ]
-    for vector, figure in SPLIT_VECTORS.items():
-        if vector in raw:
-            figures.append((figure, vdd * mean(time, raw[vector], *window) * 1e6))
     return figures
 
 

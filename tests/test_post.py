@@ -40,8 +40,6 @@ def regulation_dir(tmp_path, limit_cycle_record, write_raw):
             "v(vbb)": record.vbb,
             "v(phase)": record.phase,
             "i(isupply)": record.isupply,
-            "i(i_pump)": record.stroke_current,
-            "i(i_clock)": np.full_like(record.time, record.base_current),
         },
     )
     return tmp_path
@@ -102,8 +100,6 @@ def test_regulation_figures(capsys, regulation_dir, limit_cycle_record):
         "supply_uw",
         "output_uw",
         "efficiency_pct",
-        "pump_uw",
-        "clock_uw",
     ]
     assert figures["vbb_mean"] == pytest.approx(-1.2, abs=0.5e-3)
     assert figures["ripple_mv"] == pytest.approx(23.0, rel=0.01)
@@ -114,8 +110,6 @@ def test_regulation_figures(capsys, regulation_dir, limit_cycle_record):
     assert figures["supply_uw"] == pytest.approx(supply_uw, rel=1e-3)
     assert figures["output_uw"] == pytest.approx(12.0, rel=1e-3)
     assert figures["efficiency_pct"] == pytest.approx(100 * 12.0 / supply_uw, rel=1e-3)
-    assert figures["pump_uw"] == pytest.approx(1.8 * stroke_current * 1e6, rel=1e-3)
-    assert figures["clock_uw"] == pytest.approx(36.0, rel=1e-3)
 
 
 def test_regulation_without_load(capsys, regulation_dir):
