@@ -73,8 +73,10 @@ crossings: netlists
 	$(PYTHON) sweeps/summary.py crossings build/crossings/ripple/spec --extra regulation.strokes_per_burst >build/crossings/ripple.rst
 	@cat build/crossings/blocks.rst build/crossings/ripple.rst
 
+# The 100 samples run on the schematic with wire-load estimates, since an extracted
+# 0 uA run takes twice as long. CI's 12-sample row runs on the extracted core.
 mismatch: netlists
-	signoff sim signoff/bias_pump.toml regulation --corner tt,ss_cold,ff_hot --at iload=0,25u --samples 100 --out build/mismatch
+	signoff sim sweeps/schematic.toml regulation --corner tt,ss_cold,ff_hot --at iload=0,25u --samples 100 --out build/mismatch
 	$(PYTHON) sweeps/summary.py mismatch build/mismatch/spec >build/mismatch/table.rst
 	@cat build/mismatch/table.rst
 

@@ -42,10 +42,10 @@ Xdut vcc_dut 0 clk en pd pump_req phi_clamp phi_pump phi_pass clock_driver
 * PUMP STAGE LOADS
 * The top plate stands for N3 and is grounded here.
 XCpump 0 phi_pump sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
-Cpump_plate phi_pump 0 40f       $ bottom plate estimate
-Cclamp_wire phi_clamp 0 30f      $ load estimate
+Cpump_plate phi_pump 0 50f       $ bottom plate and wire estimate
+Cclamp_wire phi_clamp 0 35f      $ load estimate
 Xload_clamp phi_clamp 0 0 vlogic vlogic clamp_out sky130_fd_sc_hd__inv_1
-Cpass_wire phi_pass 0 30f        $ load estimate
+Cpass_wire phi_pass 0 35f        $ load estimate
 Xload_pass phi_pass 0 0 vlogic vlogic pass_out sky130_fd_sc_hd__inv_1
 
 * ANALYSIS

@@ -18,11 +18,25 @@ xsink ibias sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 p
 xmirror vcc 0 ibias pd bias_p bias_mirror
 
 * DIVIDER, AS IN THE LEVEL DETECTOR
-xswitch divider_top vbb vref vcc sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xupper tap divider_top 0 sky130_fd_pr__res_xhigh_po W=1.41 L=812.5 mult=1 m=1
-xlower vbb tap vbb sky130_fd_pr__res_xhigh_po W=1.41 L=812.5 mult=1 m=1
-xcap_upper tap divider_top sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1 m=1
-xcap_lower tap vbb sky130_fd_pr__cap_mim_m3_1 W=36.5 L=36.5 MF=1 m=1
+XMdivider_switch divider_top vbb vref vcc sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRupper_1 upper_1 divider_top vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRupper_2 upper_2 upper_1 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRupper_3 upper_3 upper_2 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRupper_4 upper_4 upper_3 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRupper_5 upper_5 upper_4 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRupper_6 upper_6 upper_5 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRupper_7 upper_7 upper_6 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRupper_8 tap upper_7 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRlower_1 lower_1 tap vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRlower_2 lower_2 lower_1 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRlower_3 lower_3 lower_2 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRlower_4 lower_4 lower_3 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRlower_5 lower_5 lower_4 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRlower_6 lower_6 lower_5 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRlower_7 lower_7 lower_6 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XRlower_8 vbb lower_7 vbb sky130_fd_pr__res_xhigh_po W=1.41 L=101.535 mult=1 m=1
+XCupper tap divider_top sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1 m=1
+XClower tap vbb sky130_fd_pr__cap_mim_m3_1 W=36.5 L=36.5 MF=1 m=1
 ctap_wire tap 0 5f
 
 * The body of res_xhigh_po is a voltage-dependent expression and is silent in .noise, so
@@ -36,18 +50,18 @@ gcancel_lower tap vbb tap vbb {-1/rbody}
 * COMPARATOR PREAMPLIFIER, AS IN THE LEVEL DETECTOR
 * The gain-stage copies stay for their gate load on left and right. Their drains go to
 * vcc instead of the gain-stage loads, since their drain noise never reaches left and right.
-xtail1 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail2 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_tap left tap tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_ref right 0 tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdiode_left left left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xdiode_right right right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xcross_left left right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.525 nf=1 ad=0.15225 as=0.15225 pd=1.63 ps=1.63
-xcross_right right left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.525 nf=1 ad=0.15225 as=0.15225 pd=1.63 ps=1.63
-xcopy_left vcc left 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xcopy_right vcc right 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-cleft_wire left 0 2f
-cright_wire right 0 2f
+XMtail_1 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtail_2 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMin_tap left tap tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMin_ref right 0 tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload_left left left 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMload_right right right 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMcross_left left right 0 0 sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcross_right right left 0 0 sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgain_left vcc left 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5.04 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XMgain_right vcc right 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5.04 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+cleft_wire left 0 18f
+cright_wire right 0 18f
 
 .control
 * TRIP POINT AND DIVIDER RESISTANCE
@@ -65,7 +79,10 @@ noise v(left,right) vbb_src dec 20 1k 25meg 1
 setplot noise2
 let noise_uv = inoise_total*1e6
 let ripple_mv_est = 6*inoise_total*1000
-let kit_heads = onoise_total_r.xupper.rend1^2 + onoise_total_r.xupper.rend2^2 + onoise_total_r.xlower.rend1^2 + onoise_total_r.xlower.rend2^2
+let kit_heads = 0
+foreach unit upper_1 upper_2 upper_3 upper_4 upper_5 upper_6 upper_7 upper_8 lower_1 lower_2 lower_3 lower_4 lower_5 lower_6 lower_7 lower_8
+  let kit_heads = kit_heads + onoise_total_r.xr$unit.rend1^2 + onoise_total_r.xr$unit.rend2^2
+end
 let bodies = onoise_total_rnoise_upper^2 + onoise_total_rnoise_lower^2
 let divider_share_pct = 100*(kit_heads + bodies)/onoise_total^2
 let kit_heads_share_pct = 100*kit_heads/onoise_total^2

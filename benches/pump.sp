@@ -34,10 +34,13 @@ c_phi_pump_route phi_pump 0 20f
 
 * WELL
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
-.ic v(vbb)={vstart}
+* The divider starts where vref and vbb put it. Left to the operating point, the
+* res_xhigh_po units can settle at thousands of volts and drive vbb positive.
+.ic v(vbb)={vstart} v(xcore.x_detector.tap)={(1.2 + vstart) / 2} v(xcore.x_detector.divider_top)=1.2
 
 .control
 save v(vbb) v(xcore.x_pump.n3) v(xcore.x_pump.clamp_gate) v(xcore.x_pump.pass_gate) v(phi_pass)
+save v(phi_pump) v(vcc) v(xclock.pullup_gate) v(xclock.pulldown_gate)
 tran 0.1n 130n
 
 * N3 EXCURSIONS
@@ -49,6 +52,26 @@ meas tran n3_above_well_v max v(xcore.x_pump.n3) from=20n to=130n
 let pass_boost = v(xcore.x_pump.pass_gate) - v(vbb)
 meas tran clamp_gate_low_v min v(xcore.x_pump.clamp_gate) from=100n to=125n
 meas tran pass_gate_high_v max pass_boost from=100n to=125n
+
+* PUMP DRIVER STRESS
+* The top plate floats at both switch-overs and is kicked beyond the rails, so the
+* output pair is 5 V devices. Largest of gate to drain, drain to source and gate to
+* source over both devices.
+let pullup_gd = abs(v(phi_pump) - v(xclock.pullup_gate))
+let pullup_ds = abs(v(vcc) - v(phi_pump))
+let pullup_gs = abs(v(vcc) - v(xclock.pullup_gate))
+let pulldown_gd = abs(v(phi_pump) - v(xclock.pulldown_gate))
+let pulldown_ds = abs(v(phi_pump))
+let pulldown_gs = abs(v(xclock.pulldown_gate))
+let pullup_pair = (pullup_gd + pullup_ds + abs(pullup_gd - pullup_ds))/2
+let pullup_most = (pullup_pair + pullup_gs + abs(pullup_pair - pullup_gs))/2
+let pulldown_pair = (pulldown_gd + pulldown_ds + abs(pulldown_gd - pulldown_ds))/2
+let pulldown_most = (pulldown_pair + pulldown_gs + abs(pulldown_pair - pulldown_gs))/2
+let driver_most = (pullup_most + pulldown_most + abs(pullup_most - pulldown_most))/2
+meas tran driver_stress_v max driver_most from=20n to=130n
+let above_rail = v(phi_pump) - v(vcc)
+meas tran phi_pump_over_v max above_rail from=20n to=130n
+meas tran phi_pump_low_v min v(phi_pump) from=20n to=130n
 
 * LIFT AT PASS TURN-ON
 meas tran pass_on when v(phi_pass)=vdd_cs/2 rise=4

@@ -146,3 +146,67 @@ Testbench measurement faults
 - The regulation bench first named the blocks' supply currents through
   .probe. ngspice names such currents only for top-level instances and wrote
   no raw file, so each block now has its own 0 V sense source in the bench.
+
+Late gate boosts on the drawn core
+----------------------------------
+
+The first drawing of vbb_core missed both N3 rows badly. From vbb = 0 V at tt
+N3 went 0.75 V below vbb and 1.02 V above the clamp well (pump bench,
+signoff/bias_pump.toml, extracted), against 0.21 and 0.35 V on the schematic.
+After phi_clamp fell the clamp gate was boosted about 2 ns later than on the
+schematic, and the pass gate about 3 ns late after phi_pass, so N3 moved with
+its clamp or pass device still off. The row router took every net used on
+both sides of a transistor row to a riser past the row's end, which put 30 to
+37 fF on each delay net of the gate-order logic. Those nets had no estimate in
+the schematic, and their 0.42/0.3 um stages added 0.6 to 0.8 ns, where the
+schematic's margin over the pump driver was only 0.22 ns. N3 itself carried
+167 fF against a 10 fF estimate.
+
+Fix: the gate-order logic is drawn as a compact row with each riser over its
+own net and the device list ordered by net. Each delay pair is now L = 0.15
+and strong only on the edge that delays the boost, and the gates and drivers
+are wider. Every pump net carries a wire-load estimate taken from the
+extraction, coupling included, and agrees with it within 5%. The boosts now
+lead the pump driver by about 0.3 ns at ss_cold.
+
+Bus coupling into the floating top plate
+----------------------------------------
+
+With the capacitor bottom-plate buses at 1.2 um pitch, phi_pump coupled 10 to
+13 fF into the drive buses while it floated, and N3 was kicked higher on the
+drawn core than on the schematic. The buses are now 2.5 um apart (5 to 6 fF)
+and the output columns 3 um apart.
+
+Oxide stress on the pump driver
+-------------------------------
+
+While the top plate floats, phi_pump is kicked beyond both rails at the
+switch-overs (2.36 V at ff_hot and -0.18 V on the first schematic), and the
+driver's 1.8 V output pair saw up to 2.25 V. The pair is now g5v0d10v5
+(54/0.5 PMOS, 14/0.5 NMOS), and the pump bench's row pump_driver_stress holds
+the largest voltage across either device at every corner.
+
+Half period at ss_cold
+----------------------
+
+The clock driver's longer half period was 10.13 ns at ss_cold, because the
+1.8 V pull-up took 6.35 ns to lift phi_pump. The 54 um 5 V pull-up, turned on
+softly over about 0.4 ns so that N3 is not kicked, rises in 5.26 ns and gives
+a 9.15 ns half period (clock bench, ss_cold).
+
+Clamp-gate restore after the first strokes
+------------------------------------------
+
+Once coupling was estimated, N3 peaked 0.42 V above its well at sf_cold on
+the schematic. The 4 um clamp-gate restore left the gate up to 0.27 V above
+ground over the first strokes from vbb = 0 V, and the kicks stacked on it.
+The restore is now 8 um wide, and the worst peak is 0.384 V on the schematic
+and 0.372 V on the drawn core (ff_hot, from 0 V).
+
+False operating point of the divider in the pump bench
+------------------------------------------------------
+
+At vstart = -1.2 V the res_xhigh_po divider settled at thousands of volts in
+the pump bench's operating point (fs_cold extracted, ss_cold schematic), so
+vref sagged to 0.72 V and vbb went to +1 V. The bench now sets the tap and the
+top of the divider with .ic.

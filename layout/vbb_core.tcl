@@ -228,6 +228,90 @@ proc pack_tracks {spans} {
     return $chosen
 }
 
+# TRACKS
+# Stubs of a placed row go up or down to metal3 tracks, and nets on both
+# sides join through metal4 risers. Returns {net {above|below {y x1 x2 width}}}.
+proc route_row {above below risers option y0 ceiling} {
+    set tracks [dict create]
+    foreach side {above below} {
+        set spans [dict create]
+        foreach stub [set $side] {
+            lassign $stub x y net
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] xmin xmax
+                dict set spans $net [list [expr {min($xmin, $x)}] [expr {max($xmax, $x)}]]
+            } else {
+                dict set spans $net [list $x $x]
+            }
+        }
+        dict for {net xr} $risers {
+            lassign [dict get $spans $net] xmin xmax
+            dict set spans $net [list [expr {min($xmin, $xr)}] [expr {max($xmax, $xr)}]]
+        }
+        foreach {net xr} [dict get $option reach] {
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] xmin xmax
+                dict set spans $net [list [expr {min($xmin, $xr)}] [expr {max($xmax, $xr)}]]
+            }
+        }
+        set index [pack_tracks $spans]
+        set widths {}
+        dict for {net level} $index {
+            set width [expr {$net in [dict get $option wide] ? 2 * [dict get $option width] : [dict get $option width]}]
+            while {[llength $widths] <= $level} {lappend widths 0}
+            lset widths $level [expr {max([lindex $widths $level], $width)}]
+        }
+        set offsets {}
+        set offset 0.8
+        foreach width $widths {
+            lappend offsets [expr {$offset + $width / 2.0}]
+            set offset [expr {$offset + $width + [dict get $option space]}]
+        }
+        dict for {net span} $spans {
+            set level [dict get $index $net]
+            if {$side eq "above"} {
+                set y [expr {$ceiling + [lindex $offsets $level]}]
+            } else {
+                set y [expr {$y0 - [lindex $offsets $level]}]
+            }
+            lassign $span xmin xmax
+            hwire metal3 $y $xmin $xmax [lindex $widths $level]
+            dict set tracks $net $side [list $y $xmin $xmax [lindex $widths $level]]
+        }
+    }
+
+    foreach stub $above {
+        lassign $stub x y net kind sy1 sy2
+        set ytrack [lindex [dict get $tracks $net above] 0]
+        if {$kind eq "ring"} {
+            via locali metal1 $x $y v
+            via metal1 metal2 $x $y v
+        } elseif {[dict get $option column] && $sy2 - $sy1 > 0.6} {
+            via_area metal1 metal2 [expr {$x - 0.13}] [expr {$sy1 + 0.05}] [expr {$x + 0.13}] [expr {$sy2 - 0.05}]
+            set y [expr {$sy2 - 0.2}]
+        } else {
+            via metal1 metal2 $x $y v
+        }
+        vwire metal2 $x $y $ytrack [dict get $option stub]
+        via metal2 metal3 $x $ytrack v
+    }
+    foreach stub $below {
+        lassign $stub x y net
+        set ytrack [lindex [dict get $tracks $net below] 0]
+        vwire metal1 $x $y $ytrack 0.23
+        via metal1 metal2 $x $ytrack v
+        via metal2 metal3 $x $ytrack v
+    }
+    dict for {net xr} $risers {
+        set yup [lindex [dict get $tracks $net above] 0]
+        set ydown [lindex [dict get $tracks $net below] 0]
+        vwire metal4 $xr $ydown $yup 0.3
+        via metal3 metal4 $xr $yup
+        via metal3 metal4 $xr $ydown
+    }
+    return $tracks
+}
+
 proc row {x0 y0 spec args} {
     global geometry placed row_defaults
     set option [dict merge $row_defaults $args]
@@ -294,6 +378,511 @@ proc row {x0 y0 spec args} {
         }
     }
 
+    set tracks [route_row $above $below $risers $option $y0 $ceiling]
+    dict set tracks {} extent [list $x0 $right $riser_x $y0 $ceiling]
+    return $tracks
+}
+
+# end of a track: {y x1 x2 width}
+proc track {tracks net side} {
+    return [dict get $tracks $net $side]
+}
+
+# RINGS AND WELLS
+
+# tap ring on a centre line box, with contacts along each side
+proc tap_ring {diffusion contact x1 y1 x2 y2 {width 0.29}} {
+    set half [expr {$width / 2.0}]
+    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect $diffusion [expr {$a1 - $half}] [expr {$b1 - $half}] [expr {$a2 + $half}] [expr {$b2 + $half}]
+        rect locali [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
+    }
+    rect $contact [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
+    rect $contact [expr {$x1 + 0.4}] [expr {$y2 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]
+    rect $contact [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
+    rect $contact [expr {$x2 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
+}
+
+# deep n-well with its n-well ring and n+ taps; the box is the deep n-well
+proc deep_well {x1 y1 x2 y2} {
+    rect dnwell $x1 $y1 $x2 $y2
+    set outer 0.4
+    set inner 1.03
+    rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y1 + $inner}]
+    rect nwell [expr {$x1 - $outer}] [expr {$y2 - $inner}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+    rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x1 + $inner}] [expr {$y2 + $outer}]
+    rect nwell [expr {$x2 - $inner}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+    tap_ring mvnsubdiff mvnsubdiffcont [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+}
+
+# SETUP
+set top vbb_core
+load $top
+snap internal
+box values 0 0 0 0
+
+# PUMP SIZES
+# {name generator W L nf drain gate source body}, as in the pump stage schematic
+set island_devices {
+    {XMpark nfet_g5v0d10v5 10 0.5 1 vss park_hv vbb_park vbb}
+    {XMpass nfet_g5v0d10v5 40 0.5 4 n3 pass_gate vbb vbb}
+    {XMpass_restore nfet_g5v0d10v5 2 0.5 1 pass_gate pass_gate_b vbb vbb}
+    {XMpass_restore_b nfet_g5v0d10v5 2 0.5 1 pass_gate_b pass_gate vbb vbb}
+}
+set clamp_devices {
+    {XMclamp pfet_g5v0d10v5 72 0.5 6 n3 clamp_gate vss vss}
+    {XMclamp_restore pfet_g5v0d10v5 8 0.5 1 clamp_gate clamp_gate_b vss vss}
+    {XMclamp_restore_b pfet_g5v0d10v5 4 0.5 1 clamp_gate_b clamp_gate vss vss}
+}
+# Ordered so that every inner net stays within a few devices: each delay pair
+# sits between the gates it feeds, and each driver beside its gate.
+set gate_order_devices {
+    {XMpass_nor_na nfet_01v8 1 0.15 1 pass_drive_b phi_pass vss vss}
+    {XMpass_nor_nb nfet_01v8 0.5 0.15 1 pass_drive_b pass_delay vss vss}
+    {XMpass_nor_pb pfet_01v8 2 0.15 1 pass_drive_b pass_delay pass_nor_mid vcc}
+    {XMpass_nor_pa pfet_01v8 2 0.15 1 pass_nor_mid phi_pass vcc vcc}
+    {XMpass_delay2_p pfet_01v8 2 0.15 1 pass_delay pass_delay_b vcc vcc}
+    {XMpass_delay1_p pfet_01v8 0.84 0.15 1 pass_delay_b phi_pass vcc vcc}
+    {XMpass_delay1_n nfet_01v8 1 0.15 1 pass_delay_b phi_pass vss vss}
+    {XMpass_delay2_n nfet_01v8 0.42 0.15 1 pass_delay pass_delay_b vss vss}
+    {XMpass_nand_nb nfet_01v8 3 0.15 1 pass_nand_mid pass_delay vss vss}
+    {XMpass_nand_na nfet_01v8 3 0.15 1 pass_drive_n phi_pass pass_nand_mid vss}
+    {XMpass_nand_pb pfet_01v8 1 0.15 1 pass_drive_n pass_delay vcc vcc}
+    {XMpass_nand_pa pfet_01v8 1 0.15 1 pass_drive_n phi_pass vcc vcc}
+    {XMpass_drive_p pfet_01v8 12 0.15 2 pass_drive pass_drive_n vcc vcc}
+    {XMpass_drive_n nfet_01v8 3 0.15 2 pass_drive pass_drive_n vss vss}
+    {XMclamp_nand_na nfet_01v8 1 0.15 1 clamp_drive_b phi_clamp clamp_nand_mid vss}
+    {XMclamp_nand_nb nfet_01v8 1 0.15 1 clamp_nand_mid clamp_delay vss vss}
+    {XMclamp_nand_pa pfet_01v8 2 0.15 1 clamp_drive_b phi_clamp vcc vcc}
+    {XMclamp_nand_pb pfet_01v8 1 0.15 1 clamp_drive_b clamp_delay vcc vcc}
+    {XMclamp_delay2_p pfet_01v8 0.84 0.15 1 clamp_delay clamp_delay_b vcc vcc}
+    {XMclamp_delay1_p pfet_01v8 1.26 0.15 1 clamp_delay_b phi_clamp vcc vcc}
+    {XMclamp_delay1_n nfet_01v8 0.42 0.15 1 clamp_delay_b phi_clamp vss vss}
+    {XMclamp_delay2_n nfet_01v8 1 0.15 1 clamp_delay clamp_delay_b vss vss}
+    {XMclamp_nor_nb nfet_01v8 1 0.15 1 clamp_drive_n clamp_delay vss vss}
+    {XMclamp_nor_na nfet_01v8 1 0.15 1 clamp_drive_n phi_clamp vss vss}
+    {XMclamp_nor_pb pfet_01v8 6 0.15 1 clamp_drive_n clamp_delay clamp_nor_mid vcc}
+    {XMclamp_nor_pa pfet_01v8 6 0.15 1 clamp_nor_mid phi_clamp vcc vcc}
+    {XMclamp_drive_p pfet_01v8 8 0.15 2 clamp_drive clamp_drive_n vcc vcc}
+    {XMclamp_drive_n nfet_01v8 8 0.15 2 clamp_drive clamp_drive_n vss vss}
+}
+# {name W L top bottom}; the top plate is the first terminal in the netlist
+set pump_capacitors {
+    {XCpass_gate_b 7 7 pass_gate_b pass_drive_b}
+    {XCpass_gate 17 17 pass_gate pass_drive}
+    {XCpump 35 35 n3 phi_pump}
+    {XCclamp_gate 24 24 clamp_gate clamp_drive}
+    {XCclamp_gate_b 7 7 clamp_gate_b clamp_drive_b}
+}
+set hv_row {neighbour 1.0 column 1 stub 0.4 width 0.5 well 0.5 wide {n3 vbb vss vbb_park}}
+set mim_gap 3.0
+
+# CAPACITOR PLAN
+# Left edges along the row, with Cp starting over the island so that it can
+# reach the n3 tracks of both the pass device and the clamp.
+set mim_left [dict create]
+set cp_left 2.0
+set x $cp_left
+foreach entry [lrange $pump_capacitors 2 end] {
+    dict set mim_left [lindex $entry 0] $x
+    set x [expr {$x + [lindex $entry 1] + $mim_gap + 1.7}]
+}
+set x $cp_left
+foreach entry [lreverse [lrange $pump_capacitors 0 1]] {
+    set x [expr {$x - [lindex $entry 1] - $mim_gap - 1.7}]
+    dict set mim_left [lindex $entry 0] $x
+}
+# where a top plate drops to its transistor row
+proc mim_drop {name} {
+    global mim_left
+    return [expr {[dict get $mim_left $name] + 2.5}]
+}
+
+# PUMP ISLAND
+set island [row 0 0 $island_devices {*}$hv_row reach [list \
+    pass_gate [mim_drop XCpass_gate] pass_gate_b [mim_drop XCpass_gate_b] \
+    vss -4.0 vbb -6.5 vbb_park -8.0 park_hv -12.0]]
+lassign [dict get $island {} extent] island_left island_right island_risers island_bottom island_top
+set dnw [list [expr {$island_left - 2.2}] [expr {$island_bottom - 2.2}] [expr {$island_right + 2.2}] [expr {$island_top + 2.2}]]
+deep_well {*}$dnw
+lassign $dnw dx1 dy1 dx2 dy2
+set island_ring [list [expr {$dx1 - 1.8}] [expr {$dy1 - 1.8}] [expr {$dx2 + 1.8}] [expr {$dy2 + 1.8}]]
+tap_ring mvpsubdiff mvpsubdiffcont {*}$island_ring
+
+# CLAMP
+set clamp_x [expr {[lindex $island_ring 2] + 4.0}]
+set clamp [row $clamp_x 0 $clamp_devices {*}$hv_row reach [list \
+    clamp_gate [mim_drop XCclamp_gate] clamp_gate_b [mim_drop XCclamp_gate_b] \
+    vss [expr {$clamp_x - 1.0}]]]
+lassign [dict get $clamp {} extent] clamp_left clamp_right clamp_risers
+
+# GATE-ORDER LOGIC
+# As row, except that a net on both sides rises over the middle of its own
+# stubs instead of past the row's end. Risers at the end had put 30 to 37 fF
+# on each delay net.
+proc compact_row {x0 y0 spec args} {
+    global geometry placed row_defaults
+    set option [dict merge $row_defaults $args]
+    set above {}
+    set below {}
+    set previous {}
+    set groups {}
+    set right $x0
+    set ceiling $y0
+    foreach entry $spec {
+        lassign $entry name generator width length fingers drain gate source body
+        for {set finger 1} {$finger <= $fingers} {incr finger} {
+            set instance [expr {$fingers > 1 ? "${name}_$finger" : $name}]
+            set cell [make_cell $generator w [expr {$width / double($fingers)}] l $length nf 1 topc 0]
+            lassign [dict get $geometry($cell) bbox] bx1 by1 bx2 by2
+            set key "$generator $body"
+            if {$previous eq $key} {
+                set x [expr {$right + [dict get $option neighbour] - $bx1}]
+            } elseif {$previous eq {}} {
+                set x [expr {$x0 - $bx1}]
+            } else {
+                set x [expr {$right + [dict get $option gap] - $bx1}]
+            }
+            set y [expr {$y0 - $by1}]
+            place $instance $cell $x $y
+            if {$previous ne $key} {
+                lappend groups [list $generator [expr {$x + $bx1}] [expr {$x + $bx2}] [expr {$y + $by2}]]
+            } else {
+                lset groups end 2 [expr {$x + $bx2}]
+                lset groups end 3 [expr {max([lindex $groups end 3], $y + $by2)}]
+            }
+            set right [expr {$x + $bx2}]
+            set previous $key
+            set ceiling [expr {max($ceiling, $y + $by2)}]
+
+            foreach k {0 1} net [list $drain $source] {
+                lassign [lindex [contacts $instance sd] $k] sx1 sy1 sx2 sy2
+                lappend above [list [expr {($sx1 + $sx2) / 2.0}] [expr {($sy1 + $sy2) / 2.0}] $net sd $sy1 $sy2]
+            }
+            lappend above [list [expr {$x + $bx1}] [expr {$y + $by2}] $body ring]
+            lassign [centre [lindex [gate_pads $instance bottom] 0]] gx gy
+            lappend below [list $gx $gy $gate gate]
+        }
+    }
+
+    # one n-well over each group of p-channel neighbours
+    foreach group $groups {
+        lassign $group generator gx1 gx2 gy2
+        if {[string match pfet* $generator]} {
+            set margin [dict get $option well]
+            rect nwell [expr {$gx1 - $margin}] [expr {$y0 - $margin}] [expr {$gx2 + $margin}] [expr {$gy2 + $margin}]
+        }
+    }
+
+    # risers for nets on both sides, each over the middle of its own stubs
+    set upper_nets [lsort -unique [lmap stub $above {lindex $stub 2}]]
+    set lower_nets [lsort -unique [lmap stub $below {lindex $stub 2}]]
+    set wanted {}
+    foreach net $upper_nets {
+        if {$net ni $lower_nets} continue
+        set xs [lmap stub [concat $above $below] {
+            if {[lindex $stub 2] ne $net} continue
+            lindex $stub 0
+        }]
+        lappend wanted [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+    }
+    set risers [dict create]
+    set last -1e9
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net x
+        set x [expr {max($x, $last + 1.0)}]
+        dict set risers $net $x
+        set last $x
+    }
+    set riser_x [expr {max($right, $last) + 1.5}]
+
+    set tracks [route_row $above $below $risers $option $y0 $ceiling]
+    dict set tracks {} extent [list $x0 $right $riser_x $y0 $ceiling]
+    return $tracks
+}
+
+# width of a row as row and compact_row place it
+proc row_width {spec args} {
+    global geometry row_defaults
+    set option [dict merge $row_defaults $args]
+    set right 0.0
+    set previous {}
+    foreach entry $spec {
+        lassign $entry name generator width length fingers drain gate source body
+        for {set finger 1} {$finger <= $fingers} {incr finger} {
+            set cell [make_cell $generator w [expr {$width / double($fingers)}] l $length nf 1 topc 0]
+            lassign [dict get $geometry($cell) bbox] bx1 by1 bx2 by2
+            set key "$generator $body"
+            if {$previous eq {}} {
+                set right [expr {$bx2 - $bx1}]
+            } elseif {$previous eq $key} {
+                set right [expr {$right + [dict get $option neighbour] + $bx2 - $bx1}]
+            } else {
+                set right [expr {$right + [dict get $option gap] + $bx2 - $bx1}]
+            }
+            set previous $key
+        }
+    }
+    return $right
+}
+
+set logic_x [expr {[dict get $mim_left XCclamp_gate_b] + 7.0 + 6.0}]
+set outputs {pass_drive_b pass_drive clamp_drive clamp_drive_b}
+set output_x [dict create]
+set x [expr {$logic_x + [row_width $gate_order_devices] + 3.0}]
+foreach net $outputs {
+    dict set output_x $net $x
+    set x [expr {$x + 3.0}]
+}
+set logic [compact_row $logic_x 0 $gate_order_devices reach [concat [dict get $output_x] \
+    [list vss [expr {$logic_x - 1.0}] vcc [expr {$logic_x - 2.5}]]]]
+lassign [dict get $logic {} extent] logic_left logic_right logic_risers
+if {$logic_risers > [dict get $output_x pass_drive_b] - 1.0} {
+    error "gate-order outputs overlap the row's risers: move output_x past $logic_risers"
+}
+
+# PUMP CAPACITORS
+set row_top 0
+foreach rows [list $island $clamp $logic] {
+    dict for {net sides} $rows {
+        if {[dict exists $sides above]} {
+            lassign [dict get $sides above] y x1 x2 width
+            set row_top [expr {max($row_top, $y + $width / 2.0)}]
+        }
+    }
+}
+# Buses 2.5 um apart: at 1.2 um the floating phi_pump and the drive buses beside it
+# coupled 10 to 20 fF, which kicked n3 at every switch-over.
+set bus_pitch 2.5
+set mim_bottom [expr {$row_top + 4.2 + [llength $pump_capacitors] * $bus_pitch}]
+set count [llength $pump_capacitors]
+set index 0
+foreach entry $pump_capacitors {
+    lassign $entry name width length top_net bottom_net
+    set cell [make_cell cap_mim_m3_1 w $width l $length wmax 40 lmax 40]
+    lassign [lindex [dict get $geometry($cell) mimtop] 0] cx1 cy1
+    set left [dict get $mim_left $name]
+    place $name $cell [expr {$left - ($cx1 - 0.2)}] [expr {$mim_bottom - ($cy1 - 0.2)}]
+
+    # bottom plate down to its bus; the leftmost plate takes the lowest bus
+    set bus_y [expr {$mim_bottom - 2.0 - ($count - 1 - $index) * $bus_pitch}]
+    set bus_x [expr {$left + 1.0}]
+    rect metal3 [expr {$bus_x - 0.5}] [expr {$mim_bottom - 0.1}] [expr {$bus_x + 0.5}] $bus_y
+    if {$bottom_net eq "phi_pump"} {
+        set bus_end [expr {[dict get $output_x clamp_drive_b] + 3.0}]
+        hwire metal3 $bus_y $bus_x $bus_end 0.6
+        port_label phi_pump metal3 $bus_end $bus_y
+    } else {
+        set bus_end [dict get $output_x $bottom_net]
+        hwire metal3 $bus_y $bus_x $bus_end 0.6
+        lassign [track $logic $bottom_net above] ytrack
+        vwire metal4 $bus_end $bus_y $ytrack 0.6
+        via metal3 metal4 $bus_end $bus_y
+        via metal3 metal4 $bus_end $ytrack
+    }
+    incr index
+}
+
+# top plates down to the transistor rows
+proc plate_drop {x top rows net} {
+    global mim_bottom
+    lassign [track $rows $net above] ytrack
+    vwire metal4 $x [expr {$mim_bottom + 1.0}] $ytrack [expr {$net eq "n3" ? 1.0 : 0.6}]
+    via metal3 metal4 $x $ytrack
+}
+plate_drop [mim_drop XCpass_gate_b] $mim_bottom $island pass_gate_b
+plate_drop [mim_drop XCpass_gate] $mim_bottom $island pass_gate
+plate_drop [mim_drop XCclamp_gate] $mim_bottom $clamp clamp_gate
+plate_drop [mim_drop XCclamp_gate_b] $mim_bottom $clamp clamp_gate_b
+lassign [track $island n3 above] y x1 x2
+plate_drop [expr {($x1 + $x2) / 2.0}] $mim_bottom $island n3
+lassign [track $clamp n3 above] y x1 x2
+plate_drop [expr {min(($x1 + $x2) / 2.0, $cp_left + 34.0)}] $mim_bottom $clamp n3
+
+# DETECTOR SIZES
+# Each divider half is eight equal units, upper and lower interleaved in one
+# row between two dummies, as in the level detector schematic.
+set unit_length 101.535
+set unit_pitch 3.0
+set divider_order {dummy u1 l1 u2 l2 u3 l3 u4 l4 u5 l5 u6 l6 u7 l7 u8 l8 dummy}
+set divider_capacitors {
+    {XClower 36.5 36.5 tap vbb}
+    {XCupper 36 36 tap divider_top}
+}
+set shifter_devices {
+    {XMshift_park_n nfet_g5v0d10v5 0.42 4 1 park_hv run_hv vbb vbb}
+    {XMshift_run_n nfet_g5v0d10v5 0.42 4 1 run_hv park_hv vbb vbb}
+}
+set switch_devices {
+    {XMshift_park_p pfet_g5v0d10v5 4 0.5 1 park_hv run vcc vcc}
+    {XMshift_run_p pfet_g5v0d10v5 4 0.5 1 run_hv park vcc vcc}
+    {XMdivider_switch pfet_g5v0d10v5 8 0.5 1 divider_top park_hv vref vcc}
+}
+# Matched pairs are common-centroid between shorted dummies. The input pair
+# is split into two units a side; single-unit pairs mirror about the centre.
+# Each stage has its own row, ordered so that the nets joining neighbouring
+# rows sit over each other.
+set input_unit 4
+set comparator_input_devices [list \
+    {XMtail_1 pfet_01v8 4 4 1 tail bias_p vcc vcc} \
+    [list XMin_dummy_1 pfet_01v8 $input_unit 1 1 tail tail tail tail] \
+    [list XMin_tap_1 pfet_01v8 $input_unit 1 1 left tap tail tail] \
+    [list XMin_ref_1 pfet_01v8 $input_unit 1 1 right vss tail tail] \
+    [list XMin_ref_2 pfet_01v8 $input_unit 1 1 right vss tail tail] \
+    [list XMin_tap_2 pfet_01v8 $input_unit 1 1 left tap tail tail] \
+    [list XMin_dummy_2 pfet_01v8 $input_unit 1 1 tail tail tail tail] \
+    {XMtail_2 pfet_01v8 4 4 1 tail bias_p vcc vcc} \
+]
+set comparator_n_devices {
+    {XMout_mirror_n nfet_01v8 6.72 0.5 1 out_mirror out_mirror vss vss}
+    {XMgain_left nfet_01v8 5.04 0.5 1 pleft left vss vss}
+    {XMload_dummy_1 nfet_01v8 1.26 1 1 vss vss vss vss}
+    {XMload_left nfet_01v8 1.26 1 1 left left vss vss}
+    {XMcross_left nfet_01v8 0.42 1 1 left right vss vss}
+    {XMcross_right nfet_01v8 0.42 1 1 right left vss vss}
+    {XMload_right nfet_01v8 1.26 1 1 right right vss vss}
+    {XMload_dummy_2 nfet_01v8 1.26 1 1 vss vss vss vss}
+    {XMgain_right nfet_01v8 5.04 0.5 1 pright right vss vss}
+    {XMout_n nfet_01v8 6.72 0.5 1 out out_mirror vss vss}
+}
+set comparator_gain_devices {
+    {XMhyst_source_left pfet_01v8 1.68 9 1 hyst_left bias_p vcc vcc}
+    {XMhyst_switch_left pfet_01v8 0.42 0.15 1 pleft sense hyst_left vcc}
+    {XMout_mirror_p pfet_01v8_lvt 9.408 0.35 1 out_mirror pleft vcc vcc}
+    {XMgain_dummy_1 pfet_01v8_lvt 4.704 0.35 1 vcc vcc vcc vcc}
+    {XMgain_load_left pfet_01v8_lvt 4.704 0.35 1 pleft pleft vcc vcc}
+    {XMgain_cross_left pfet_01v8_lvt 2.352 0.35 1 pleft pright vcc vcc}
+    {XMgain_cross_right pfet_01v8_lvt 2.352 0.35 1 pright pleft vcc vcc}
+    {XMgain_load_right pfet_01v8_lvt 4.704 0.35 1 pright pright vcc vcc}
+    {XMgain_dummy_2 pfet_01v8_lvt 4.704 0.35 1 vcc vcc vcc vcc}
+    {XMout_p pfet_01v8_lvt 9.408 0.35 1 out pright vcc vcc}
+    {XMhyst_switch_right pfet_01v8 0.42 0.15 1 pright sense_b hyst_right vcc}
+    {XMhyst_source_right pfet_01v8 1.68 9 1 hyst_right bias_p vcc vcc}
+}
+set control_devices {
+    {XMpd_inv_n nfet_01v8 0.42 0.15 1 pd_b pd vss vss}
+    {XMpark_nand_na nfet_01v8 0.84 0.15 1 park en nand_mid vss}
+    {XMpark_nand_nb nfet_01v8 0.84 0.15 1 nand_mid pd_b nand_low vss}
+    {XMpark_nand_nc nfet_01v8 0.84 0.15 1 nand_low bias_ok vss vss}
+    {XMrun_inv_n nfet_01v8 0.42 0.15 1 run park vss vss}
+    {XMsense_n nfet_01v8 0.42 0.15 1 sense out vss vss}
+    {XMsense_b_n nfet_01v8 0.42 0.15 1 sense_b sense vss vss}
+    {XMreq_nor_na nfet_01v8 0.42 0.15 1 pump_req sense vss vss}
+    {XMreq_nor_nb nfet_01v8 0.42 0.15 1 pump_req park vss vss}
+    {XMpd_inv_p pfet_01v8 0.84 0.15 1 pd_b pd vcc vcc}
+    {XMpark_nand_pa pfet_01v8 0.84 0.15 1 park en vcc vcc}
+    {XMpark_nand_pb pfet_01v8 0.84 0.15 1 park pd_b vcc vcc}
+    {XMpark_nand_pc pfet_01v8 0.42 4 1 park bias_ok vcc vcc}
+    {XMrun_inv_p pfet_01v8 0.84 0.15 1 run park vcc vcc}
+    {XMsense_p pfet_01v8 0.84 0.15 1 sense out vcc vcc}
+    {XMsense_b_p pfet_01v8 0.42 0.15 1 sense_b sense vcc vcc}
+    {XMreq_nor_pb pfet_01v8 0.84 0.15 1 nor_mid park vcc vcc}
+    {XMreq_nor_pa pfet_01v8 0.84 0.15 1 pump_req sense nor_mid vcc}
+    {XMbias_sense pfet_01v8 4 4 1 bias_ok bias_p vcc vcc}
+    {XMbias_load nfet_01v8 0.42 20 1 bias_ok bias_ok vss vss}
+}
+# rows of the detector, bottom to top, and the nets that leave them
+set detector_rows [list control $control_devices comparator_gain $comparator_gain_devices \
+    comparator_n $comparator_n_devices comparator_input $comparator_input_devices \
+    switch $switch_devices]
+set detector_ports {vref bias_p en pd pump_req}
+
+# The differential tracks get twice the usual space, to cut their coupling.
+set row_options [dict create control {} comparator_gain {space 0.8} comparator_n {space 0.8} \
+    comparator_input {space 0.8} switch $hv_row]
+set linked_nets {left right pleft pright out out_mirror sense sense_b}
+
+# DETECTOR ROW PLACEMENT
+# As compact_row, with two additions for the comparator: a net in "fixed" rises
+# at the x given, which is where its link to the neighbouring rows runs, and
+# every other riser keeps clear of the x values in "avoid".
+proc detector_row {x0 y0 spec args} {
+    global geometry placed row_defaults
+    set option [dict merge $row_defaults {fixed {} avoid {}} $args]
+    set above {}
+    set below {}
+    set previous {}
+    set groups {}
+    set right $x0
+    set ceiling $y0
+    foreach entry $spec {
+        lassign $entry name generator width length fingers drain gate source body
+        for {set finger 1} {$finger <= $fingers} {incr finger} {
+            set instance [expr {$fingers > 1 ? "${name}_$finger" : $name}]
+            set cell [make_cell $generator w [expr {$width / double($fingers)}] l $length nf 1 topc 0]
+            lassign [dict get $geometry($cell) bbox] bx1 by1 bx2 by2
+            set key "$generator $body"
+            if {$previous eq $key} {
+                set x [expr {$right + [dict get $option neighbour] - $bx1}]
+            } elseif {$previous eq {}} {
+                set x [expr {$x0 - $bx1}]
+            } else {
+                set x [expr {$right + [dict get $option gap] - $bx1}]
+            }
+            set y [expr {$y0 - $by1}]
+            place $instance $cell $x $y
+            if {$previous ne $key} {
+                lappend groups [list $generator [expr {$x + $bx1}] [expr {$x + $bx2}] [expr {$y + $by2}]]
+            } else {
+                lset groups end 2 [expr {$x + $bx2}]
+                lset groups end 3 [expr {max([lindex $groups end 3], $y + $by2)}]
+            }
+            set right [expr {$x + $bx2}]
+            set previous $key
+            set ceiling [expr {max($ceiling, $y + $by2)}]
+
+            foreach k {0 1} net [list $drain $source] {
+                lassign [lindex [contacts $instance sd] $k] sx1 sy1 sx2 sy2
+                lappend above [list [expr {($sx1 + $sx2) / 2.0}] [expr {($sy1 + $sy2) / 2.0}] $net sd $sy1 $sy2]
+            }
+            lappend above [list [expr {$x + $bx1}] [expr {$y + $by2}] $body ring]
+            lassign [centre [lindex [gate_pads $instance bottom] 0]] gx gy
+            lappend below [list $gx $gy $gate gate]
+        }
+    }
+
+    foreach group $groups {
+        lassign $group generator gx1 gx2 gy2
+        if {[string match pfet* $generator]} {
+            set margin [dict get $option well]
+            rect nwell [expr {$gx1 - $margin}] [expr {$y0 - $margin}] [expr {$gx2 + $margin}] [expr {$gy2 + $margin}]
+        }
+    }
+
+    # risers: fixed nets at their own x, the rest over the middle of their stubs
+    set fixed [dict get $option fixed]
+    set upper_nets [lsort -unique [lmap stub $above {lindex $stub 2}]]
+    set lower_nets [lsort -unique [lmap stub $below {lindex $stub 2}]]
+    set taken [concat [dict values $fixed] [dict get $option avoid]]
+    set risers [dict create]
+    set wanted {}
+    foreach net $upper_nets {
+        if {$net ni $lower_nets} continue
+        if {[dict exists $fixed $net]} {
+            dict set risers $net [dict get $fixed $net]
+            continue
+        }
+        set xs [lmap stub [concat $above $below] {
+            if {[lindex $stub 2] ne $net} continue
+            lindex $stub 0
+        }]
+        lappend wanted [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+    }
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net x
+        set clear 0
+        while {!$clear} {
+            set clear 1
+            foreach other $taken {
+                if {abs($x - $other) < 1.2} {set x [expr {$other + 1.2}]; set clear 0}
+            }
+        }
+        dict set risers $net $x
+        lappend taken $x
+    }
+    set riser_x [expr {$right + 1.5}]
+    dict for {net xr} $risers {set riser_x [expr {max($riser_x, $xr + 1.5)}]}
+
     set tracks [dict create]
     foreach side {above below} {
         set spans [dict create]
@@ -306,15 +895,16 @@ proc row {x0 y0 spec args} {
                 dict set spans $net [list $x $x]
             }
         }
-        dict for {net xr} $risers {
-            lassign [dict get $spans $net] xmin xmax
-            dict set spans $net [list $xmin [expr {max($xmax, $xr)}]]
-        }
-        foreach {net xr} [dict get $option reach] {
+        foreach {net xr} [concat $risers $fixed [dict get $option reach]] {
             if {[dict exists $spans $net]} {
                 lassign [dict get $spans $net] xmin xmax
                 dict set spans $net [list [expr {min($xmin, $xr)}] [expr {max($xmax, $xr)}]]
             }
+        }
+        # a track short enough to break the metal3 area rule is lengthened
+        dict for {net span} $spans {
+            lassign $span xmin xmax
+            if {$xmax - $xmin < 0.8} {dict set spans $net [list $xmin [expr {$xmin + 0.8}]]}
         }
         set index [pack_tracks $spans]
         set widths {}
@@ -375,286 +965,33 @@ proc row {x0 y0 spec args} {
     return $tracks
 }
 
-# end of a track: {y x1 x2 width}
-proc track {tracks net side} {
-    return [dict get $tracks $net $side]
-}
-
-# RINGS AND WELLS
-
-# tap ring on a centre line box, with contacts along each side
-proc tap_ring {diffusion contact x1 y1 x2 y2 {width 0.29}} {
-    set half [expr {$width / 2.0}]
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $diffusion [expr {$a1 - $half}] [expr {$b1 - $half}] [expr {$a2 + $half}] [expr {$b2 + $half}]
-        rect locali [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
-    }
-    rect $contact [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
-    rect $contact [expr {$x1 + 0.4}] [expr {$y2 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]
-    rect $contact [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
-    rect $contact [expr {$x2 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
-}
-
-# deep n-well with its n-well ring and n+ taps; the box is the deep n-well
-proc deep_well {x1 y1 x2 y2} {
-    rect dnwell $x1 $y1 $x2 $y2
-    set outer 0.4
-    set inner 1.03
-    rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y1 + $inner}]
-    rect nwell [expr {$x1 - $outer}] [expr {$y2 - $inner}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
-    rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x1 + $inner}] [expr {$y2 + $outer}]
-    rect nwell [expr {$x2 - $inner}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
-    tap_ring mvnsubdiff mvnsubdiffcont [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
-}
-
-# SETUP
-set top vbb_core
-load $top
-snap internal
-box values 0 0 0 0
-
-# PUMP SIZES
-# {name generator W L nf drain gate source body}, as in the pump stage schematic
-set island_devices {
-    {XMpark nfet_g5v0d10v5 10 0.5 1 vss park_hv vbb_park vbb}
-    {XMpass nfet_g5v0d10v5 40 0.5 4 n3 pass_gate vbb vbb}
-    {XMpass_restore nfet_g5v0d10v5 2 0.5 1 pass_gate pass_gate_b vbb vbb}
-    {XMpass_restore_b nfet_g5v0d10v5 2 0.5 1 pass_gate_b pass_gate vbb vbb}
-}
-set clamp_devices {
-    {XMclamp pfet_g5v0d10v5 72 0.5 6 n3 clamp_gate vss vss}
-    {XMclamp_restore pfet_g5v0d10v5 4 0.5 1 clamp_gate clamp_gate_b vss vss}
-    {XMclamp_restore_b pfet_g5v0d10v5 4 0.5 1 clamp_gate_b clamp_gate vss vss}
-}
-set gate_order_devices {
-    {XMclamp_delay1_n nfet_01v8 0.42 0.3 1 clamp_delay_b phi_clamp vss vss}
-    {XMclamp_delay2_n nfet_01v8 0.42 0.3 1 clamp_delay clamp_delay_b vss vss}
-    {XMclamp_nor_na nfet_01v8 0.5 0.15 1 clamp_drive_n phi_clamp vss vss}
-    {XMclamp_nor_nb nfet_01v8 0.5 0.15 1 clamp_drive_n clamp_delay vss vss}
-    {XMclamp_drive_n nfet_01v8 4 0.15 2 clamp_drive clamp_drive_n vss vss}
-    {XMclamp_nand_na nfet_01v8 1 0.15 1 clamp_drive_b phi_clamp clamp_nand_mid vss}
-    {XMclamp_nand_nb nfet_01v8 1 0.15 1 clamp_nand_mid clamp_delay vss vss}
-    {XMpass_delay1_n nfet_01v8 0.42 0.3 1 pass_delay_b phi_pass vss vss}
-    {XMpass_delay2_n nfet_01v8 0.42 0.3 1 pass_delay pass_delay_b vss vss}
-    {XMpass_nand_na nfet_01v8 1 0.15 1 pass_drive_n phi_pass pass_nand_mid vss}
-    {XMpass_nand_nb nfet_01v8 1 0.15 1 pass_nand_mid pass_delay vss vss}
-    {XMpass_drive_n nfet_01v8 3 0.15 2 pass_drive pass_drive_n vss vss}
-    {XMpass_nor_na nfet_01v8 0.5 0.15 1 pass_drive_b phi_pass vss vss}
-    {XMpass_nor_nb nfet_01v8 0.5 0.15 1 pass_drive_b pass_delay vss vss}
-    {XMclamp_delay1_p pfet_01v8 0.42 0.3 1 clamp_delay_b phi_clamp vcc vcc}
-    {XMclamp_delay2_p pfet_01v8 0.42 0.3 1 clamp_delay clamp_delay_b vcc vcc}
-    {XMclamp_nor_pa pfet_01v8 2 0.15 1 clamp_nor_mid phi_clamp vcc vcc}
-    {XMclamp_nor_pb pfet_01v8 2 0.15 1 clamp_drive_n clamp_delay clamp_nor_mid vcc}
-    {XMclamp_drive_p pfet_01v8 8 0.15 2 clamp_drive clamp_drive_n vcc vcc}
-    {XMclamp_nand_pa pfet_01v8 1 0.15 1 clamp_drive_b phi_clamp vcc vcc}
-    {XMclamp_nand_pb pfet_01v8 1 0.15 1 clamp_drive_b clamp_delay vcc vcc}
-    {XMpass_delay1_p pfet_01v8 0.42 0.3 1 pass_delay_b phi_pass vcc vcc}
-    {XMpass_delay2_p pfet_01v8 0.42 0.3 1 pass_delay pass_delay_b vcc vcc}
-    {XMpass_nand_pa pfet_01v8 1 0.15 1 pass_drive_n phi_pass vcc vcc}
-    {XMpass_nand_pb pfet_01v8 1 0.15 1 pass_drive_n pass_delay vcc vcc}
-    {XMpass_drive_p pfet_01v8 6 0.15 2 pass_drive pass_drive_n vcc vcc}
-    {XMpass_nor_pa pfet_01v8 2 0.15 1 pass_nor_mid phi_pass vcc vcc}
-    {XMpass_nor_pb pfet_01v8 2 0.15 1 pass_drive_b pass_delay pass_nor_mid vcc}
-}
-# {name W L top bottom}; the top plate is the first terminal in the netlist
-set pump_capacitors {
-    {XCpass_gate_b 7 7 pass_gate_b pass_drive_b}
-    {XCpass_gate 17 17 pass_gate pass_drive}
-    {XCpump 35 35 n3 phi_pump}
-    {XCclamp_gate 24 24 clamp_gate clamp_drive}
-    {XCclamp_gate_b 7 7 clamp_gate_b clamp_drive_b}
-}
-set hv_row {neighbour 1.0 column 1 stub 0.4 width 0.5 well 0.5 wide {n3 vbb vss vbb_park}}
-set mim_gap 3.0
-
-# CAPACITOR PLAN
-# Left edges along the row, with Cp starting over the island so that it can
-# reach the n3 tracks of both the pass device and the clamp.
-set mim_left [dict create]
-set cp_left 2.0
-set x $cp_left
-foreach entry [lrange $pump_capacitors 2 end] {
-    dict set mim_left [lindex $entry 0] $x
-    set x [expr {$x + [lindex $entry 1] + $mim_gap + 1.7}]
-}
-set x $cp_left
-foreach entry [lreverse [lrange $pump_capacitors 0 1]] {
-    set x [expr {$x - [lindex $entry 1] - $mim_gap - 1.7}]
-    dict set mim_left [lindex $entry 0] $x
-}
-# where a top plate drops to its transistor row
-proc mim_drop {name} {
-    global mim_left
-    return [expr {[dict get $mim_left $name] + 2.5}]
-}
-
-# PUMP ISLAND
-set island [row 0 0 $island_devices {*}$hv_row reach [list \
-    pass_gate [mim_drop XCpass_gate] pass_gate_b [mim_drop XCpass_gate_b] \
-    vss -4.0 vbb -6.5 vbb_park -8.0 park_hv -12.0]]
-lassign [dict get $island {} extent] island_left island_right island_risers island_bottom island_top
-set dnw [list [expr {$island_left - 2.2}] [expr {$island_bottom - 2.2}] [expr {$island_right + 2.2}] [expr {$island_top + 2.2}]]
-deep_well {*}$dnw
-lassign $dnw dx1 dy1 dx2 dy2
-set island_ring [list [expr {$dx1 - 1.8}] [expr {$dy1 - 1.8}] [expr {$dx2 + 1.8}] [expr {$dy2 + 1.8}]]
-tap_ring mvpsubdiff mvpsubdiffcont {*}$island_ring
-
-# CLAMP
-set clamp_x [expr {[lindex $island_ring 2] + 4.0}]
-set clamp [row $clamp_x 0 $clamp_devices {*}$hv_row reach [list \
-    clamp_gate [mim_drop XCclamp_gate] clamp_gate_b [mim_drop XCclamp_gate_b] \
-    vss [expr {$clamp_x - 1.0}]]]
-lassign [dict get $clamp {} extent] clamp_left clamp_right clamp_risers
-
-# GATE-ORDER LOGIC
-set logic_x [expr {[dict get $mim_left XCclamp_gate_b] + 7.0 + 6.0}]
-set outputs {pass_drive_b pass_drive clamp_drive clamp_drive_b}
-set output_x [dict create]
-set x [expr {$logic_x + 80.0}]
-foreach net $outputs {
-    dict set output_x $net $x
-    set x [expr {$x + 1.5}]
-}
-set logic [row $logic_x 0 $gate_order_devices reach [concat [dict get $output_x] \
-    [list vss [expr {$logic_x - 1.0}] vcc [expr {$logic_x - 2.5}]]]]
-lassign [dict get $logic {} extent] logic_left logic_right logic_risers
-if {$logic_risers > [dict get $output_x pass_drive_b] - 1.0} {
-    error "gate-order outputs overlap the row's risers: move output_x past $logic_risers"
-}
-
-# PUMP CAPACITORS
-set row_top 0
-foreach rows [list $island $clamp $logic] {
-    dict for {net sides} $rows {
-        if {[dict exists $sides above]} {
-            lassign [dict get $sides above] y x1 x2 width
-            set row_top [expr {max($row_top, $y + $width / 2.0)}]
+# centre of each device as detector_row places it: {name x drain gate source}
+proc row_centres {x0 spec args} {
+    global geometry row_defaults
+    set option [dict merge $row_defaults $args]
+    set right $x0
+    set previous {}
+    set found {}
+    foreach entry $spec {
+        lassign $entry name generator width length fingers drain gate source body
+        for {set finger 1} {$finger <= $fingers} {incr finger} {
+            set cell [make_cell $generator w [expr {$width / double($fingers)}] l $length nf 1 topc 0]
+            lassign [dict get $geometry($cell) bbox] bx1 by1 bx2 by2
+            set key "$generator $body"
+            if {$previous eq $key} {
+                set x [expr {$right + [dict get $option neighbour] - $bx1}]
+            } elseif {$previous eq {}} {
+                set x [expr {$x0 - $bx1}]
+            } else {
+                set x [expr {$right + [dict get $option gap] - $bx1}]
+            }
+            lappend found [list $name [expr {$x + ($bx1 + $bx2) / 2.0}] $drain $gate $source]
+            set right [expr {$x + $bx2}]
+            set previous $key
         }
     }
+    return $found
 }
-set mim_bottom [expr {$row_top + 9.0}]
-set count [llength $pump_capacitors]
-set index 0
-foreach entry $pump_capacitors {
-    lassign $entry name width length top_net bottom_net
-    set cell [make_cell cap_mim_m3_1 w $width l $length wmax 40 lmax 40]
-    lassign [lindex [dict get $geometry($cell) mimtop] 0] cx1 cy1
-    set left [dict get $mim_left $name]
-    place $name $cell [expr {$left - ($cx1 - 0.2)}] [expr {$mim_bottom - ($cy1 - 0.2)}]
-
-    # bottom plate down to its bus; the leftmost plate takes the lowest bus
-    set bus_y [expr {$mim_bottom - 2.0 - ($count - 1 - $index) * 1.2}]
-    set bus_x [expr {$left + 1.0}]
-    rect metal3 [expr {$bus_x - 0.5}] [expr {$mim_bottom - 0.1}] [expr {$bus_x + 0.5}] $bus_y
-    if {$bottom_net eq "phi_pump"} {
-        set bus_end [expr {[dict get $output_x clamp_drive_b] + 3.0}]
-        hwire metal3 $bus_y $bus_x $bus_end 0.6
-        port_label phi_pump metal3 $bus_end $bus_y
-    } else {
-        set bus_end [dict get $output_x $bottom_net]
-        hwire metal3 $bus_y $bus_x $bus_end 0.6
-        lassign [track $logic $bottom_net above] ytrack
-        vwire metal4 $bus_end $bus_y $ytrack 0.6
-        via metal3 metal4 $bus_end $bus_y
-        via metal3 metal4 $bus_end $ytrack
-    }
-    incr index
-}
-
-# top plates down to the transistor rows
-proc plate_drop {x top rows net} {
-    global mim_bottom
-    lassign [track $rows $net above] ytrack
-    vwire metal4 $x [expr {$mim_bottom + 1.0}] $ytrack [expr {$net eq "n3" ? 1.0 : 0.6}]
-    via metal3 metal4 $x $ytrack
-}
-plate_drop [mim_drop XCpass_gate_b] $mim_bottom $island pass_gate_b
-plate_drop [mim_drop XCpass_gate] $mim_bottom $island pass_gate
-plate_drop [mim_drop XCclamp_gate] $mim_bottom $clamp clamp_gate
-plate_drop [mim_drop XCclamp_gate_b] $mim_bottom $clamp clamp_gate_b
-lassign [track $island n3 above] y x1 x2
-plate_drop [expr {($x1 + $x2) / 2.0}] $mim_bottom $island n3
-lassign [track $clamp n3 above] y x1 x2
-plate_drop [expr {min(($x1 + $x2) / 2.0, $cp_left + 34.0)}] $mim_bottom $clamp n3
-
-# DETECTOR SIZES
-# Each divider half is eight equal units, upper and lower interleaved in one
-# row between two dummies, as in the level detector schematic.
-set unit_length 101.535
-set unit_pitch 3.0
-set divider_order {dummy u1 l1 u2 l2 u3 l3 u4 l4 u5 l5 u6 l6 u7 l7 u8 l8 dummy}
-set divider_capacitors {
-    {XClower 36.5 36.5 tap vbb}
-    {XCupper 36 36 tap divider_top}
-}
-set shifter_devices {
-    {XMshift_park_n nfet_g5v0d10v5 0.42 4 1 park_hv run_hv vbb vbb}
-    {XMshift_run_n nfet_g5v0d10v5 0.42 4 1 run_hv park_hv vbb vbb}
-}
-set switch_devices {
-    {XMshift_park_p pfet_g5v0d10v5 4 0.5 1 park_hv run vcc vcc}
-    {XMshift_run_p pfet_g5v0d10v5 4 0.5 1 run_hv park vcc vcc}
-    {XMdivider_switch pfet_g5v0d10v5 8 0.5 1 divider_top park_hv vref vcc}
-}
-# Matched pairs are common-centroid between shorted dummies. The input pair
-# is split into two units a side; single-unit pairs mirror about the centre.
-set input_unit 4
-set comparator_p_devices [list \
-    {XMtail_1 pfet_01v8 4 4 1 tail bias_p vcc vcc} \
-    {XMtail_2 pfet_01v8 4 4 1 tail bias_p vcc vcc} \
-    {XMhyst_source_left pfet_01v8 0.42 9 1 hyst_left bias_p vcc vcc} \
-    {XMhyst_source_right pfet_01v8 0.42 9 1 hyst_right bias_p vcc vcc} \
-    {XMhyst_switch_left pfet_01v8 0.42 0.15 1 pleft sense hyst_left vcc} \
-    {XMhyst_switch_right pfet_01v8 0.42 0.15 1 pright sense_b hyst_right vcc} \
-    [list XMin_dummy_1 pfet_01v8 $input_unit 1 1 tail tail tail tail] \
-    [list XMin_tap_1 pfet_01v8 $input_unit 1 1 left tap tail tail] \
-    [list XMin_ref_1 pfet_01v8 $input_unit 1 1 right vss tail tail] \
-    [list XMin_ref_2 pfet_01v8 $input_unit 1 1 right vss tail tail] \
-    [list XMin_tap_2 pfet_01v8 $input_unit 1 1 left tap tail tail] \
-    [list XMin_dummy_2 pfet_01v8 $input_unit 1 1 tail tail tail tail] \
-    {XMgain_dummy_1 pfet_01v8_lvt 0.84 0.5 1 vcc vcc vcc vcc} \
-    {XMgain_load_left pfet_01v8_lvt 0.84 0.5 1 pleft pleft vcc vcc} \
-    {XMgain_cross_left pfet_01v8_lvt 0.42 0.5 1 pleft pright vcc vcc} \
-    {XMgain_cross_right pfet_01v8_lvt 0.42 0.5 1 pright pleft vcc vcc} \
-    {XMgain_load_right pfet_01v8_lvt 0.84 0.5 1 pright pright vcc vcc} \
-    {XMgain_dummy_2 pfet_01v8_lvt 0.84 0.5 1 vcc vcc vcc vcc} \
-    {XMout_mirror_p pfet_01v8_lvt 1.68 0.5 1 out_mirror pleft vcc vcc} \
-    {XMout_p pfet_01v8_lvt 1.68 0.5 1 out pright vcc vcc} \
-]
-set comparator_n_devices {
-    {XMload_dummy_1 nfet_01v8_lvt 0.7 1 1 vss vss vss vss}
-    {XMload_left nfet_01v8_lvt 0.7 1 1 left left vss vss}
-    {XMcross_left nfet_01v8_lvt 0.525 1 1 left right vss vss}
-    {XMcross_right nfet_01v8_lvt 0.525 1 1 right left vss vss}
-    {XMload_right nfet_01v8_lvt 0.7 1 1 right right vss vss}
-    {XMload_dummy_2 nfet_01v8_lvt 0.7 1 1 vss vss vss vss}
-    {XMgain_left nfet_01v8_lvt 0.7 1 1 pleft left vss vss}
-    {XMgain_right nfet_01v8_lvt 0.7 1 1 pright right vss vss}
-    {XMout_mirror_n nfet_01v8 0.84 0.5 1 out_mirror out_mirror vss vss}
-    {XMout_n nfet_01v8 0.84 0.5 1 out out_mirror vss vss}
-}
-set control_devices {
-    {XMpd_inv_n nfet_01v8 0.42 0.15 1 pd_b pd vss vss}
-    {XMpark_nand_na nfet_01v8 0.84 0.15 1 park en nand_mid vss}
-    {XMpark_nand_nb nfet_01v8 0.84 0.15 1 nand_mid pd_b vss vss}
-    {XMrun_inv_n nfet_01v8 0.42 0.15 1 run park vss vss}
-    {XMsense_n nfet_01v8 0.42 0.15 1 sense out vss vss}
-    {XMsense_b_n nfet_01v8 0.42 0.15 1 sense_b sense vss vss}
-    {XMreq_nor_na nfet_01v8 0.42 0.15 1 pump_req sense vss vss}
-    {XMreq_nor_nb nfet_01v8 0.42 0.15 1 pump_req park vss vss}
-    {XMpd_inv_p pfet_01v8 0.84 0.15 1 pd_b pd vcc vcc}
-    {XMpark_nand_pa pfet_01v8 0.84 0.15 1 park en vcc vcc}
-    {XMpark_nand_pb pfet_01v8 0.84 0.15 1 park pd_b vcc vcc}
-    {XMrun_inv_p pfet_01v8 0.84 0.15 1 run park vcc vcc}
-    {XMsense_p pfet_01v8 0.84 0.15 1 sense out vcc vcc}
-    {XMsense_b_p pfet_01v8 0.42 0.15 1 sense_b sense vcc vcc}
-    {XMreq_nor_pb pfet_01v8 0.84 0.15 1 nor_mid park vcc vcc}
-    {XMreq_nor_pa pfet_01v8 0.84 0.15 1 pump_req sense nor_mid vcc}
-}
-# rows of the detector, bottom to top, and the nets that leave them
-set detector_rows [list control $control_devices comparator_n $comparator_n_devices \
-    comparator_p $comparator_p_devices switch $switch_devices]
-set detector_ports {vref bias_p en pd pump_req}
 
 # DETECTOR FLOOR
 set detector_right [expr {min(-45.0, [dict get $mim_left XCpass_gate_b] - 12.0)}]
@@ -675,14 +1012,13 @@ foreach {name spec} $detector_rows {
     }
 }
 dict for {net names} $seen {
-    if {[llength $names] > 1 && $net ni $column_nets} {lappend column_nets $net}
+    if {[llength $names] > 1 && $net ni $column_nets && $net ni $linked_nets} {lappend column_nets $net}
 }
 set column_pitch 1.2
 set rows_width 0.0
 foreach {name spec} $detector_rows {
-    set width 0.0
-    foreach entry $spec {set width [expr {$width + 3.2 + [lindex $entry 3] * [lindex $entry 4]}]}
-    set rows_width [expr {max($rows_width, $width)}]
+    set last [lindex [row_centres 0 $spec {*}[dict get $row_options $name]] end 1]
+    set rows_width [expr {max($rows_width, $last + 6.0)}]
 }
 set rows_x [expr {$detector_right - $rows_width - 12.0}]
 set columns_left [expr {$rows_x - 2.0 - [llength $column_nets] * $column_pitch}]
@@ -698,6 +1034,41 @@ set detector_left [expr {$array_x - 6.5 - $mim_column - 4.0}]
 set capm_left [expr {$detector_left + 3.0}]
 set top_drop [expr {$detector_left + $mim_column + 2.6}]
 set tap_drop [expr {$detector_left + $mim_column + 3.8}]
+
+
+# COMPARATOR LINKS
+# Each net that joins neighbouring rows runs on one metal4 line, placed over
+# the overlap of its devices in those rows, so no track runs to a column.
+set link_x [dict create]
+foreach net $linked_nets {
+    set lows {}
+    set highs {}
+    foreach {name spec} $detector_rows {
+        set xs {}
+        foreach item [row_centres $rows_x $spec {*}[dict get $row_options $name]] {
+            lassign $item device x drain gate source
+            if {$net in [list $drain $gate $source]} {lappend xs $x}
+        }
+        if {[llength $xs]} {
+            lappend lows [tcl::mathfunc::min {*}$xs]
+            lappend highs [tcl::mathfunc::max {*}$xs]
+        }
+    }
+    dict set link_x $net [expr {([tcl::mathfunc::max {*}$lows] + [tcl::mathfunc::min {*}$highs]) / 2.0}]
+}
+set taken {}
+foreach item [lsort -real -index 1 [lmap {net x} $link_x {list $net $x}]] {
+    lassign $item net x
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach other $taken {
+            if {abs($x - $other) < 1.2} {set x [expr {$other + 1.2}]; set clear 0}
+        }
+    }
+    dict set link_x $net $x
+    lappend taken $x
+}
 
 # POWER RAILS AND PINS
 set floor 0
@@ -868,17 +1239,24 @@ rect metal3 [expr {$capm_left + 1.0}] [expr {$lower_bottom + 0.1}] [expr {$capm_
 set detector [dict create]
 set row_y [expr {$line_tap + 3.0}]
 foreach {name spec} $detector_rows {
+    set options [dict get $row_options $name]
+    set pitch [expr {0.4 + ([dict exists $options space] ? [dict get $options space] : 0.4)}]
     set gates [llength [lsort -unique [lmap entry $spec {lindex $entry 6}]]]
-    set row_y [expr {$row_y + 1.5 + $gates * 0.7}]
+    set row_y [expr {$row_y + 1.5 + $gates * $pitch}]
     set reach {}
+    set fixed {}
     foreach entry $spec {
         foreach net [lrange $entry 5 8] {
             if {[dict exists $column_x $net]} {lappend reach $net [dict get $column_x $net]}
+            if {[dict exists $link_x $net]} {dict set fixed $net [dict get $link_x $net]}
         }
     }
-    set options {}
-    if {$name eq "switch"} {set options $hv_row}
-    set built [row $rows_x $row_y $spec {*}$options reach $reach]
+    if {$name eq "switch"} {
+        set built [row $rows_x $row_y $spec {*}$options reach $reach]
+    } else {
+        set built [detector_row $rows_x $row_y $spec {*}$options reach $reach fixed $fixed \
+            avoid [dict values $link_x]]
+    }
     dict set detector $name $built
     set row_y 0
     dict for {net sides} $built {
@@ -888,6 +1266,21 @@ foreach {name spec} $detector_rows {
         }
     }
     set row_y [expr {$row_y + 1.5}]
+}
+
+# comparator links
+dict for {net x} $link_x {
+    set ys {}
+    foreach {name spec} $detector_rows {
+        if {![dict exists $detector $name $net]} continue
+        foreach side {above below} {
+            if {[dict exists $detector $name $net $side]} {
+                lappend ys [lindex [dict get $detector $name $net $side] 0]
+            }
+        }
+    }
+    vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+    foreach y $ys {via metal3 metal4 $x $y}
 }
 
 # DETECTOR COLUMNS

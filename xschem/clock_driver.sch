@@ -339,7 +339,7 @@ C {lab_pin.sym} 920 430 0 1 {name=s58 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=b58 lab=vss}
 T {minimum size} 870 450 0 0 0.2 0.2 {}
 T {PUMP DRIVER} -40 780 0 0 0.4 0.4 {}
-T {Each side turns on 0.3 to 0.5 ns after its phase and off with it, and phi_pump floats in between.} -40 810 0 0 0.2 0.2 {}
+T {Each side turns on 0.65 to 0.9 ns after its phase and off with it, and phi_pump floats in between.} -40 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M59 L=0.6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=g59 lab=clamp_pre_n}
 C {lab_pin.sym} 20 870 0 1 {name=s59 lab=vcc}
@@ -356,7 +356,7 @@ C {lab_pin.sym} -20 1300 0 0 {name=g61 lab=pullup_timer}
 C {lab_pin.sym} 20 1270 0 1 {name=d61 lab=vss}
 C {lab_pin.sym} 20 1330 0 1 {name=s61 lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=b61 lab=vss}
-T {L=1 and this capacitor set the pull-up delay after phi_clamp falls} -30 1350 0 0 0.2 0.2 {}
+T {L=1.8 and this capacitor set the pull-up delay after phi_clamp falls} -30 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M62 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 900 0 0 {name=g62 lab=pullup_timer}
 C {lab_pin.sym} 220 870 0 1 {name=s62 lab=vcc}
@@ -373,12 +373,12 @@ C {lab_pin.sym} 380 900 0 0 {name=g64 lab=pullup_pre}
 C {lab_pin.sym} 420 870 0 1 {name=s64 lab=vcc}
 C {lab_pin.sym} 420 930 0 1 {name=d64 lab=pullup_gate}
 C {lab_pin.sym} 420 900 0 1 {name=b64 lab=vcc}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=M65 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=M65 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1100 0 0 {name=g65 lab=pullup_pre}
 C {lab_pin.sym} 420 1070 0 1 {name=d65 lab=pullup_gate}
 C {lab_pin.sym} 420 1130 0 1 {name=s65 lab=vss}
 C {lab_pin.sym} 420 1100 0 1 {name=b65 lab=vss}
-T {drives the 15 um2 gate of the pull-up} 370 1150 0 0 0.2 0.2 {}
+T {W=0.8 turns the pull-up on over about 0.4 ns, which keeps n3 low as phi_pump starts to rise} 370 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 900 0 0 {name=M66 L=0.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 900 0 0 {name=g66 lab=pass_pre}
 C {lab_pin.sym} 720 870 0 1 {name=s66 lab=vcc}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 680 1300 0 0 {name=g68 lab=pulldown_timer}
 C {lab_pin.sym} 720 1270 0 1 {name=d68 lab=vss}
 C {lab_pin.sym} 720 1330 0 1 {name=s68 lab=vss}
 C {lab_pin.sym} 720 1300 0 1 {name=b68 lab=vss}
-T {L=1.5 and this capacitor set the pull-down delay after phi_pass rises} 670 1350 0 0 0.2 0.2 {}
+T {L=2.5 and this capacitor set the pull-down delay after phi_pass rises} 670 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M69 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 900 0 0 {name=g69 lab=pulldown_timer}
 C {lab_pin.sym} 920 870 0 1 {name=s69 lab=vcc}
@@ -407,20 +407,20 @@ C {lab_pin.sym} 920 1070 0 1 {name=d70 lab=pulldown_gate}
 C {lab_pin.sym} 920 1130 0 1 {name=s70 lab=vss}
 C {lab_pin.sym} 920 1100 0 1 {name=b70 lab=vss}
 T {drives the 2.75 um2 gate of the pull-down} 870 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M71 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 900 0 0 {name=M71 L=0.5 W=54 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=g71 lab=pullup_gate}
 C {lab_pin.sym} 1220 870 0 1 {name=s71 lab=vcc}
 C {lab_pin.sym} 1220 930 0 1 {name=d71 lab=phi_pump}
 C {lab_pin.sym} 1220 900 0 1 {name=b71 lab=vcc}
-T {slew-limited pull-up, 10 to 90% rise of 3.5 ns at tt into 2.5 pF} 1170 950 0 0 0.2 0.2 {}
+T {slew-limited pull-up, 10 to 90% rise of 2.9 ns at tt into 2.5 pF, 5 V because phi_pump is kicked beyond the rails while it floats} 1170 950 0 0 0.2 0.2 {}
 T {no narrower, because the rise at ss_cold sets the longer half period} 1170 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M72 L=0.5 W=5.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1100 0 0 {name=M72 L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 1100 0 0 {name=g72 lab=pulldown_gate}
 C {lab_pin.sym} 1220 1070 0 1 {name=d72 lab=phi_pump}
 C {lab_pin.sym} 1220 1130 0 1 {name=s72 lab=vss}
 C {lab_pin.sym} 1220 1100 0 1 {name=b72 lab=vss}
-T {current-limited pull-down, 10 to 90% fall of 3.4 to 4.1 ns from ff_hot to ss_cold} 1170 1150 0 0 0.2 0.2 {}
-T {L=0.5 keeps the fall time nearly flat over the corners} 1170 1170 0 0 0.2 0.2 {}
+T {current-limited pull-down, 10 to 90% fall of 2.5 to 4.2 ns from ff_hot to ss_cold, 5 V like the pull-up} 1170 1150 0 0 0.2 0.2 {}
+T {W=14 keeps the falling half period under 9 ns at the slow corners and crossings} 1170 1170 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 1480 0 0 0.4 0.4 {}
 C {capa.sym} 0 1600 0 0 {name=C1 value=5f m=1}
 C {lab_pin.sym} 0 1570 0 1 {name=pc1 lab=clk_buf}

@@ -29,17 +29,19 @@ T {wire load estimate} 3430 -840 0 0 0.2 0.2 {}
 T {COMPARATOR} -20 -740 0 0 0.4 0.4 {}
 T {Tail, two copies of the mirror unit (2 uA).} -20 -540 0 0 0.2 0.2 {}
 T {Regular-Vt inputs, so the common source sits near 1 V
-and the lvt loads leave about 0.3 V across each input.
+and the loads leave about 0.25 V across each input at ss_cold.
 The n-well is tied to the common source.} 640 -540 0 0 0.2 0.2 {}
-T {Preamplifier load. The cross-coupled devices are 3/4
-of the diodes, so the stage gains about 7 in current
-ratio and never latches.} -20 -240 0 0 0.2 0.2 {}
+T {Preamplifier load, regular-Vt and 1 um long for matching.
+The cross-coupled devices are a third of the diodes, which
+raises the gain by half and keeps the pole fast enough for
+the loop delay. The stage never latches.} -20 -240 0 0 0.2 0.2 {}
 T {wire load estimate} 860 -240 0 0 0.2 0.2 {}
 T {wire load estimate} 1080 -240 0 0 0.2 0.2 {}
 T {GAIN STAGE} -20 -140 0 0 0.4 0.4 {}
-T {M40 and M41 copy the preamplifier diodes. Low-Vt loads
-with half-size cross-coupled devices keep the stage
-linear, so it leaves no latched state to recover from.} -20 60 0 0 0.2 0.2 {}
+T {Mgain_left and Mgain_right copy the preamplifier diodes at eight
+times their W/L (about 6 uA), so the wire loads charge quickly.
+Low-Vt loads at 0.35 um with half-size cross-coupled devices keep
+the stage fast and linear, so it leaves no latched state to recover from.} -20 60 0 0 0.2 0.2 {}
 T {wire load estimate} 1300 60 0 0 0.2 0.2 {}
 T {wire load estimate} 1520 60 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} -20 160 0 0 0.4 0.4 {}
@@ -49,9 +51,10 @@ T {wire load estimate} 860 360 0 0 0.2 0.2 {}
 T {wire load estimate} 1520 360 0 0 0.2 0.2 {}
 T {park forces pump_req low whatever the comparator holds.} -20 660 0 0 0.2 0.2 {}
 T {HYSTERESIS} -20 760 0 0 0.4 0.4 {}
-T {Each source is 0.42/9 against the 4/4 mirror unit (about 0.13 uA).
-M52 feeds pleft while pump_req is high and M53 feeds pright while
-it is low, which moves each threshold by about 3.5 mV at vbb.
+T {Each source is 1.68/9 against the 4/4 mirror unit (about 0.5 uA).
+Mhyst_switch_left feeds pleft
+while pump_req is high and Mhyst_switch_right feeds pright while
+it is low, which moves each threshold by about 2 to 3 mV at vbb.
 The sources are kept separate because a shared source would
 let the two switches short pleft to pright while sense is at
 mid-rail, and the output would then stall there.} -20 960 0 0 0.2 0.2 {}
@@ -139,7 +142,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -1530 0 0 {name=l13 sig_type=std_logic lab=nand_mid}
 C {devices/lab_pin.sym} 640 -1500 0 0 {name=l14 sig_type=std_logic lab=pd_b}
-C {devices/lab_pin.sym} 680 -1470 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 -1470 0 0 {name=l15 sig_type=std_logic lab=nand_low}
 C {devices/lab_pin.sym} 680 -1500 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -1500 0 0 {name=Mpark_nand_pa
 L=0.15
@@ -570,9 +573,9 @@ C {devices/lab_pin.sym} 900 -630 0 0 {name=l159 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 860 -600 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 -570 0 0 {name=l161 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 900 -600 0 0 {name=l162 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=Mload_left
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mload_left
 L=1
-W=0.7
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -581,16 +584,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l163 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l164 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -300 0 0 {name=Mload_right
+C {sky130_fd_pr/nfet_01v8.sym} 220 -300 0 0 {name=Mload_right
 L=1
-W=0.7
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -599,16 +602,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -330 0 0 {name=l167 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 200 -300 0 0 {name=l168 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 240 -270 0 0 {name=l169 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 -300 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -300 0 0 {name=Mcross_left
+C {sky130_fd_pr/nfet_01v8.sym} 440 -300 0 0 {name=Mcross_left
 L=1
-W=0.525
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -617,16 +620,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -330 0 0 {name=l171 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l172 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 460 -270 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l174 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -300 0 0 {name=Mcross_right
+C {sky130_fd_pr/nfet_01v8.sym} 660 -300 0 0 {name=Mcross_right
 L=1
-W=0.525
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -635,7 +638,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -330 0 0 {name=l175 sig_type=std_logic lab=right}
@@ -644,21 +647,21 @@ C {devices/lab_pin.sym} 680 -270 0 0 {name=l177 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l178 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 880 -300 0 0 {name=Cleft_wire lvs_ignore=open
 m=1
-value=2f
+value=18f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 880 -330 0 0 {name=l179 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 880 -270 0 0 {name=l180 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1100 -300 0 0 {name=Cright_wire lvs_ignore=open
 m=1
-value=2f
+value=18f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1100 -330 0 0 {name=l181 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 1100 -270 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mgain_left
-L=1
-W=0.7
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mgain_left
+L=0.5
+W=5.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -667,16 +670,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l183 sig_type=std_logic lab=pleft}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l184 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l185 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l186 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 0 {name=Mgain_right
-L=1
-W=0.7
+C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=Mgain_right
+L=0.5
+W=5.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -685,7 +688,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l187 sig_type=std_logic lab=pright}
@@ -693,8 +696,8 @@ C {devices/lab_pin.sym} 200 0 0 0 {name=l188 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l189 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l190 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=Mgain_load_left
-L=0.5
-W=0.84
+L=0.35
+W=4.704
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -711,8 +714,8 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l192 sig_type=std_logic lab=pleft}
 C {devices/lab_pin.sym} 460 30 0 0 {name=l193 sig_type=std_logic lab=pleft}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l194 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 0 0 0 {name=Mgain_load_right
-L=0.5
-W=0.84
+L=0.35
+W=4.704
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -729,8 +732,8 @@ C {devices/lab_pin.sym} 640 0 0 0 {name=l196 sig_type=std_logic lab=pright}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l197 sig_type=std_logic lab=pright}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l198 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=Mgain_cross_left
-L=0.5
-W=0.42
+L=0.35
+W=2.352
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -747,8 +750,8 @@ C {devices/lab_pin.sym} 860 0 0 0 {name=l200 sig_type=std_logic lab=pright}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l201 sig_type=std_logic lab=pleft}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l202 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=Mgain_cross_right
-L=0.5
-W=0.42
+L=0.35
+W=2.352
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -766,21 +769,21 @@ C {devices/lab_pin.sym} 1120 30 0 0 {name=l205 sig_type=std_logic lab=pright}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l206 sig_type=std_logic lab=vcc}
 C {devices/capa.sym} 1320 0 0 0 {name=Cpleft_wire lvs_ignore=open
 m=1
-value=2f
+value=22f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l207 sig_type=std_logic lab=pleft}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l208 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1540 0 0 0 {name=Cpright_wire lvs_ignore=open
 m=1
-value=2f
+value=21f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1540 -30 0 0 {name=l209 sig_type=std_logic lab=pright}
 C {devices/lab_pin.sym} 1540 30 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mout_p
-L=0.5
-W=1.68
+L=0.35
+W=9.408
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -797,8 +800,8 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l212 sig_type=std_logic lab=pright}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l213 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l214 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 300 0 0 {name=Mout_mirror_p
-L=0.5
-W=1.68
+L=0.35
+W=9.408
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -816,7 +819,7 @@ C {devices/lab_pin.sym} 240 330 0 0 {name=l217 sig_type=std_logic lab=out_mirror
 C {devices/lab_pin.sym} 240 300 0 0 {name=l218 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=Mout_mirror_n
 L=0.5
-W=0.84
+W=6.72
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -834,7 +837,7 @@ C {devices/lab_pin.sym} 460 330 0 0 {name=l221 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 300 0 0 {name=Mout_n
 L=0.5
-W=0.84
+W=6.72
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -852,7 +855,7 @@ C {devices/lab_pin.sym} 680 330 0 0 {name=l225 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l226 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 880 300 0 0 {name=Cout_wire lvs_ignore=open
 m=1
-value=2f
+value=20f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 880 270 0 0 {name=l227 sig_type=std_logic lab=out}
@@ -895,7 +898,7 @@ C {devices/lab_pin.sym} 1340 330 0 0 {name=l235 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1340 300 0 0 {name=l236 sig_type=std_logic lab=vcc}
 C {devices/capa.sym} 1540 300 0 0 {name=Csense_wire lvs_ignore=open
 m=1
-value=2f
+value=20f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1540 270 0 0 {name=l237 sig_type=std_logic lab=sense}
@@ -974,7 +977,7 @@ C {devices/lab_pin.sym} 680 630 0 0 {name=l253 sig_type=std_logic lab=pump_req}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l254 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Mhyst_source_left
 L=9
-W=0.42
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -992,7 +995,7 @@ C {devices/lab_pin.sym} 20 930 0 0 {name=l257 sig_type=std_logic lab=hyst_left}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l258 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8.sym} 220 900 0 0 {name=Mhyst_source_right
 L=9
-W=0.42
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1086,3 +1089,109 @@ C {devices/lab_pin.sym} 0 1230 0 0 {name=l144 sig_type=std_logic lab=vbb}
 C {capa.sym} 220 1200 0 0 {name=Cdnwell_junction lvs_ignore=open m=1 value=200f}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l145 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 220 1230 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1320 -600 0 0 {name=Ctail_wire lvs_ignore=open
+m=1
+value=34f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1320 -630 0 0 {name=l9001 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1320 -570 0 0 {name=l9002 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1100 600 0 0 {name=Cout_mirror_wire lvs_ignore=open
+m=1
+value=18f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 570 0 0 {name=l9003 sig_type=std_logic lab=out_mirror}
+C {devices/lab_pin.sym} 1100 630 0 0 {name=l9004 sig_type=std_logic lab=vss}
+T {BIAS CHECK} -20 1460 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Mbias_sense
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l9001 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l9002 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l9003 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l9004 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_01v8.sym} 220 1600 0 0 {name=Mbias_load
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 1570 0 0 {name=l9005 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 200 1600 0 0 {name=l9006 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 240 1630 0 0 {name=l9007 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 1600 0 0 {name=l9008 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1600 0 0 {name=Mpark_nand_nc
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 1570 0 0 {name=l9009 sig_type=std_logic lab=nand_low}
+C {devices/lab_pin.sym} 640 1600 0 0 {name=l9010 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 680 1630 0 0 {name=l9011 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=l9012 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1600 0 0 {name=Mpark_nand_pc
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 1570 0 0 {name=l9013 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 860 1600 0 0 {name=l9014 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 900 1630 0 0 {name=l9015 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 900 1600 0 0 {name=l9016 sig_type=std_logic lab=vcc}
+C {devices/capa.sym} 1320 900 0 0 {name=Csense_b_wire lvs_ignore=open
+m=1
+value=9f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1320 870 0 0 {name=l9017 sig_type=std_logic lab=sense_b}
+C {devices/lab_pin.sym} 1320 930 0 0 {name=l9018 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1100 1600 0 0 {name=Cbias_ok_wire lvs_ignore=open
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 1570 0 0 {name=l9019 sig_type=std_logic lab=bias_ok}
+C {devices/lab_pin.sym} 1100 1630 0 0 {name=l9020 sig_type=std_logic lab=vss}
+T {wire load estimate} 1080 1660 0 0 0.2 0.2 {}
+T {A copy of the mirror unit drives about 1 uA into a long diode-connected NMOS,
+so bias_ok sits near 1.1 V with the bench current and near 0.2 V without it.
+bias_ok low parks the detector, so pump_req stays low when ibias is open.
+Mpark_nand_pc is long and weak because bias_ok is never a full logic high.} -20 1760 0 0 0.2 0.2 {}

@@ -92,17 +92,28 @@ is not met or not built yet is listed in `signoff/pending`.
 
 ## Use
 
-The project needs the `signoff` command of this machine, with ngspice, xschem
-and the SKY130 PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only
-a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met
-yet are listed with their reasons in `signoff/pending`, and a run with such
-rows ends in SIGNOFF OPEN.
+The project needs the `signoff` command of this machine, with ngspice,
+xschem, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. `signoff`
+is the project's sign-off: only a run whose last line reads SIGNOFF PASS is
+signed off. Rows that are not met yet are listed with their reasons in
+`signoff/pending`, and a run with such rows ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists and runs the whole generator at typical, 10 uA |
+| `make netlists` | the leaf netlists for simulation, with their wire-load estimates |
+| `make lvs-netlist` | the netlist of vbb_core for LVS, without estimates; fails on anything but kit devices |
+| `make layout` | vbb_core drawn by Magic from `layout/vbb_core.tcl` into build/layout |
+| `make sim` | the whole generator at typical and 10 uA, on the extracted core |
 | `make check` | the Python tests, then `signoff run` on each configuration in `signoff/` (what CI runs) |
-| `make plots` | the tt start-up and regulation runs, and the datasheet's PNG files from them |
+| `make crossings` | each block's bench at the range crossings, and the 20 uA ripple at 1.98 V (recorded, outside CI) |
+| `make mismatch` | 100 mismatch samples of the regulation bench (recorded, outside CI) |
+| `make plots` | the tt start-up and regulation runs, the datasheet's PNG files from them, and the layout picture |
+
+`signoff/bias_pump.toml` judges every row with vbb_core extracted from its
+layout and the clock driver and mirror as schematics. `signoff/vbb_core.toml`
+holds the core's DRC, LVS and its own row. `sweeps/schematic.toml` is the same
+set of benches with all four leaves as schematics, for work on the leaves
+(`signoff sim sweeps/schematic.toml BENCH --corner tt`).
 
 Python 3 with numpy, scipy and pytest is needed (`pip install -e '.[test]'`), and matplotlib for `make plots`. Every package that the specification names is served, so nothing stands in for one. The raw-file reader is the project's own short numpy reader.
 
@@ -111,9 +122,11 @@ Python 3 with numpy, scipy and pytest is needed (`pip install -e '.[test]'`), an
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics |
+| layout/ | the Magic script that draws vbb_core |
 | spice/ | hand-written levels above the leaves (`vbb_core`, `vbb_generator`) |
 | benches/ | ngspice testbenches |
 | biaspump/ | ripple, spur and start-up measurement (Python) |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
+| signoff/ | sign-off configurations, the locked limits, the pending list |
+| sweeps/ | configurations and table script for the recorded sweeps |
 | tests/ | pytest; `cases/` holds inputs made here |
 | doc/ | datasheet notes, design review, design failures |
