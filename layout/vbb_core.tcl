@@ -210,7 +210,7 @@ proc gate_pads {name side} {
 # both gets a metal4 riser past the right end of the row. A multi-finger
 # device becomes that many single-finger devices in parallel.
 
-set row_defaults {neighbour 0.5 gap 2.0 column 0 stub 0.2 wide {vcc vss} width 0.4 space 0.4 well 0.265 reach {}}
+set row_defaults {neighbour 0.5 gap 2.0 column 0 stub 0.2 wide {vcc vss} width 0.4 space 0.4 well 0.265 reach {} centred 0}
 
 proc pack_tracks {spans} {
     # spans: net -> {xmin xmax}; returns net -> track index (left-edge packing)
@@ -366,15 +366,35 @@ proc row {x0 y0 spec args} {
         }
     }
 
-    # risers for nets on both sides
+    # risers for nets on both sides, past the row's end or over their own stubs
     set upper_nets [lsort -unique [lmap stub $above {lindex $stub 2}]]
     set lower_nets [lsort -unique [lmap stub $below {lindex $stub 2}]]
     set risers [dict create]
-    set riser_x [expr {$right + 1.5}]
-    foreach net $upper_nets {
-        if {$net in $lower_nets} {
-            dict set risers $net $riser_x
-            set riser_x [expr {$riser_x + 1.0}]
+    if {[dict get $option centred]} {
+        set wanted {}
+        foreach net $upper_nets {
+            if {$net ni $lower_nets} continue
+            set xs [lmap stub [concat $above $below] {
+                if {[lindex $stub 2] ne $net} continue
+                lindex $stub 0
+            }]
+            lappend wanted [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+        }
+        set last -1e9
+        foreach item [lsort -real -index 1 $wanted] {
+            lassign $item net x
+            set x [expr {max($x, $last + 1.0)}]
+            dict set risers $net $x
+            set last $x
+        }
+        set riser_x [expr {max($right, $last) + 1.5}]
+    } else {
+        set riser_x [expr {$right + 1.5}]
+        foreach net $upper_nets {
+            if {$net in $lower_nets} {
+                dict set risers $net $riser_x
+                set riser_x [expr {$riser_x + 1.0}]
+            }
         }
     }
 
@@ -517,91 +537,10 @@ set clamp [row $clamp_x 0 $clamp_devices {*}$hv_row reach [list \
 lassign [dict get $clamp {} extent] clamp_left clamp_right clamp_risers
 
 # GATE-ORDER LOGIC
-# As row, except that a net on both sides rises over the middle of its own
-# stubs instead of past the row's end. Risers at the end had put 30 to 37 fF
-# on each delay net.
-proc compact_row {x0 y0 spec args} {
-    global geometry placed row_defaults
-    set option [dict merge $row_defaults $args]
-    set above {}
-    set below {}
-    set previous {}
-    set groups {}
-    set right $x0
-    set ceiling $y0
-    foreach entry $spec {
-        lassign $entry name generator width length fingers drain gate source body
-        for {set finger 1} {$finger <= $fingers} {incr finger} {
-            set instance [expr {$fingers > 1 ? "${name}_$finger" : $name}]
-            set cell [make_cell $generator w [expr {$width / double($fingers)}] l $length nf 1 topc 0]
-            lassign [dict get $geometry($cell) bbox] bx1 by1 bx2 by2
-            set key "$generator $body"
-            if {$previous eq $key} {
-                set x [expr {$right + [dict get $option neighbour] - $bx1}]
-            } elseif {$previous eq {}} {
-                set x [expr {$x0 - $bx1}]
-            } else {
-                set x [expr {$right + [dict get $option gap] - $bx1}]
-            }
-            set y [expr {$y0 - $by1}]
-            place $instance $cell $x $y
-            if {$previous ne $key} {
-                lappend groups [list $generator [expr {$x + $bx1}] [expr {$x + $bx2}] [expr {$y + $by2}]]
-            } else {
-                lset groups end 2 [expr {$x + $bx2}]
-                lset groups end 3 [expr {max([lindex $groups end 3], $y + $by2)}]
-            }
-            set right [expr {$x + $bx2}]
-            set previous $key
-            set ceiling [expr {max($ceiling, $y + $by2)}]
+# Each riser stands over its own stubs (centred 1). Risers past the row's end had
+# put 30 to 37 fF on each delay net.
 
-            foreach k {0 1} net [list $drain $source] {
-                lassign [lindex [contacts $instance sd] $k] sx1 sy1 sx2 sy2
-                lappend above [list [expr {($sx1 + $sx2) / 2.0}] [expr {($sy1 + $sy2) / 2.0}] $net sd $sy1 $sy2]
-            }
-            lappend above [list [expr {$x + $bx1}] [expr {$y + $by2}] $body ring]
-            lassign [centre [lindex [gate_pads $instance bottom] 0]] gx gy
-            lappend below [list $gx $gy $gate gate]
-        }
-    }
-
-    # one n-well over each group of p-channel neighbours
-    foreach group $groups {
-        lassign $group generator gx1 gx2 gy2
-        if {[string match pfet* $generator]} {
-            set margin [dict get $option well]
-            rect nwell [expr {$gx1 - $margin}] [expr {$y0 - $margin}] [expr {$gx2 + $margin}] [expr {$gy2 + $margin}]
-        }
-    }
-
-    # risers for nets on both sides, each over the middle of its own stubs
-    set upper_nets [lsort -unique [lmap stub $above {lindex $stub 2}]]
-    set lower_nets [lsort -unique [lmap stub $below {lindex $stub 2}]]
-    set wanted {}
-    foreach net $upper_nets {
-        if {$net ni $lower_nets} continue
-        set xs [lmap stub [concat $above $below] {
-            if {[lindex $stub 2] ne $net} continue
-            lindex $stub 0
-        }]
-        lappend wanted [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
-    }
-    set risers [dict create]
-    set last -1e9
-    foreach item [lsort -real -index 1 $wanted] {
-        lassign $item net x
-        set x [expr {max($x, $last + 1.0)}]
-        dict set risers $net $x
-        set last $x
-    }
-    set riser_x [expr {max($right, $last) + 1.5}]
-
-    set tracks [route_row $above $below $risers $option $y0 $ceiling]
-    dict set tracks {} extent [list $x0 $right $riser_x $y0 $ceiling]
-    return $tracks
-}
-
-# width of a row as row and compact_row place it
+# width of a row as row places it
 proc row_width {spec args} {
     global geometry row_defaults
     set option [dict merge $row_defaults $args]
@@ -634,7 +573,7 @@ foreach net $outputs {
     dict set output_x $net $x
     set x [expr {$x + 3.0}]
 }
-set logic [compact_row $logic_x 0 $gate_order_devices reach [concat [dict get $output_x] \
+set logic [row $logic_x 0 $gate_order_devices centred 1 reach [concat [dict get $output_x] \
     [list vss [expr {$logic_x - 1.0}] vcc [expr {$logic_x - 2.5}]]]]
 lassign [dict get $logic {} extent] logic_left logic_right logic_risers
 if {$logic_risers > [dict get $output_x pass_drive_b] - 1.0} {
@@ -793,7 +732,7 @@ set row_options [dict create control {} comparator_gain {space 0.8} comparator_n
 set linked_nets {left right pleft pright out out_mirror sense sense_b}
 
 # DETECTOR ROW PLACEMENT
-# As compact_row, with two additions for the comparator: a net in "fixed" rises
+# As row with centred risers, with two additions for the comparator: a net in "fixed" rises
 # at the x given, which is where its link to the neighbouring rows runs, and
 # every other riser keeps clear of the x values in "avoid".
 proc detector_row {x0 y0 spec args} {
