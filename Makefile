@@ -62,13 +62,14 @@ plots: netlists lvs-netlist layout
 	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/vbb_core.gds doc/vbb_core_layout.png
 
 # CROSSINGS AND MISMATCH
-# Recorded sweeps outside CI. Each writes its table to build/ and fails only when a run can't be read.
+# Recorded sweeps outside CI. A missed row must not stop the sweep, so the tables are
+# written whatever signoff sim returns, and summary.py fails when a run can't be read.
 CROSSINGS := ss_high_cold,ss_high_hot,sf_high_cold,sf_high_hot,fs_high_cold,fs_high_hot,ff_low_cold,ss_low_hot,ss_cold_passives_low,ff_hot_passives_high
 HIGH_SUPPLY := ss_high_cold,ss_high_hot,sf_high_cold,sf_high_hot,fs_high_cold,fs_high_hot
 
 crossings: netlists
-	signoff sim sweeps/crossings.toml pump clock detector mirror loop --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
-	signoff sim sweeps/crossings.toml regulation --corner $(HIGH_SUPPLY) --at iload=20u --samples 0 --out build/crossings/ripple
+	-signoff sim sweeps/crossings.toml pump clock detector mirror loop --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
+	-signoff sim sweeps/crossings.toml regulation --corner $(HIGH_SUPPLY) --at iload=20u --samples 0 --out build/crossings/ripple
 	$(PYTHON) sweeps/summary.py crossings build/crossings/blocks/spec --extra loop.t_off_ns --extra loop.t_on_ns >build/crossings/blocks.rst
 	$(PYTHON) sweeps/summary.py crossings build/crossings/ripple/spec --extra regulation.strokes_per_burst >build/crossings/ripple.rst
 	@cat build/crossings/blocks.rst build/crossings/ripple.rst
@@ -76,7 +77,7 @@ crossings: netlists
 # The 100 samples run on the schematic with wire-load estimates, since an extracted
 # 0 uA run takes twice as long. CI's 12-sample row runs on the extracted core.
 mismatch: netlists
-	signoff sim sweeps/schematic.toml regulation --corner tt,ss_cold,ff_hot --at iload=0,25u --samples 100 --out build/mismatch
+	-signoff sim sweeps/schematic.toml regulation --corner tt,ss_cold,ff_hot --at iload=0,25u --samples 100 --out build/mismatch
 	$(PYTHON) sweeps/summary.py mismatch build/mismatch/spec >build/mismatch/table.rst
 	@cat build/mismatch/table.rst
 

@@ -29,6 +29,10 @@ xpass_buf pass_in 0 0 vcc vcc phi_pass sky130_fd_sc_hd__buf_2
 * DEVICE UNDER TEST
 .include ../spice/vbb_core.spice
 xcore vcc 0 vbb vref bias_p en pd phi_clamp phi_pump phi_pass pump_req vbb_core
+* res_xhigh_po can settle the divider at a false operating point hundreds of volts
+* away at some corners, so its two inner nets are guided there.
+.nodeset v(xcore.x_detector.tap)=0 v(xcore.x_detector.divider_top)=1.2
+
 
 * LATCH INPUT OF THE CLOCK DRIVER
 cload pump_req 0 10f

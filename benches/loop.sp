@@ -21,6 +21,10 @@ xsink ibias sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 p
 xbias vcc 0 ibias pd bias_p bias_mirror
 .include ../spice/vbb_core.spice
 xcore vcc 0 vbb vref bias_p en pd phi_clamp phi_pump phi_pass pump_req vbb_core
+* res_xhigh_po can settle the divider at a false operating point hundreds of volts
+* away at some corners, so its two inner nets are guided there.
+.nodeset v(xcore.x_detector.tap)=0 v(xcore.x_detector.divider_top)=1.2
+
 xclock vcc 0 clk en pd pump_req phi_clamp phi_pump phi_pass clock_driver
 c_phi_clamp_route phi_clamp 0 10f
 c_phi_pass_route phi_pass 0 10f

@@ -27,6 +27,11 @@ xgen vcc 0 vbb vref ibias clk en pd vbb_generator
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 iload 0 vbb {iload}
 .ic v(vbb)=-1.21
+* res_xhigh_po can settle the divider at a false operating point at some corners. The
+* dotted names are the schematic's, the others the flat extracted core's; ngspice ignores
+* the pair that does not exist.
+.nodeset v(xgen.x_core.x_detector.tap)=0 v(xgen.x_core.x_detector.divider_top)=1.2
+.nodeset v(xgen.x_core.x_detector_tap)=0 v(xgen.x_core.x_detector_divider_top)=1.2
 
 .control
 * three limit cycles at the slowest rise, set by load and the 1 uA divider

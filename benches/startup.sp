@@ -24,7 +24,10 @@ iload 0 vbb 10u
 
 * The parked divider floats at its vref end, and the res_xhigh_po expression can
 * overflow in the first Newton step of the operating point unless it is guided.
+* The dotted names are the schematic's; the extracted core is flat, and ngspice ignores
+* the pair that does not exist.
 .nodeset v(xgen.x_core.x_detector.tap)=0 v(xgen.x_core.x_detector.divider_top)=0
+.nodeset v(xgen.x_core.x_detector_tap)=0 v(xgen.x_core.x_detector_divider_top)=0
 
 .control
 save v(vbb) v(en)

@@ -210,3 +210,75 @@ At vstart = -1.2 V the res_xhigh_po divider settled at thousands of volts in
 the pump bench's operating point (fs_cold extracted, ss_cold schematic), so
 vref sagged to 0.72 V and vbb went to +1 V. The bench now sets the tap and the
 top of the divider with .ic.
+
+Slow comparator on the drawn core
+---------------------------------
+
+On the first drawing the core's falling trip point read -27.5 mV against
+-2.0 mV on the schematic (core bench, tt, signoff/vbb_core.toml), and in the
+detector bench on the extracted core the comparator never rose on the ramp
+back up. The tap followed vbb within 0.5 mV and a slow ramp read -4.9 mV, so
+the divider was not the cause. Every net that joined two transistor rows ran
+to a metal4 column at the far left of the detector, which gave each comparator
+net 40 to 65 fF against 2 fF estimates, much of it coupling between long
+parallel tracks (pleft to pright 26 fF, left to right 19 fF). The comparator
+took about 135 ns longer to decide.
+
+Fix: each comparator stage has its own row, and the nets between rows (left,
+right, pleft, pright, out, out_mirror, sense, sense_b) each run on one short
+metal4 line at a computed x, with doubled track spacing. The nets now carry 16
+to 21 fF, the pairs couple 0.9 to 1.6 fF, and the schematic's estimates were
+raised to just above the extraction. The core's trip point is -2.9, +0.2 and
++6.0 mV at tt, ss_cold and ff_hot (extracted).
+
+Comparator sizing for offset and speed
+--------------------------------------
+
+- The offset study (each device's threshold shift applied alone at tt,
+  weighted by its sigma) showed the preamp's lvt loads and cross devices set
+  most of the offset, 7 mV of sigma each referred to vbb, against 4 mV for the
+  input pair. Regular-Vt loads (lower mismatch coefficient) at 1.26/1, cross
+  devices at a third of the load instead of three quarters, and a larger gain
+  stage brought the 12-sample run at tt and 0 uA to -1.2367 V at 3 sigma
+  (schematic), 36.7 mV from -1.20 V.
+- Gain-stage copies at L = 0.15 against 1 um diodes gave a corner-dependent
+  mirror ratio, 22 mV of hysteresis at ss_cold and a 10 mV shift at ff_hot.
+  The output NMOS at L = 0.15 shifted the trip point 13 mV at ff_hot through
+  channel-length modulation. Both are now L = 0.5, and the output PMOS keeps
+  the gain loads' L so that the ratio holds.
+- Hysteresis sources at 2.52/9 put the upper threshold at the top of the loop
+  bench's ramp, and the measure failed at ff_hot. They are now 1.68/9.
+- nfet_01v8_lvt has no model below W = 0.42 ("could not find a valid
+  modelname"); the comparator keeps every lvt device at 0.42 um or wider.
+
+Loop delay at the cold corners
+------------------------------
+
+The worst of eight crossing phases stays above the 40 ns row at the cold
+corners on the extracted core. Three recorded attempts (loop bench, extracted,
+tt / ss_cold / ff_hot / sf_cold / fs_cold, in ns):
+
+- cross devices at half the load, output stage doubled, hysteresis 2.52/9:
+  40.0 / 45.4 / measure failed / 43.7 / 40.2
+- cross devices at a third, output stage tripled, hysteresis 1.26/9:
+  37.0 / 44.1 / 38.7 / 42.3 / 38.6
+- gain stage eight times the diode, output stage doubled, hysteresis 1.68/9:
+  37.0 / 40.6 / 37.0 / 42.4 / 37.9
+
+On the schematic the last gives 32.9 / 39.0 / 35.6 / 38.5 / 36.3 ns. t_on is
+20 to 21 ns at the cold corners, set by the 2 uA preamp, and a crossing that
+misses the latch waits one more 20 ns period. The preamp tail stays at two
+mirror units, so the row remains open at ss_cold and sf_cold.
+
+Request with ibias open
+-----------------------
+
+With ibias left open, the mirror diode settled at 1.08 V at ss_cold, the tail
+kept a subthreshold current, and pump_req followed vbb. A 4/4 copy of the
+mirror unit now drives a long diode-connected NMOS (0.42/20), and its output
+(bias_ok) is a third input of the park gate. With no bias current bias_ok sits
+near 0.2 V, the detector parks and the request stays low at every corner
+(failsafe bench). A res_xhigh_po pull-down on bias_ok was tried first, and the
+park bench stopped with an overflow ("1.2e+189") at ss_cold and ff_hot, since
+the voltage-dependent resistor fed by a current source overflows in the first
+Newton step.

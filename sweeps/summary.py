@@ -7,7 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# ngspice prints a measure as "name = value", with "at=" or "from= to=" after it
+FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)((\s+(at|from|to)=\s*[-+0-9.eE]+)*)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 

@@ -113,3 +113,16 @@ def test_crossings_missing_figure_is_not_met(tmp_path, config):
     lines, misses = summary.crossings(tmp_path, config, {})
     assert lines[0][2:] == ("none", "at most 60", "no value")
     assert misses == 1
+
+
+def test_measure_lines_with_their_time_are_read(tmp_path):
+    run = tmp_path / "pump" / "tt_vstart_0"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(
+        "n3_below_vbb_v      =  1.737211e-01 at=  3.711150e-08\n"
+        "ivref_avg           = -1.003400e-06 from=  1.000000e-07 to=  4.000000e-07\n"
+        "hyst_mv = 13.43\n"
+        "slow_off = 1e-7 garbage\n"
+    )
+    figures = summary.read_figures(run)
+    assert figures == {"n3_below_vbb_v": pytest.approx(0.1737211), "ivref_avg": pytest.approx(-1.0034e-6), "hyst_mv": 13.43}
