@@ -81,7 +81,7 @@ let noise_uv = inoise_total*1e6
 let ripple_mv_est = 6*inoise_total*1000
 let kit_heads = 0
 foreach unit upper_1 upper_2 upper_3 upper_4 upper_5 upper_6 upper_7 upper_8 lower_1 lower_2 lower_3 lower_4 lower_5 lower_6 lower_7 lower_8
-  let kit_heads = kit_heads + onoise_total_r.xr$unit.rend1^2 + onoise_total_r.xr$unit.rend2^2
+  let kit_heads = kit_heads + onoise_total_r.xr{$unit}.rend1^2 + onoise_total_r.xr{$unit}.rend2^2
 end
 let bodies = onoise_total_rnoise_upper^2 + onoise_total_rnoise_lower^2
 let divider_share_pct = 100*(kit_heads + bodies)/onoise_total^2

@@ -22,6 +22,11 @@ xgen vcc 0 vbb vref ibias clk en pd vbb_generator
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 * start short of the end point, so that the pump approaches it from above
 .ic v(vbb)={-0.88*vdd}
+* res_xhigh_po can settle the divider at a false operating point at some corners. The
+* dotted names are the schematic's, the others the flat extracted core's; ngspice ignores
+* the pair that does not exist.
+.nodeset v(xgen.x_core.x_detector.tap)=0.1 v(xgen.x_core.x_detector.divider_top)=1.6
+.nodeset v(xgen.x_core.x_detector_tap)=0.1 v(xgen.x_core.x_detector_divider_top)=1.6
 
 .control
 save v(vbb)
