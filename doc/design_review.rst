@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and a second set of cases came from a later reading
 of the plan and the specification. Each row below is a case that broke the
 plan, worked through with the plan's own numbers. The status column says what
-the schematic shows now and which run shows it. Figures are from the schematic, in
-the sign-off run of signoff/bias_pump.toml at the five corners.
+the design shows now and which run shows it. Unless a row says otherwise, figures
+are from the sign-off run of signoff/bias_pump.toml at the five corners, with
+vbb_core extracted from its layout and the clock driver and mirror as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +22,12 @@ the sign-off run of signoff/bias_pump.toml at the five corners.
      - With a dead time before the pass device turns on, N3 falls to -k vcc within the phi_pump edge and its n+ injects into the p-well.
      - serious
      - phi_pump floats while the pass device turns on, and its current-limited pull-down starts after phi_pass, once the pass gate is boosted (0.70 ns at tt, clock bench).
-     - pump bench, row pump_n3_below_vbb (at most 0.5 V) from vbb = 0 V and -1.20 V. Met at every corner, worst 0.21 V at tt from 0 V.
+     - pump bench, row pump_n3_below_vbb (at most 0.5 V) from vbb = 0 V and -1.20 V. Met at every corner, worst 0.192 V at ff_hot from 0 V (extracted).
    * - DR2
      - The rise of phi_pump lifts N3 above ground before the clamp turns on, and a clamp n-well at ground forward-biases.
      - serious
      - Replaced by R2-1: the well stays at ground, the pull-up starts only after the clamp gate is down, and the clamp is 60 um wide.
-     - pump bench, row pump_n3_above_well (at most 0.5 V). Met at every corner, worst 0.49 V at ss_cold from vbb = 0 V.
+     - pump bench, row pump_n3_above_well (at most 0.5 V). Met at every corner, worst 0.372 V at ff_hot from vbb = 0 V (extracted).
    * - DR3
      - Restores gated by N3 alone drain the boost at the start of steps 2 and 4.
      - serious
@@ -61,39 +62,94 @@ the sign-off run of signoff/bias_pump.toml at the five corners.
      - A divider switch with its gate at ground has too little overdrive at ss_cold and moves the trip point.
      - serious
      - A vcc-to-vbb level shifter drives the switch gate to vbb while regulating.
-     - row detector_trip_error (within 10 mV). Met at every corner, worst -5.1 mV at fs_cold.
+     - row detector_trip_error (within 10 mV). Met at every corner, worst 5.1 mV at ff_hot (extracted); 12.07 mV at the fs_high_hot crossing (listed).
    * - DR10
      - The skewed corners sf and fs weaken the clamp and the pass device most, yet the regulated rows ran only at three corners.
      - serious
      - sf_cold and fs_cold are locked corners, and every transistor row runs at all five.
-     - The locked rows, all run at the five corners. Every transistor row is met there on the schematic. The crossings between corners are not run yet (listed).
+     - The locked rows, all run at the five corners. Every locked transistor row is met there on the extracted core, and the project row loop_delay is open. The crossings are run by make crossings and recorded with their two misses (sweep notes, "Crossings").
    * - DR11
      - The plan's power budget gives 17% stretch efficiency at 20 uA.
      - serious (stretch)
      - The pump top plate floats at both switch-overs, so the supply delivers about one pumped charge per stroke.
-     - regulation prints the supply split (coupling_uw, clock_uw, detector_uw). The stretch row reads 25.6% at tt and 20 uA, missed and printed.
+     - The stretch row reads 14.6% at tt and 20 uA (extracted), missed and printed. The 5 V pump driver and the faster comparator raised the supply from 58.9 to 116.6 uW at 10 uA.
    * - DR12
      - CI takes about 46 minutes on two cores.
      - minor
      - The regulation stop time follows the load.
-     - make check prints each configuration's run time in the CI log (594 s for the whole sign-off on 8 cores).
+     - make check prints each configuration's run time in the CI log (1037 s for signoff/bias_pump.toml on 8 cores, extracted).
    * - DR13
      - At ss_cold the loop delay exceeds 1.5 periods.
      - serious (budget)
      - The divider compensation removes the tap lag, and the budget is two periods at ss_cold.
-     - loop bench, row loop_delay (at most 40 ns). Met at every corner, worst 38.7 ns at ff_hot.
+     - loop bench, row loop_delay (at most 40 ns). Open: 42.4 ns at sf_cold and 40.6 ns at ss_cold (extracted), see R3-2.
    * - R2-1
      - Phases cannot tell when N3 crosses ground, so a phase-switched clamp well is pulled toward -1.2 V in regulation and its junction to the substrate conducts unseen.
      - serious
      - Fixed as suggested: the clamp n-well is tied to ground, and the pump pull-up is slowed (3.47 ns at tt, clock bench) and starts after the clamp is on.
-     - pump bench, row pump_n3_above_well, worst 0.49 V at ss_cold. The well is ground by construction, so its least voltage is 0 V. The kit's junction diode models leak in ngspice (see the design failures), so no well diode is instanced.
+     - pump bench, row pump_n3_above_well, worst 0.372 V at ff_hot (extracted). The well is ground by construction, so its least voltage is 0 V. The kit's junction diode models leak in ngspice (see the design failures), so no well diode is instanced.
    * - R2-2
      - ss at 1.98 V and 20 uA gives 19.5 mV strokes with the slow loop delay, three strokes of ripple, over 60 mV. No locked corner covers it.
      - serious
      - The 15 ns turn-off deadline applies to ss, sf and fs at 1.98 V, at -40 and 85 C.
-     - Not built yet: the crossing runs belong with the corner work and are listed in signoff/pending.
+     - make crossings, the 20 uA regulation at the six 1.98 V crossings (sweep notes, "Crossings"): ripple at most 35.4 mV at ss_high_hot, 1.1 to 2 strokes per burst.
    * - R2-3
      - Each stroke first lifts vbb, because N3 sits at 0 V when the pass device turns on, 16 mV at ff_hot.
      - serious
      - Fixed as suggested: the pump pull-up is off before the pass device turns on, so N3 drops to vbb with the top plate floating, and the pull-down is current-limited.
-     - pump bench prints vbb_lift_mv, at most 3.6 mV over the corners (ff_hot from -1.20 V).
+     - pump bench prints vbb_lift_mv, now 3.2 to 4.6 mV at vbb = -1.20 V (4.5 mV at ff_hot, extracted), above the 3.6 mV in the ripple budget; the ripple rows hold (32.6 mV at 20 uA).
+   * - R3-1
+     - spice/vbb_core.spice held a plain route capacitor on vbb that lvs_ignore cannot remove, so the first LVS of vbb_core would fail whatever the layout.
+     - serious
+     - The route estimate left vbb_core.spice once the core was drawn, and ``make lvs-netlist`` fails when the assembled netlist holds anything but kit devices and the two leaves.
+     - LVS of signoff/vbb_core.toml, matched: 107 devices and 11 ports.
+   * - R3-2
+     - The loop delay at one crossing phase hides a whole clock period, and the worst phase came within 0.2 ns of the 40 ns row at ff_hot before extraction.
+     - serious
+     - The loop bench sweeps eight crossing phases over one period and prints t_on and t_off beside the worst. The comparator was resized for speed within the same 2 uA preamp tail (cross devices at a third of the load, a gain stage eight times the diode, a doubled output stage).
+     - loop bench, row loop_delay (at most 40 ns) at the five corners on the extracted core: 37.0, 40.6, 37.0, 42.4 and 37.9 ns at tt, ss_cold, ff_hot, sf_cold and fs_cold (schematic 32.9 to 39.0 ns). The 35 ns schematic target is met at tt alone, and the row is open at ss_cold and sf_cold after three recorded attempts (see the design failures).
+   * - R3-3
+     - Inner nets were neither labelled in the layout nor probed by names that survive extraction.
+     - moderate
+     - n3, clamp_gate, pass_gate, tap and divider_top are labelled on metal in vbb_core's top cell, and the benches probe them by their schematic names.
+     - pump, detector and startup benches on the extracted core; the layout fault is caught by LVS.
+   * - R3-4
+     - The CI budget counted 5 us for a 0 uA regulation run and left out park and loop.
+     - minor
+     - Budget from the measured rate. One extracted 0 uA regulation run at tt took 122 s on one core for 12 us simulated (first drawing of the core), about twice the schematic rate.
+     - The CI log's run time: make check took 1076 s in the clean-clone CI run on 8 cores, 1037 s of it the sign-off of signoff/bias_pump.toml and 21 s that of vbb_core (the 100-sample mismatch sweep ran at low priority beside it).
+   * - R3-5
+     - A signed model error against a lone maximum fails when the model reads low.
+     - minor
+     - The row's figure will be the absolute error in percent, with the signed error printed under another name.
+     - Not built yet: the model and its bench are listed in signoff/pending.
+   * - R3-6
+     - N3 above the clamp well was 0.49 V at ss_cold from vbb = 0 V, and extraction lowers the clamp-gate boost.
+     - serious
+     - The gate-order logic was redrawn compactly and resized, every pump net carries an estimate taken from extraction, and the clamp-gate restore is 8 um.
+     - pump bench, row pump_n3_above_well: worst 0.384 V on the schematic and 0.372 V on the extracted core, both at ff_hot from vbb = 0 V.
+   * - R3-7
+     - The mean with 3-sigma mismatch reached -1.2565 V, 56.5 mV from -1.20 V, most of it the detector's offset.
+     - serious
+     - An offset study (each device's threshold shift alone, weighted by its sigma) showed the preamp's lvt loads and cross devices set most of the offset. They are now regular-Vt 1.26/1 loads with cross devices at a third, and the gain stage is larger.
+     - row vbb_mean_mismatch (12 samples, extracted) and make mismatch (100 samples, schematic): the 12-sample row reads -1.1424 V at ff_hot and 25 uA on the extracted core (57.6 mV from -1.20 V, met against 80 mV, the 40 mV target missed there), and -1.2367 V at tt and 0 uA on the schematic (36.7 mV). The 100-sample run is a make target and did not finish (listed).
+   * - R3-8
+     - The regulation bench placed the four blocks itself to split the supply current, so its rows would still simulate the schematic core.
+     - serious
+     - Every whole-generator bench (regulation, startup, unregulated) instances vbb_generator. The supply split was dropped.
+     - Regulation, startup and unregulated rows on the extracted core.
+   * - R3-9
+     - With ibias open, at ss_cold the comparator kept a subthreshold tail and the request followed vbb.
+     - moderate
+     - A copy of the mirror unit drives a long diode-connected NMOS, and its output is a third input of the park gate, so with no bias current the detector parks.
+     - failsafe bench, row failsafe_ibias_open at the five corners: met at every corner, the request stays within 1.2 uV of ground (extracted).
+   * - R3-10
+     - The noise bench's hand copy of the divider and comparator input stage could drift from the schematic unseen.
+     - minor
+     - tests/test_noise_copy.py compares every device size of the copy with the schematic.
+     - make test.
+   * - R3-11
+     - While the top plate floats, phi_pump is kicked to 2.36 V at ff_hot and to -0.18 V, above what the driver's 1.8 V output devices stand.
+     - serious (reliability)
+     - The pump driver's output pair is g5v0d10v5 (54/0.5 PMOS, 14/0.5 NMOS), turned on softly so that N3 is not kicked.
+     - pump bench, row pump_driver_stress at the five corners: at most 2.27 V across either device (ff_hot, extracted) against the kit's 5.5 V.

@@ -282,3 +282,25 @@ near 0.2 V, the detector parks and the request stays low at every corner
 park bench stopped with an overflow ("1.2e+189") at ss_cold and ff_hot, since
 the voltage-dependent resistor fed by a current source overflows in the first
 Newton step.
+
+False operating point of the divider in the other benches
+---------------------------------------------------------
+
+The same res_xhigh_po fault as in the pump bench stopped the detector bench at
+fs_high_cold (overflow in the resistor's expression) and left the loop bench
+at ss_high_hot and ss_low_hot with vref at 2.06 V and no request (make
+crossings, extracted). In the sign-off run the unregulated bench overflowed at
+ff_hot, 85 C and 1.62 V. The detector, loop, regulation, startup and
+unregulated benches now guide the tap and the top of the divider with
+.nodeset. Inside vbb_generator the extracted core's nets are flat
+(x_detector_tap), so the whole-generator benches give the dotted and the flat
+names, and ngspice ignores the pair that does not exist. The startup bench's
+first nodeset had only the dotted names and was ignored on the extracted core.
+
+Resistor heads missing from the noise bench's sums
+--------------------------------------------------
+
+After the noise bench's copy of the divider was split into sixteen units, the
+sum of the kit resistor heads read ``$unit.rend1`` as one variable name, and
+the stretch row noise_ripple_estimate had no value at any corner. The names
+are now built with ``{$unit}``.

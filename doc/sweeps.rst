@@ -226,3 +226,12 @@ and 85 C, where the strokes are largest (design review R2-2). Every row is met t
 
    0 row values missed or not measured
 
+Mismatch
+--------
+
+``make mismatch`` runs 100 mismatch samples of the regulation bench at tt,
+ss_cold and ff_hot, at 0 and 25 uA, on the schematic with wire-load estimates,
+and tabulates the mean, sigma, 3-sigma and worst sample of each figure. Its
+first run was stopped unfinished, so no 100-sample result is recorded yet.
+The 12-sample row in CI (extracted core) reads -1.1424 V at 3 sigma, at ff_hot
+and 25 uA.

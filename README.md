@@ -34,48 +34,54 @@ skip mode.
 
 ## Results
 
-Every figure below is from `signoff run signoff/bias_pump.toml`, the run
-that CI makes, on the schematic with estimated wire loads. None is from an
-extracted layout or from the model, since neither exists yet. Worst is over
-the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the
-row, and tt is the typical corner alone.
+The extracted figures come from `signoff run signoff/bias_pump.toml`, the run
+that CI makes, with vbb_core extracted from its layout (Magic, capacitance
+only) and the clock driver and mirror as schematics with estimated wire loads.
+The schematic figures come from `signoff sim sweeps/schematic.toml` over the
+same benches with `--samples 0`, where all four leaves are schematics. No
+figure below is from the model, which is not built yet. Worst is over the five
+corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the row.
 
-| Row of the specification | Limit | Worst (where) | tt | Bench | Status |
+| Row of the specification | Limit | Extracted, worst (where) | Schematic, worst (where) | Bench | Status |
 |---|---|---|---|---|---|
-| Unregulated \|Vbb\|/Vcc, no load, 1.62 V | at least 0.90 | 0.944 (ff_hot, 85 C) | 0.949 (85 C) | unregulated | met |
-| Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.1960 V (sf_cold, 25 uA) | -1.1971 V (25 uA) | regulation | met |
-| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.2565 V (tt, 0 uA) | -1.2565 V (0 uA) | regulation | met |
-| Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | | -1.2017 V | regulation | met |
-| Ripple at 20 uA | at most 60 mV | 34.2 mV (ff_hot) | 26.3 mV | regulation | met |
-| Limit cycle at 0 and 25 uA | at most 60 mV | 34.2 mV (ff_hot, 25 uA) | 29.4 mV (25 uA) | regulation | met |
-| Start-up into 100 pF and 10 uA, to 5% | at most 6 us | 1.49 us (sf_cold) | 0.99 us | startup | met |
-| Supply power at 10 uA, 1.8 V, 27 C | at most 150 uW | | 58.9 uW | regulation | met |
-| Stretch: output over supply power at 20 uA | at least 40% | | 25.6% | regulation | missed (stretch) |
+| Unregulated \|Vbb\|/Vcc, no load, 1.62 V | at least 0.90 | 0.919 (ff_hot, 85 C) | 0.928 (ff_hot, 85 C) | unregulated | met |
+| Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.1946 V (ff_hot, 25 uA) | -1.1917 V (ff_hot, 25 uA) | regulation | met |
+| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.1424 V (ff_hot, 25 uA) | not run | regulation | met |
+| Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | -1.2002 V | -1.1980 V | regulation | met |
+| Ripple at 20 uA | at most 60 mV | 32.6 mV (ff_hot) | 32.4 mV (ff_hot) | regulation | met |
+| Limit cycle at 0 and 25 uA | at most 60 mV | 35.7 mV (ff_hot, 25 uA) | 31.4 mV (ff_hot, 25 uA) | regulation | met |
+| Start-up into 100 pF and 10 uA, to 5% | at most 6 us | 1.61 us (sf_cold) | 1.45 us (sf_cold) | startup | met |
+| Supply power at 10 uA, 1.8 V, 27 C | at most 150 uW | 116.6 uW | 113.1 uW | regulation | met |
+| Stretch: output over supply power at 20 uA, tt | at least 40% | 14.6% | 14.9% | regulation | missed (stretch) |
 | Model ripple against transistors at 20 uA | within 25% | | | model | not built |
-| Comparator noise contribution to ripple (estimate from .noise) | none | 4.5 mV | 3.7 mV | noise | printed |
+| Comparator noise contribution to ripple (estimate from .noise) | none | 5.1 mV (4.4 mV at tt) | the same copy | noise | printed |
 
-The project's own rows hold the design-review cases and each block's bench.
-
-| Project row | Limit | Worst (where) | tt | Bench | Status |
+| Project row | Limit | Extracted, worst (where) | Schematic, worst (where) | Bench | Status |
 |---|---|---|---|---|---|
-| vbb at the end of start-up | -1.28 to -1.12 V | -1.1799 V (ss_cold) | -1.1896 V | startup | met |
-| Peak of vbb - N3, from vbb = 0 and -1.20 V | at most 0.5 V | 0.210 V (tt, 0 V) | 0.210 V | pump | met |
-| Peak of N3 above the clamp well | at most 0.5 V | 0.490 V (ss_cold, 0 V) | 0.352 V | pump | met |
-| Falling trip point against -1.20 V | within 10 mV | -5.1 mV (fs_cold) | -3.6 mV | detector | met |
-| vref current while regulating | at most 1.5 uA | 1.18 uA (ff_hot) | 1.00 uA | detector | met |
-| Parked vbb, clock running and stopped | within 50 mV | 0.012 mV | 0.001 mV | park | met |
-| vref current while parked | at most 10 nA | 0.0008 nA | 0.0006 nA | park | met |
-| Least dead time | at least 0.5 ns | 0.82 ns (ff_hot) | 0.97 ns | clock | met |
-| Runt high phase swallowed | 1 | 1 | 1 | clock | met |
-| Longer half period | at most 10 ns | 10.13 ns (ss_cold) | 6.50 ns | clock | missed, listed |
-| Threshold crossing to next stroke, 0.25 mV/ns | at most 40 ns | 38.7 ns (ff_hot) | 18.7 ns | loop | met |
-| Comparator tail current | 1.5 to 3 uA | 1.94 uA (sf_cold) | 1.99 uA | mirror | met |
+| vbb at the end of start-up | -1.28 to -1.12 V | -1.1696 V (ss_cold) | -1.1707 V (ss_cold) | startup | met |
+| Peak of vbb - N3, from vbb = 0 and -1.20 V | at most 0.5 V | 0.192 V (ff_hot, 0 V) | 0.230 V (ss_cold, 0 V) | pump | met |
+| Peak of N3 above the clamp well | at most 0.5 V | 0.372 V (ff_hot, 0 V) | 0.384 V (ff_hot, 0 V) | pump | met |
+| Largest voltage across the 5 V pump driver pair | at most 5.5 V | 2.27 V (ff_hot) | 2.30 V (ff_hot) | pump | met |
+| Falling trip point against -1.20 V | within 10 mV | 5.1 mV (ff_hot) | 6.0 mV (ff_hot) | detector | met |
+| vref current while regulating | at most 1.5 uA | 1.18 uA (ff_hot) | 1.18 uA (ff_hot) | detector | met |
+| Parked vbb, clock running and stopped | within 50 mV | 0.007 mV | 0.011 mV | park | met |
+| vref current while parked | at most 10 nA | 0.56 nA (ff_hot) | 0.0008 nA | park | met |
+| Request with ibias open | within 100 mV of ground | 0.0012 mV | 0.0014 mV | failsafe | met |
+| Least dead time | at least 0.5 ns | 0.82 ns (ff_hot) | the same schematic | clock | met |
+| Runt high phase swallowed | 1 | 1 | the same schematic | clock | met |
+| Longer half period | at most 10 ns | 9.15 ns (ss_cold) | the same schematic | clock | met |
+| Threshold crossing to next stroke, worst of 8 phases | at most 40 ns | 42.4 ns (sf_cold) | 39.0 ns (ss_cold) | loop | missed, listed |
+| Comparator tail current | 1.5 to 3 uA | 1.94 uA (sf_cold) | the same schematic | mirror | met |
 
-At tt and 10 uA the supply splits into 35.2 uW for the clock driver (clock
-path and pump driver, which carries the pumped charge), 8.1 uW for the pump
-stage's gate drivers and 12.4 uW for the detector and mirror. The loop then
-runs two strokes per burst with a 4.24 MHz skip-mode spur at -42.2 dBV. What
-is not met or not built yet is listed in `signoff/pending`.
+The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC in both decks
+and LVS with 107 devices and 11 ports, and its own row, the falling trip point
+of the core alone, reads -2.9, +0.2 and +6.0 mV at tt, ss_cold and ff_hot.
+Its area is 65,599 um2 and its extracted wiring 3,584 fF.
+
+![vbb_core layout](doc/vbb_core_layout.png)
+
+The runs at the range crossings and their two misses are in the sweep notes (doc/).
+What is not met or not built yet is listed in `signoff/pending`.
 
 ## Ports
 
@@ -129,4 +135,5 @@ Python 3 with numpy, scipy and pytest is needed (`pip install -e '.[test]'`), an
 | signoff/ | sign-off configurations, the locked limits, the pending list |
 | sweeps/ | configurations and table script for the recorded sweeps |
 | tests/ | pytest; `cases/` holds inputs made here |
-| doc/ | datasheet notes, design review, design failures |
+| doc/ | datasheet notes, design review, design failures, sweep tables, layout picture |
+| tests/faults/ | planted faults, each a patch applied to a copy |
