@@ -5,7 +5,7 @@ LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
 CORE_LEAVES := pump_stage level_detector
 
-.PHONY: all netlists lvs-netlist layout sim plots crossings mismatch check test signoff clean
+.PHONY: all netlists lvs-netlist layout sim plots spectra crossings mismatch check test signoff clean
 
 all: netlists
 
@@ -56,10 +56,21 @@ sim: netlists
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 plots: netlists lvs-netlist layout
-	signoff sim signoff/bias_pump.toml startup --corner tt
-	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=20u --samples 0
+	-signoff sim signoff/bias_pump.toml startup --corner tt
+	-signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=20u --samples 0
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/vbb_core.gds doc/vbb_core_layout.png
+
+# SPECTRA
+# The model bench fits the model at the five corners. spectra.py sweeps it over 0 to 25 uA
+# and compares its spur with the regulation bench's records at 10 and 20 uA.
+CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_cold
+
+spectra: netlists lvs-netlist layout
+	-signoff sim signoff/bias_pump.toml model --corner $(CORNERS) --out build/spectra/model
+	-signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=10u,20u --samples 0 --out build/spectra/regulation
+	PYTHONPATH=. $(PYTHON) sweeps/spectra.py build/spectra --plots doc >build/spectra/table.rst
+	@cat build/spectra/table.rst
 
 # CROSSINGS AND MISMATCH
 # Recorded sweeps outside CI. A missed row must not stop the sweep, so the tables are

@@ -43,7 +43,8 @@ vramp ramp 0 pwl(0 '(1-mode)*-1.17' 100n '(1-mode)*-1.17' 400n '(1-mode)*-1.23'
 + 500n '(1-mode)*-1.23' 800n '(1-mode)*-1.17')
 vstep well_src ramp pwl(0 'mode*vhigh' 50n 'mode*vhigh' 80n 'mode*vmid' 150n 'mode*vmid'
 + 151n 'mode*(vmid-0.02)' 250n 'mode*(vmid-0.02)' 280n 'mode*vmid' 350n 'mode*vmid'
-+ 351n 'mode*(vmid+0.02)' 450n 'mode*(vmid+0.02)')
++ 351n 'mode*(vmid+0.02)' 450n 'mode*(vmid+0.02)' 480n 'mode*vmid' 550n 'mode*vmid'
++ 551n 'mode*(vmid-0.01)' 650n 'mode*(vmid-0.01)')
 rwell well_src vbb 10
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1 m=1
 
@@ -68,23 +69,26 @@ print trip_fall_v trip_rise_v hyst_mv trip_error_mv ivref_ua tap_error_mv
 
 * STEPS
 * Start from the middle of the hysteresis measured on the ramp, so the 20 mV steps
-* cross a threshold at every corner.
+* cross a threshold at every corner. A last 10 mV step down gives the fall delay at a
+* smaller overdrive, as after a stroke that only just crosses.
 alterparam vmid = $&middle
 alterparam vhigh = $&high
 alterparam mode = 1
 reset
-tran 0.2n 450n
+tran 0.2n 650n
 let half = v(vcc)[0]/2
 meas tran comp_fall_s trig at=150.5n targ v(pump_req) val=$&half fall=1
 meas tran comp_rise_s trig at=350.5n targ v(pump_req) val=$&half rise=1
+meas tran small_fall when v(pump_req)=$&half fall=1 from=550.5n
 let comp_delay_ns = comp_fall_s*1e9
 let comp_rise_delay_ns = comp_rise_s*1e9
+let comp_small_delay_ns = (small_fall - 550.5n)*1e9
 meas tran tap_before find v(xcore.x_detector.tap) at=150n
 meas tran tap_after find v(xcore.x_detector.tap) at=250n
 let tap_95 = tap_before + 0.95*(tap_after - tap_before)
 meas tran tap_settle_s when v(xcore.x_detector.tap)=$&tap_95 fall=1 from=150n
 let step_delay_ns = (tap_settle_s - 150.5n)*1e9
 
-print step_delay_ns comp_delay_ns comp_rise_delay_ns
+print step_delay_ns comp_delay_ns comp_rise_delay_ns comp_small_delay_ns
 .endc
 .end

@@ -85,6 +85,13 @@ let vbb_lift_mv = (vbb_peak - vbb_ref) * 1000
 meas tran vbb_first find v(vbb) at=45n
 meas tran vbb_last find v(vbb) at=125n
 let stroke_pc = (vbb_first - vbb_last) * 100 / 4
-print vbb_lift_mv stroke_pc
+let stroke_v = (vbb_first + vbb_last) / 2
+
+* CHARGE TRANSFER
+* Time from pass turn-on until vbb has fallen half a stroke below where it started
+let half_stroke = vbb_ref - (vbb_first - vbb_last) / 8
+meas tran transfer_half when v(vbb)=half_stroke fall=1 from=pass_on
+let transfer_half_ns = (transfer_half - pass_on) * 1e9
+print vbb_lift_mv stroke_pc stroke_v transfer_half_ns
 .endc
 .end

@@ -51,8 +51,8 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
    * - DR7
      - Ripple comes in whole strokes, so a model with period-level timing fails the 25% agreement row by chance.
      - serious
-     - The model will follow each stroke inside the period.
-     - Not built yet: the model and its bench are listed in signoff/pending.
+     - The model follows each stroke inside the period: the request is sampled at each rising edge, the stroke starts t_stroke later, and the fall delay shortens with the overdrive that the stroke leaves below V_L.
+     - model bench: the model and the 20 uA regulation run both print strokes per burst, 2 and 2 at tt, and model_ripple_error reads 4.4% at tt. tests/test_model.py holds a case in which a fall delay across the clock edge adds a stroke.
    * - DR8
      - A parked pump leaves vbb to the divider, which pulls it toward vref.
      - serious
@@ -121,8 +121,8 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
    * - R3-5
      - A signed model error against a lone maximum fails when the model reads low.
      - minor
-     - The row's figure will be the absolute error in percent, with the signed error printed under another name.
-     - Not built yet: the model and its bench are listed in signoff/pending.
+     - The row's figure is the absolute error in percent, and the signed error is printed as model.ripple_error_signed_pct. The stroke charge is a line through the pump bench's strokes from vbb = 0 V and -1.20 V, which gives 1.29 pC at the regulated well against about 1.27 pC implied by the regulation run, where a single point at -1.27 V gave 20% less.
+     - model bench, row model_ripple_error: 4.4% at tt (signed +4.4%), extracted core.
    * - R3-6
      - N3 above the clamp well was 0.49 V at ss_cold from vbb = 0 V, and extraction lowers the clamp-gate boost.
      - serious
@@ -132,7 +132,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - The mean with 3-sigma mismatch reached -1.2565 V, 56.5 mV from -1.20 V, most of it the detector's offset.
      - serious
      - An offset study (each device's threshold shift alone, weighted by its sigma) showed the preamp's lvt loads and cross devices set most of the offset. They are now regular-Vt 1.26/1 loads with cross devices at a third, and the gain stage is larger.
-     - row vbb_mean_mismatch (12 samples, extracted) and make mismatch (100 samples, schematic): the 12-sample row reads -1.1424 V at ff_hot and 25 uA on the extracted core (57.6 mV from -1.20 V, met against 80 mV, the 40 mV target missed there), and -1.2367 V at tt and 0 uA on the schematic (36.7 mV). The 100-sample run is a make target and did not finish (listed).
+     - row vbb_mean_mismatch (12 samples, extracted) and make mismatch (100 samples, schematic): the 12-sample row reads -1.1424 V at ff_hot and 25 uA on the extracted core (57.6 mV from -1.20 V, met against 80 mV, the 40 mV target missed there), and -1.2367 V at tt and 0 uA on the schematic (36.7 mV). make mismatch (100 samples, schematic) gives sigma 14 to 16 mV and a 3-sigma band out to -1.1481 V at ff_hot and 25 uA (51.9 mV, met against 80 mV, the 40 mV target missed); 5 of its 600 runs gave no value and are listed (sweep notes, "Mismatch").
    * - R3-8
      - The regulation bench placed the four blocks itself to split the supply current, so its rows would still simulate the schematic core.
      - serious

@@ -304,3 +304,45 @@ After the noise bench's copy of the divider was split into sixteen units, the
 sum of the kit resistor heads read ``$unit.rend1`` as one variable name, and
 the stretch row noise_ripple_estimate had no value at any corner. The names
 are now built with ``{$unit}``.
+
+Model fall delay taken from a ramp
+----------------------------------
+
+The first fit of the model took t_off from the loop bench, 19.4 ns on the
+0.25 mV/ns ramp at tt. After a stroke the well sits 4 to 7 mV below V_L
+within a few nanoseconds, so the comparator falls faster than on the ramp,
+and the model gave two strokes per burst at 0 uA (29.3 mV ripple) where the
+transistors give one (17.0 mV), and 34.4 mV at 20 uA against 26.9 mV (28%,
+over the 25% row). A single step delay (9.0 ns, 17 mV overdrive) gave one
+stroke at 10 uA where the transistors give two. The detector bench now adds a
+10 mV step, and the model takes the fall delay as t_off_floor +
+off_product/overdrive through the two steps, with the overdrive that each
+stroke leaves below V_L. The 20 uA ripple then reads 28.1 mV (4.4%) at tt.
+
+Stroke charge at one well voltage
+---------------------------------
+
+The pump bench from vbb = -1.20 V measures its strokes at about -1.27 V,
+where q is 1.04 pC, but a stroke in regulation moves about 1.27 pC (charge
+balance of the 0 uA and 20 uA regulation records at tt). The charge falls
+steeply as the well nears the unregulated limit, so the model takes q(vbb) as
+a line through the strokes from vbb = 0 V and -1.20 V, each at the mean well
+voltage of its strokes (the pump bench now prints stroke_v).
+
+Model bench on the flat core
+----------------------------
+
+The model bench's first run stopped on the pump deck's .ic, since the dotted
+inner names (xcore.x_detector.tap) do not exist in the extracted core, whose
+nets are flat. signoff renames them in the decks that it runs itself, and the
+model bench now does the same when the netlist holds flat names.
+
+Model bench without a limit cycle
+---------------------------------
+
+With the clamp-gate capacitors swapped (the third planted fault), the
+transistors at sf_cold pumped on every edge at 20 uA, the regulation record
+held no whole limit cycle, and the model bench stopped before printing the
+model's own figures. The model's figures now print first, and a regulation
+record that cannot be measured leaves only the agreement figures out, so
+model_ripple_error fails at that corner for want of a figure.

@@ -231,7 +231,101 @@ Mismatch
 
 ``make mismatch`` runs 100 mismatch samples of the regulation bench at tt,
 ss_cold and ff_hot, at 0 and 25 uA, on the schematic with wire-load estimates,
-and tabulates the mean, sigma, 3-sigma and worst sample of each figure. Its
-first run was stopped unfinished, so no 100-sample result is recorded yet.
-The 12-sample row in CI (extracted core) reads -1.1424 V at 3 sigma, at ff_hot
-and 25 uA.
+and tabulates the mean, sigma, 3-sigma and worst sample of the mean vbb. The
+table below is from that run (600 runs, samples 1 to 100). The statistics are
+over the samples that gave a value. The 3-sigma band stays within 80 mV of
+-1.20 V everywhere, the widest side being -1.1481 V at ff_hot and 25 uA
+(51.9 mV). The 40 mV design target of the offset study is missed at every
+corner and load. Sigma is 14 to 16 mV, which puts 3 sigma at 43 to 48 mV
+around a mean that sits within 7.4 mV of -1.20 V.
+
+.. table:: Mean vbb over 100 mismatch samples (make mismatch, schematic)
+
+   =======  ===========  =======  ======  ========  ==========  ==============  ==============  ============
+   Corner   Load         Samples  Failed  Mean (V)  Sigma (mV)  Mean - 3 sigma  Mean + 3 sigma  Worst sample
+   =======  ===========  =======  ======  ========  ==========  ==============  ==============  ============
+   ff_hot   iload = 0.0  100      0       -1.2011   15.84       -1.2486         -1.1536         -1.2430 (27)
+   ff_hot   iload = 25u  100      0       -1.1955   15.79       -1.2428         -1.1481         -1.1548 (63)
+   ss_cold  iload = 0.0  99       1       -1.2074   14.19       -1.2499         -1.1648         -1.2454 (27)
+   ss_cold  iload = 25u  100      0       -1.2010   14.52       -1.2446         -1.1575         -1.2394 (27)
+   tt       iload = 0.0  98       2       -1.2017   15.10       -1.2470         -1.1564         -1.1633 (63)
+   tt       iload = 25u  98       2       -1.1986   14.78       -1.2429         -1.1542         -1.1622 (63)
+   =======  ===========  =======  ======  ========  ==========  ==============  ==============  ============
+
+Five of the 600 runs gave no value, and they stay in the table as failures:
+
+- Sample 27 at tt, at 0 and at 25 uA, stopped with an overflow in a
+  res_xhigh_po expression ("out of range for ^"), the false divider operating
+  point of the design failure notes. The same sample ran at ss_cold and
+  ff_hot.
+- Sample 63 at ss_cold and 0 uA held only two bursts in the 12 us record, so
+  no whole limit cycle was left after the first burst. This sample sets the
+  upper worst case at tt (-1.1633 V at 0 uA).
+
+These runs are listed in signoff/pending. The 12-sample row in CI (extracted
+core) reads -1.1424 V at 3 sigma, at ff_hot and 25 uA, from a smaller draw
+whose 3-sigma estimate is itself uncertain by about a fifth.
+
+Spectra
+-------
+
+``make spectra`` runs the model bench at the five corners on the extracted
+core, so that the model is fitted to each corner's pump, loop and detector
+benches, and sweeps the model from 0 to 25 uA in 2.5 uA steps, 64 bursts at
+each load. Every figure in the first two tables is from the model. The
+largest spur sits at the burst rate and rises with the load until a burst
+gains a stroke, where it falls back (at tt, 6.84 MHz at 7.5 uA and 4.42 MHz
+at 10 uA). At ff_hot the pump gives one stroke per burst up to 20 uA, so the
+spur rises furthest there, to 15.9 MHz at 22.5 uA. The largest spur at any
+load and corner is -42.5 dBV (tt, 10 uA).
+
+.. table:: Largest spur of vbb per load (make spectra, model)
+
+   =========  =============  ========  ==================  =============  =================  ============  ==================  =============  ==================  =============
+   load (uA)  tt spur (MHz)  tt (dBV)  ss_cold spur (MHz)  ss_cold (dBV)  ff_hot spur (MHz)  ff_hot (dBV)  sf_cold spur (MHz)  sf_cold (dBV)  fs_cold spur (MHz)  fs_cold (dBV)
+   =========  =============  ========  ==================  =============  =================  ============  ==================  =============  ==================  =============
+   0.0        0.804          -48.0     0.492               -45.9          0.799              -45.5         0.645               -46.1          0.624               -45.8
+   2.5        2.800          -48.0     1.895               -45.9          2.490              -45.5         2.245               -46.2          2.174               -45.8
+   5.0        4.811          -48.7     3.292               -46.1          4.178              -45.6         3.837               -46.4          3.710               -46.1
+   7.5        6.837          -49.5     2.935               -47.4          5.866              -45.7         4.399               -45.9          5.241               -46.4
+   10.0       4.424          -42.5     4.075               -43.2          7.536              -45.8         4.766               -46.0          4.565               -43.6
+   12.5       5.422          -42.7     5.000               -43.5          9.211              -45.9         5.738               -44.2          5.556               -43.7
+   15.0       6.415          -42.9     5.910               -44.2          10.900             -46.2         6.442               -46.6          6.576               -44.5
+   17.5       7.412          -43.3     6.590               -46.4          12.500             -45.4         5.916               -45.1          6.818               -44.4
+   20.0       8.378          -43.6     6.429               -46.1          14.189             -46.7         6.660               -44.4          7.609               -47.0
+   22.5       9.375          -44.0     6.000               -43.3          15.929             -50.0         6.351               -45.0          7.079               -44.9
+   25.0       8.678          -44.5     6.632               -48.0          14.789             -49.3         5.727               -44.2          6.287               -46.0
+   =========  =============  ========  ==================  =============  =================  ============  ==================  =============  ==================  =============
+
+.. table:: Mean, ripple and strokes per burst per load (make spectra, model)
+
+   =========  ===========  ==============  ==========  ================  ===================  ===============  ===============  ==================  ==============  ================  ===================  ===============  ================  ===================  ===============
+   load (uA)  tt mean (V)  tt ripple (mV)  tt strokes  ss_cold mean (V)  ss_cold ripple (mV)  ss_cold strokes  ff_hot mean (V)  ff_hot ripple (mV)  ff_hot strokes  sf_cold mean (V)  sf_cold ripple (mV)  sf_cold strokes  fs_cold mean (V)  fs_cold ripple (mV)  fs_cold strokes
+   =========  ===========  ==============  ==========  ================  ===================  ===============  ===============  ==================  ==============  ================  ===================  ===============  ================  ===================  ===============
+   0.0        -1.1973      16.5            1.00        -1.2016           19.1                 2.00             -1.1962          21.4                1.00            -1.2025           19.1                 2.00             -1.2004           19.5                 2.00
+   2.5        -1.1965      16.9            1.00        -1.2006           19.0                 2.00             -1.1954          21.9                1.00            -1.2014           19.1                 2.00             -1.1995           18.9                 2.00
+   5.0        -1.1978      27.4            1.25        -1.1996           19.0                 2.00             -1.1944          22.4                1.00            -1.2004           19.1                 2.00             -1.1983           19.4                 2.00
+   7.5        -1.1987      27.8            1.57        -1.2007           24.3                 2.65             -1.1937          22.9                1.00            -1.2007           23.8                 2.48             -1.1973           19.3                 2.00
+   10.0       -1.1994      28.3            2.00        -1.2007           24.7                 3.00             -1.1928          23.4                1.00            -1.2005           24.1                 2.95             -1.1988           22.9                 2.98
+   12.5       -1.1984      28.1            2.00        -1.1998           22.0                 3.00             -1.1919          23.6                1.00            -1.1994           23.8                 3.00             -1.1973           22.7                 3.00
+   15.0       -1.1972      27.8            2.00        -1.1983           23.7                 3.00             -1.1911          24.3                1.00            -1.1985           25.2                 3.16             -1.1967           23.9                 3.00
+   17.5       -1.1965      28.2            2.00        -1.1976           25.0                 3.11             -1.1892          22.9                1.00            -1.1982           25.6                 3.90             -1.1960           24.8                 3.33
+   20.0       -1.1949      28.1            2.00        -1.1973           25.8                 3.62             -1.1896          25.3                1.00            -1.1978           24.8                 4.00             -1.1953           23.8                 3.38
+   22.5       -1.1946      27.6            2.00        -1.1968           26.1                 4.33             -1.1899          32.2                1.14            -1.1970           26.8                 4.68             -1.1945           24.7                 4.06
+   25.0       -1.1936      30.7            2.38        -1.1964           27.0                 4.33             -1.1895          31.8                1.19            -1.1958           26.2                 5.73             -1.1936           25.9                 5.05
+   =========  ===========  ==============  ==========  ================  ===================  ===============  ===============  ==================  ==============  ================  ===================  ===============  ================  ===================  ===============
+
+The model's spur is compared with the spectrum of the regulation bench's
+record at tt, over its whole limit cycles, from the same make target (extracted
+core). The two agree within 0.3 MHz and 0.2 dB at 10 and 20 uA, and the
+model's line sits 3 to 4% higher in frequency because its bursts are slightly
+shorter (119 ns against 123 ns at 20 uA).
+
+.. table:: Largest spur, model against the regulation bench at tt (make spectra)
+
+   =========  ================  ===========  ================  ===========
+   load (uA)  model spur (MHz)  model (dBV)  bench spur (MHz)  bench (dBV)
+   =========  ================  ===========  ================  ===========
+   10         4.424             -42.5        4.255             -42.3
+   20         8.378             -43.6        8.108             -43.5
+   =========  ================  ===========  ================  ===========

@@ -38,23 +38,25 @@ The extracted figures come from `signoff run signoff/bias_pump.toml`, the run
 that CI makes, with vbb_core extracted from its layout (Magic, capacitance
 only) and the clock driver and mirror as schematics with estimated wire loads.
 The schematic figures come from `signoff sim sweeps/schematic.toml` over the
-same benches with `--samples 0`, where all four leaves are schematics. No
-figure below is from the model, which is not built yet. Worst is over the five
+same benches with `--samples 0`, where all four leaves are schematics. The
+model figures come from the model bench of the same sign-off run, which fits
+the stroke-by-stroke model (`biaspump/model.py`) at each corner to the
+extracted core's pump, loop and detector benches. Worst is over the five
 corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the row.
 
-| Row of the specification | Limit | Extracted, worst (where) | Schematic, worst (where) | Bench | Status |
-|---|---|---|---|---|---|
-| Unregulated \|Vbb\|/Vcc, no load, 1.62 V | at least 0.90 | 0.919 (ff_hot, 85 C) | 0.928 (ff_hot, 85 C) | unregulated | met |
-| Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.1946 V (ff_hot, 25 uA) | -1.1917 V (ff_hot, 25 uA) | regulation | met |
-| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.1424 V (ff_hot, 25 uA) | not run | regulation | met |
-| Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | -1.2002 V | -1.1980 V | regulation | met |
-| Ripple at 20 uA | at most 60 mV | 32.6 mV (ff_hot) | 32.4 mV (ff_hot) | regulation | met |
-| Limit cycle at 0 and 25 uA | at most 60 mV | 35.7 mV (ff_hot, 25 uA) | 31.4 mV (ff_hot, 25 uA) | regulation | met |
-| Start-up into 100 pF and 10 uA, to 5% | at most 6 us | 1.61 us (sf_cold) | 1.45 us (sf_cold) | startup | met |
-| Supply power at 10 uA, 1.8 V, 27 C | at most 150 uW | 116.6 uW | 113.1 uW | regulation | met |
-| Stretch: output over supply power at 20 uA, tt | at least 40% | 14.6% | 14.9% | regulation | missed (stretch) |
-| Model ripple against transistors at 20 uA | within 25% | | | model | not built |
-| Comparator noise contribution to ripple (estimate from .noise) | none | 5.1 mV (4.4 mV at tt) | the same copy | noise | printed |
+| Row of the specification | Limit | Extracted, worst (where) | Schematic, worst (where) | Model, worst (where) | Bench | Status |
+|---|---|---|---|---|---|---|
+| Unregulated \|Vbb\|/Vcc, no load, 1.62 V | at least 0.90 | 0.919 (ff_hot, 85 C) | 0.928 (ff_hot, 85 C) | not modelled | unregulated | met |
+| Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.1946 V (ff_hot, 25 uA) | -1.1917 V (ff_hot, 25 uA) | -1.1896 V (ff_hot, 25 uA) | regulation | met |
+| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.1424 V (ff_hot, 25 uA) | 100 samples: -1.1481 V (ff_hot, 25 uA) | not modelled | regulation | met |
+| Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | -1.2002 V | -1.1980 V | -1.1993 V | regulation | met |
+| Ripple at 20 uA | at most 60 mV | 32.6 mV (ff_hot) | 32.4 mV (ff_hot) | 28.1 mV (tt) | regulation | met |
+| Limit cycle at 0 and 25 uA | at most 60 mV | 35.7 mV (ff_hot, 25 uA) | 31.4 mV (ff_hot, 25 uA) | 31.8 mV (ff_hot, 25 uA) | regulation | met |
+| Start-up into 100 pF and 10 uA, to 5% | at most 6 us | 1.61 us (sf_cold) | 1.45 us (sf_cold) | not modelled | startup | met |
+| Supply power at 10 uA, 1.8 V, 27 C | at most 150 uW | 116.6 uW | 113.1 uW | not modelled | regulation | met |
+| Stretch: output over supply power at 20 uA, tt | at least 40% | 14.6% | 14.9% | not modelled | regulation | missed (stretch) |
+| Model ripple against transistors at 20 uA, tt | within 25% | 26.9 mV (transistors) | | 28.1 mV, 4.4% | model | met |
+| Comparator noise contribution to ripple (estimate from .noise) | none | 5.1 mV (4.4 mV at tt) | the same copy | not modelled | noise | printed |
 
 | Project row | Limit | Extracted, worst (where) | Schematic, worst (where) | Bench | Status |
 |---|---|---|---|---|---|
@@ -72,6 +74,9 @@ corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the row.
 | Longer half period | at most 10 ns | 9.15 ns (ss_cold) | the same schematic | clock | met |
 | Threshold crossing to next stroke, worst of 8 phases | at most 40 ns | 42.4 ns (sf_cold) | 39.0 ns (ss_cold) | loop | missed, listed |
 | Comparator tail current | 1.5 to 3 uA | 1.94 uA (sf_cold) | the same schematic | mirror | met |
+| Model mean at 0 and 25 uA | -1.28 to -1.12 V | | | -1.1896 V (ff_hot, 25 uA) | model | met |
+| Model ripple at 0 and 25 uA | at most 60 mV | | | 31.8 mV (ff_hot, 25 uA) | model | met |
+| Model load capacity, q(V_L)/T less the divider | at least 30 uA | | | 37.7 uA (sf_cold) | model | met |
 
 The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC in both decks
 and LVS with 107 devices and 11 ports, and its own row, the falling trip point
@@ -114,6 +119,7 @@ signed off. Rows that are not met yet are listed with their reasons in
 | `make crossings` | each block's bench at the range crossings, and the 20 uA ripple at 1.98 V (recorded, outside CI) |
 | `make mismatch` | 100 mismatch samples of the regulation bench (recorded, outside CI) |
 | `make plots` | the tt start-up and regulation runs, the datasheet's PNG files from them, and the layout picture |
+| `make spectra` | the model fitted at the five corners, swept over 0 to 25 uA: spur table and the model plots (recorded, outside CI) |
 
 `signoff/bias_pump.toml` judges every row with vbb_core extracted from its
 layout and the clock driver and mirror as schematics. `signoff/vbb_core.toml`
@@ -131,9 +137,9 @@ Python 3 with numpy, scipy and pytest is needed (`pip install -e '.[test]'`), an
 | layout/ | the Magic script that draws vbb_core |
 | spice/ | hand-written levels above the leaves (`vbb_core`, `vbb_generator`) |
 | benches/ | ngspice testbenches |
-| biaspump/ | ripple, spur and start-up measurement (Python) |
+| biaspump/ | ripple, spur and start-up measurement, the model and its bench (Python) |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
 | sweeps/ | configurations and table script for the recorded sweeps |
 | tests/ | pytest; `cases/` holds inputs made here |
-| doc/ | datasheet notes, design review, design failures, sweep tables, layout picture |
+| doc/ | datasheet, design review, design failures, sweep tables, plots and their generators |
 | tests/faults/ | planted faults, each a patch applied to a copy |
