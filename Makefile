@@ -5,7 +5,7 @@ LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
 CORE_LEAVES := pump_stage level_detector
 
-.PHONY: all netlists lvs-netlist layout sim plots spectra crossings mismatch check test signoff clean
+.PHONY: all netlists lvs-netlist layout sim plots characteristics spectra crossings mismatch check test signoff clean
 
 all: netlists
 
@@ -60,6 +60,10 @@ plots: netlists lvs-netlist layout
 	-signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=20u --samples 0
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/vbb_core.gds doc/vbb_core_layout.png
+
+# The datasheet's electrical-characteristics table, from the last make check
+characteristics:
+	$(PYTHON) doc/characteristics.py build/signoff/bias_pump/spec/values.csv doc/characteristics.rst
 
 # SPECTRA
 # The model bench fits the model at the five corners. spectra.py sweeps it over 0 to 25 uA

@@ -119,6 +119,7 @@ signed off. Rows that are not met yet are listed with their reasons in
 | `make crossings` | each block's bench at the range crossings, and the 20 uA ripple at 1.98 V (recorded, outside CI) |
 | `make mismatch` | 100 mismatch samples of the regulation bench (recorded, outside CI) |
 | `make plots` | the tt start-up and regulation runs, the datasheet's PNG files from them, and the layout picture |
+| `make characteristics` | the datasheet's electrical-characteristics table from the last `make check` |
 | `make spectra` | the model fitted at the five corners, swept over 0 to 25 uA: spur table and the model plots (recorded, outside CI) |
 
 `signoff/bias_pump.toml` judges every row with vbb_core extracted from its
