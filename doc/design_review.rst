@@ -121,7 +121,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
    * - R3-5
      - A signed model error against a lone maximum fails when the model reads low.
      - minor
-     - The row's figure is the absolute error in percent, and the signed error is printed as model.ripple_error_signed_pct. The stroke charge is a line through the pump bench's strokes from vbb = 0 V and -1.20 V, which gives 1.29 pC at the regulated well against about 1.27 pC implied by the regulation run, where a single point at -1.27 V gave 20% less.
+     - The row's figure is the absolute error in percent, and the signed error is printed as model.ripple_error_signed_pct. The stroke charge is a line through the pump bench's strokes from vbb = 0 V and -1.20 V, which gives 1.23 to 1.25 pC near the thresholds at tt against 1.24 to 1.29 pC implied by the 0 and 20 uA regulation records, where the single point at -1.27 V gives 1.04 pC, about a fifth less (extracted core).
      - model bench, row model_ripple_error: 4.4% at tt (signed +4.4%), extracted core.
    * - R3-6
      - N3 above the clamp well was 0.49 V at ss_cold from vbb = 0 V, and extraction lowers the clamp-gate boost.

@@ -309,7 +309,7 @@ Model fall delay taken from a ramp
 ----------------------------------
 
 The first fit of the model took t_off from the loop bench, 19.4 ns on the
-0.25 mV/ns ramp at tt. After a stroke the well sits 4 to 7 mV below V_L
+0.25 mV/ns ramp at tt. After a stroke the well sits about 4 to 7 mV below V_L
 within a few nanoseconds, so the comparator falls faster than on the ramp,
 and the model gave two strokes per burst at 0 uA (29.3 mV ripple) where the
 transistors give one (17.0 mV), and 34.4 mV at 20 uA against 26.9 mV (28%,
@@ -323,8 +323,8 @@ Stroke charge at one well voltage
 ---------------------------------
 
 The pump bench from vbb = -1.20 V measures its strokes at about -1.27 V,
-where q is 1.04 pC, but a stroke in regulation moves about 1.27 pC (charge
-balance of the 0 uA and 20 uA regulation records at tt). The charge falls
+where q is 1.04 pC, but a stroke in regulation moves 1.24 to 1.29 pC (charge
+balance of the 0 uA and 20 uA regulation records at tt, extracted core). The charge falls
 steeply as the well nears the unregulated limit, so the model takes q(vbb) as
 a line through the strokes from vbb = 0 V and -1.20 V, each at the mean well
 voltage of its strokes (the pump bench now prints stroke_v).
