@@ -63,7 +63,7 @@ plots: netlists lvs-netlist layout
 
 # The datasheet's electrical-characteristics table, from the last make check
 characteristics:
-	$(PYTHON) doc/characteristics.py build/signoff/bias_pump/spec/values.csv doc/characteristics.rst
+	$(PYTHON) sweeps/characteristics.py build/signoff/bias_pump/spec/values.csv doc/characteristics.rst
 
 # SPECTRA
 # The model bench fits the model at the five corners. spectra.py sweeps it over 0 to 25 uA

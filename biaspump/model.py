@@ -253,7 +253,3 @@ def figures(parameters, iload, bursts=24, spectrum_step=1e-9):
         regulating=regulating,
         capacity=capacity,
     )
-
-
-def sweep(parameters, loads, bursts=24):
-    return [figures(parameters, iload, bursts=bursts) for iload in loads]

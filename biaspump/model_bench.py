@@ -17,21 +17,10 @@ GENERATOR = ROOT / "spice" / "vbb_generator.spice"
 NOMINAL_WELL = 100e-12  # the pump bench reports charge against this
 LOADS = {"0u": 0.0, "10u": 10e-6, "20u": 20e-6, "25u": 25e-6}
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\b")
-ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-    r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
-    r"^Undefined parameter|^Too (few|many) parameters for subcircuit"
-)
+FAILED = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|no such command", re.IGNORECASE)
 
-WELL_DECK = """Well: the 100 pF MIM load discharged by 1 uA
-xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
+WELL_DECK = """xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 iwell vbb 0 1u
 .ic v(vbb)=-1.19
 .control
@@ -90,22 +79,18 @@ def flat_names(body, netlist):
 
 
 def simulate(folder, name, title, body, header, netlist):
+    """Run a deck in its own folder. signoff's SPICE_USERINIT_DIR gives one thread per run."""
     folder.mkdir(parents=True, exist_ok=True)
     body = flat_names(body, netlist)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(
         f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
     )
     log = folder / f"{name}.log"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(log, "w") as output:
-        done = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-            stderr=subprocess.STDOUT, env=environment,
-        )
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    errors = [line.strip() for line in text.splitlines() if FAILED.search(line)]
     if done.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {done.returncode}"
         raise BenchError(f"{name}: ngspice failed ({detail}); see {log}")
@@ -132,7 +117,7 @@ def parameters(run_dir, header, netlist, log):
         text = body if body is not None else bench_body(name.split("_")[0], overrides)
         return simulate(folder, name.split("_")[0], title or name, text, header, netlist)
 
-    well = bench("well", title="Well capacitance", body=WELL_DECK.split("\n", 1)[1])
+    well = bench("well", title="Well: the 100 pF MIM load discharged by 1 uA", body=WELL_DECK)
     (c_well_pf,) = need(well, "well", "c_well_pf")
     c_well = c_well_pf * 1e-12
 
@@ -194,19 +179,15 @@ def parameters(run_dir, header, netlist, log):
     return Parameters.from_mapping(values)
 
 
-def transistors(run_dir, header, netlist, environ):
+def transistors(run_dir, header, netlist):
     simulate(
         run_dir / "regulation", "regulation", "Regulation at 20 uA",
         bench_body("regulation", {"iload": "20u"}), header, netlist,
     )
 
 
-def regulation_environment(run_dir, environ):
-    return {
-        "SIGNOFF_DIR": str(run_dir / "regulation"),
-        "SIGNOFF_VDD": environ["SIGNOFF_VDD"],
-        "SIGNOFF_ILOAD": "20u",
-    }
+def regulation_environment(run_dir, vdd):
+    return {"SIGNOFF_DIR": str(run_dir / "regulation"), "SIGNOFF_VDD": vdd, "SIGNOFF_ILOAD": "20u"}
 
 
 # COMMAND LINE
@@ -216,7 +197,9 @@ def main(environ=None):
     try:
         run_dir = Path(environ["SIGNOFF_DIR"])
         header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
-        environ["SIGNOFF_VDD"]
+        vdd = environ["SIGNOFF_VDD"]
+        if "SPICE_USERINIT_DIR" not in environ:
+            raise KeyError("SPICE_USERINIT_DIR")
     except KeyError as error:
         print(f"biaspump.model_bench: {error.args[0]} is not set", file=sys.stderr)
         return 2
@@ -226,7 +209,7 @@ def main(environ=None):
         with open(run_dir / "parameters.json", "w") as log:
             model = parameters(run_dir, header, netlist, log)
         results = {label: figures(model, load) for label, load in LOADS.items()}
-        transistors(run_dir, header, netlist, environ)
+        transistors(run_dir, header, netlist)
     except (BenchError, ModelError, MeasureError, RawFileError, post.PostError, OSError) as error:
         print(f"biaspump.model_bench ({corner}): {error}", file=sys.stderr)
         return 1
@@ -239,7 +222,7 @@ def main(environ=None):
         ("capacity_ua", results["25u"].capacity * 1e6),
     ]
     try:
-        measured = post.regulation(regulation_environment(run_dir, environ))
+        measured = post.regulation(regulation_environment(run_dir, vdd))
     except (MeasureError, RawFileError, post.PostError) as error:
         print(f"biaspump.model_bench ({corner}): regulation record: {error}", file=sys.stderr)
         measured = None

@@ -146,6 +146,13 @@ Testbench measurement faults
 - The regulation bench first named the blocks' supply currents through
   .probe. ngspice names such currents only for top-level instances and wrote
   no raw file, so each block now has its own 0 V sense source in the bench.
+- The detector bench's 10 mV step was first timed with trig and targ, and
+  targ found the request's first fall at 159 ns, so the delay read -391 ns at
+  tt. The step's fall is now found with a when measure from 550.5 ns.
+- make plots stopped after its regulation run, since signoff sim exits
+  non-zero when a row judged at another load (supply_power at 10 uA) misses at
+  the 20 uA that the plot needs. The plot runs no longer stop the target, and
+  doc/plots.py fails on its own when a record is missing.
 
 Late gate boosts on the drawn core
 ----------------------------------

@@ -8,6 +8,7 @@ import numpy as np
 from biaspump.measure import MeasureError, largest_spur, limit_cycle, spectrum
 from biaspump.model import ModelError, Parameters, figures, simulate
 from biaspump.raw import RawFileError, read_raw
+from summary import rst_table
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold"]
 TABLE_LOADS = np.arange(0, 26, 2.5) * 1e-6
@@ -34,44 +35,42 @@ def bench_spur(raw_path, vdd):
 
 # TABLES
 
-def table(parameters):
+def sweep(parameters):
+    return {
+        corner: [figures(parameters[corner], float(load), bursts=BURSTS) for load in TABLE_LOADS]
+        for corner in CORNERS
+    }
+
+
+def spur_table(found):
     header = ["load (uA)"]
     for corner in CORNERS:
         header += [f"{corner} spur (MHz)", f"{corner} (dBV)"]
     rows = []
-    for load in TABLE_LOADS:
+    for index, load in enumerate(TABLE_LOADS):
         row = [f"{load * 1e6:.1f}"]
         for corner in CORNERS:
-            found = figures(parameters[corner], float(load), bursts=BURSTS)
-            if found.regulating:
-                row += [f"{found.spur_frequency * 1e-6:.3f}", f"{found.spur_dbv:.1f}"]
+            item = found[corner][index]
+            if item.regulating:
+                row += [f"{item.spur_frequency * 1e-6:.3f}", f"{item.spur_dbv:.1f}"]
             else:
                 row += ["no regulation", ""]
         rows.append(row)
-    return rst(header, rows)
+    return rst_table(header, rows)
 
 
-def load_table(parameters):
+def load_table(found):
     header = ["load (uA)"]
     for corner in CORNERS:
         header += [f"{corner} mean (V)", f"{corner} ripple (mV)", f"{corner} strokes"]
     rows = []
-    for load in TABLE_LOADS:
+    for index, load in enumerate(TABLE_LOADS):
         row = [f"{load * 1e6:.1f}"]
         for corner in CORNERS:
-            found = figures(parameters[corner], float(load), bursts=BURSTS)
-            row += [f"{found.vbb_mean:.4f}", f"{found.ripple * 1e3:.1f}", f"{found.strokes_per_burst:.2f}"]
+            item = found[corner][index]
+            row += [f"{item.vbb_mean:.4f}", f"{item.ripple * 1e3:.1f}", f"{item.strokes_per_burst:.2f}"]
         rows.append(row)
-    return rst(header, rows)
-
-
-def rst(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines.append(rule)
-    return "\n".join(line.rstrip() for line in lines)
+    return rst_table(header, rows)
 
 
 # PLOTS
@@ -129,10 +128,11 @@ def main(argv=None):
 
     try:
         parameters = load_parameters(args.runs / "model/spec/model")
+        found = sweep(parameters)
         print("Largest spur of vbb per load (model)\n")
-        print(table(parameters))
+        print(spur_table(found))
         print("\nMean, ripple and strokes per burst per load (model)\n")
-        print(load_table(parameters))
+        print(load_table(found))
 
         print("\nModel against the regulation bench at tt (extracted core)\n")
         rows = []
@@ -144,7 +144,7 @@ def main(argv=None):
                 f"{load * 1e6:.0f}", f"{found.spur_frequency * 1e-6:.3f}", f"{found.spur_dbv:.1f}",
                 f"{frequency * 1e-6:.3f}", f"{level:.1f}",
             ])
-        print(rst(["load (uA)", "model spur (MHz)", "model (dBV)", "bench spur (MHz)", "bench (dBV)"], rows))
+        print(rst_table(["load (uA)", "model spur (MHz)", "model (dBV)", "bench spur (MHz)", "bench (dBV)"], rows))
         if args.plots:
             plots(parameters, args.plots)
     except (ModelError, MeasureError, RawFileError) as error:

@@ -48,7 +48,7 @@ corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the row.
 |---|---|---|---|---|---|---|
 | Unregulated \|Vbb\|/Vcc, no load, 1.62 V | at least 0.90 | 0.919 (ff_hot, 85 C) | 0.928 (ff_hot, 85 C) | not modelled | unregulated | met |
 | Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.1946 V (ff_hot, 25 uA) | -1.1917 V (ff_hot, 25 uA) | -1.1896 V (ff_hot, 25 uA) | regulation | met |
-| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.1424 V (ff_hot, 25 uA) | 100 samples: -1.1481 V (ff_hot, 25 uA) | not modelled | regulation | met |
+| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.1424 V (ff_hot, 25 uA) | make mismatch, 100 samples: -1.1481 V (ff_hot, 25 uA) | not modelled | regulation | met |
 | Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | -1.2002 V | -1.1980 V | -1.1993 V | regulation | met |
 | Ripple at 20 uA | at most 60 mV | 32.6 mV (ff_hot) | 32.4 mV (ff_hot) | 28.1 mV (tt) | regulation | met |
 | Limit cycle at 0 and 25 uA | at most 60 mV | 35.7 mV (ff_hot, 25 uA) | 31.4 mV (ff_hot, 25 uA) | 31.8 mV (ff_hot, 25 uA) | regulation | met |
@@ -140,7 +140,7 @@ Python 3 with numpy, scipy and pytest is needed (`pip install -e '.[test]'`), an
 | benches/ | ngspice testbenches |
 | biaspump/ | ripple, spur and start-up measurement, the model and its bench (Python) |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
-| sweeps/ | configurations and table script for the recorded sweeps |
+| sweeps/ | configurations and table scripts for the recorded sweeps and the datasheet |
 | tests/ | pytest; `cases/` holds inputs made here |
 | doc/ | datasheet, design review, design failures, sweep tables, plots and their generators |
 | tests/faults/ | planted faults, each a patch applied to a copy |
