@@ -52,7 +52,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - Ripple comes in whole strokes, so a model with period-level timing fails the 25% agreement row by chance.
      - serious
      - The model follows each stroke inside the period: the request is sampled at each rising edge, the stroke starts t_stroke later, and the fall delay shortens with the overdrive that the stroke leaves below V_L.
-     - model bench: the model and the 20 uA regulation run both print strokes per burst, 2 and 2 at tt, and model_ripple_error reads 4.4% at tt. tests/test_model.py holds a case in which a fall delay across the clock edge adds a stroke.
+     - model bench: the model and the 20 uA regulation run both print strokes per burst, 2 and 2 at tt, and model_ripple_error reads 3.4% at tt. tests/test_model.py holds a case in which a fall delay across the clock edge adds a stroke.
    * - DR8
      - A parked pump leaves vbb to the divider, which pulls it toward vref.
      - serious
@@ -62,17 +62,17 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - A divider switch with its gate at ground has too little overdrive at ss_cold and moves the trip point.
      - serious
      - A vcc-to-vbb level shifter drives the switch gate to vbb while regulating.
-     - row detector_trip_error (within 10 mV). Met at every corner, worst 5.1 mV at ff_hot (extracted); 12.07 mV at the fs_high_hot crossing (listed).
+     - row detector_trip_error (within 10 mV). Met at every corner, worst -4.2 mV at ss_cold (extracted), and at every crossing of make crossings, worst -3.7 mV at ss_cold with passives low and 2.8 mV at fs_high_hot.
    * - DR10
      - The skewed corners sf and fs weaken the clamp and the pass device most, yet the regulated rows ran only at three corners.
      - serious
      - sf_cold and fs_cold are locked corners, and every transistor row runs at all five.
-     - The locked rows, all run at the five corners. Every locked transistor row is met there on the extracted core, and the project row loop_delay is open. The crossings are run by make crossings and recorded with their two misses (sweep notes, "Crossings").
+     - The locked rows, all run at the five corners. Every locked transistor row and every project row is met there on the extracted core. The crossings are run by make crossings, every row met (sweep notes, "Crossings").
    * - DR11
      - The plan's power budget gives 17% stretch efficiency at 20 uA.
      - serious (stretch)
      - The pump top plate floats at both switch-overs, so the supply delivers about one pumped charge per stroke.
-     - The stretch row reads 14.6% at tt and 20 uA (extracted), missed and printed. The 5 V pump driver and the faster comparator raised the supply from 58.9 to 116.6 uW at 10 uA.
+     - The stretch row reads 12.8% at tt and 20 uA (extracted), missed and printed. The 5 V pump driver and the faster comparator raised the supply from 58.9 to 139.6 uW at 10 uA.
    * - DR12
      - CI takes about 46 minutes on two cores.
      - minor
@@ -82,7 +82,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - At ss_cold the loop delay exceeds 1.5 periods.
      - serious (budget)
      - The divider compensation removes the tap lag, and the budget is two periods at ss_cold.
-     - loop bench, row loop_delay (at most 40 ns). Open: 42.4 ns at sf_cold and 40.6 ns at ss_cold (extracted), see R3-2.
+     - loop bench, row loop_delay (at most 40 ns). Met, worst 38.1 ns at ss_cold (extracted), see R3-2.
    * - R2-1
      - Phases cannot tell when N3 crosses ground, so a phase-switched clamp well is pulled toward -1.2 V in regulation and its junction to the substrate conducts unseen.
      - serious
@@ -92,12 +92,12 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - ss at 1.98 V and 20 uA gives 19.5 mV strokes with the slow loop delay, three strokes of ripple, over 60 mV. No locked corner covers it.
      - serious
      - The 15 ns turn-off deadline applies to ss, sf and fs at 1.98 V, at -40 and 85 C.
-     - make crossings, the 20 uA regulation at the six 1.98 V crossings (sweep notes, "Crossings"): ripple at most 35.4 mV at ss_high_hot, 1.1 to 2 strokes per burst.
+     - make crossings, the 20 uA regulation at the six 1.98 V crossings (sweep notes, "Crossings"): ripple at most 34.7 mV at sf_high_hot, 1 to 1.8 strokes per burst.
    * - R2-3
      - Each stroke first lifts vbb, because N3 sits at 0 V when the pass device turns on, 16 mV at ff_hot.
      - serious
      - Fixed as suggested: the pump pull-up is off before the pass device turns on, so N3 drops to vbb with the top plate floating, and the pull-down is current-limited.
-     - pump bench prints vbb_lift_mv, now 3.2 to 4.6 mV at vbb = -1.20 V (4.5 mV at ff_hot, extracted), above the 3.6 mV in the ripple budget; the ripple rows hold (32.6 mV at 20 uA).
+     - pump bench prints vbb_lift_mv, now 3.2 to 4.6 mV at vbb = -1.20 V (4.5 mV at ff_hot, extracted), above the 3.6 mV in the ripple budget; the ripple rows hold (34.2 mV at 20 uA, ff_hot).
    * - R3-1
      - spice/vbb_core.spice held a plain route capacitor on vbb that lvs_ignore cannot remove, so the first LVS of vbb_core would fail whatever the layout.
      - serious
@@ -106,8 +106,8 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
    * - R3-2
      - The loop delay at one crossing phase hides a whole clock period, and the worst phase came within 0.2 ns of the 40 ns row at ff_hot before extraction.
      - serious
-     - The loop bench sweeps eight crossing phases over one period and prints t_on and t_off beside the worst. The comparator was resized for speed within the same 2 uA preamp tail (cross devices at a third of the load, a gain stage eight times the diode, a doubled output stage).
-     - loop bench, row loop_delay (at most 40 ns) at the five corners on the extracted core: 37.0, 40.6, 37.0, 42.4 and 37.9 ns at tt, ss_cold, ff_hot, sf_cold and fs_cold (schematic 32.9 to 39.0 ns). The 35 ns schematic target is met at tt alone, and the row is open at ss_cold and sf_cold after three recorded attempts (see the design failures).
+     - The loop bench sweeps eight crossing phases over one period and prints t_on and t_off beside the worst. The comparator was resized for speed within the same 2 uA preamp tail: cross devices at a third of the load, a gain stage eight times the diode, and narrow lvt gain loads (1.18/0.35) with an output stage five times the load.
+     - loop bench, row loop_delay (at most 40 ns) at the five corners on the extracted core: 33.7, 38.1, 35.0, 36.2 and 36.8 ns at tt, ss_cold, ff_hot, sf_cold and fs_cold (schematic 32.0 to 34.5 ns). The 35 ns schematic target is met at every corner. Three earlier sizings missed the row at the cold corners (see the design failures).
    * - R3-3
      - Inner nets were neither labelled in the layout nor probed by names that survive extraction.
      - moderate
@@ -122,7 +122,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - A signed model error against a lone maximum fails when the model reads low.
      - minor
      - The row's figure is the absolute error in percent, and the signed error is printed as model.ripple_error_signed_pct. The stroke charge is a line through the pump bench's strokes from vbb = 0 V and -1.20 V, which gives 1.23 to 1.25 pC near the thresholds at tt against 1.24 to 1.29 pC implied by the 0 and 20 uA regulation records, where the single point at -1.27 V gives 1.04 pC, about a fifth less (extracted core).
-     - model bench, row model_ripple_error: 4.4% at tt (signed +4.4%), extracted core.
+     - model bench, row model_ripple_error: 3.4% at tt (signed +3.4%), extracted core.
    * - R3-6
      - N3 above the clamp well was 0.49 V at ss_cold from vbb = 0 V, and extraction lowers the clamp-gate boost.
      - serious

@@ -258,11 +258,11 @@ Comparator sizing for offset and speed
 - nfet_01v8_lvt has no model below W = 0.42 ("could not find a valid
   modelname"); the comparator keeps every lvt device at 0.42 um or wider.
 
-Loop delay at the cold corners
-------------------------------
+Loop delay at the cold corners and offset at fs, 1.98 V, 85 C
+-------------------------------------------------------------
 
-The worst of eight crossing phases stays above the 40 ns row at the cold
-corners on the extracted core. Three recorded attempts (loop bench, extracted,
+The worst of eight crossing phases stayed above the 40 ns row at the cold
+corners on the extracted core through three attempts (loop bench, extracted,
 tt / ss_cold / ff_hot / sf_cold / fs_cold, in ns):
 
 - cross devices at half the load, output stage doubled, hysteresis 2.52/9:
@@ -272,10 +272,34 @@ tt / ss_cold / ff_hot / sf_cold / fs_cold, in ns):
 - gain stage eight times the diode, output stage doubled, hysteresis 1.68/9:
   37.0 / 40.6 / 37.0 / 42.4 / 37.9
 
-On the schematic the last gives 32.9 / 39.0 / 35.6 / 38.5 / 36.3 ns. t_on is
-20 to 21 ns at the cold corners, set by the 2 uA preamp, and a crossing that
-misses the latch waits one more 20 ns period. The preamp tail stays at two
-mirror units, so the row remains open at ss_cold and sf_cold.
+t_on was 20 to 21 ns at the cold corners. With the last of these sizings the
+falling trip point read 12.07 mV at fs, 1.98 V and 85 C (make crossings,
+extracted), and both slow-ramp thresholds sat 16 mV high there while the tap
+stayed within 1.33 mV of its ideal.
+
+Both misses had one cause, the gain stage's lvt loads. At 4.7/0.35 they ran
+within 0.1 V of their threshold, which falls to 0.04 V at fs and 85 C. Their
+diode voltage there was 0.13 V, about four thermal voltages, so the
+cross-coupled devices were barely saturated and their own conductance
+cancelled most of the positive feedback. A DC sweep of the detector deck at
+that crossing put the gain from the tap to pleft minus pright at 5, against
+20 at tt. The output copies, 9.4/0.35 lvt with drains 0.4 V apart at the
+trip, then needed 31 mV between pleft and pright to balance, 6.5 mV at
+the tap. The wide copies also loaded pleft and pright and slowed the loop at
+every corner.
+
+A trial on a copy of the extracted netlist with regular-Vt loads and output
+copies put the lower slow-ramp threshold at -1.1991 V at that crossing, but
+raised t_on to 26 to 32 ns at the five corners, so it was not taken.
+
+Fix: the loads are 1.18/0.35 lvt with 0.59 cross devices, so they run 0.15 to
+0.3 V above threshold, and the output stage is 5.9/0.35 lvt over 3.36/0.5
+NMOS, five times the load. The trip point reads 2.78 mV at the crossing
+(make crossings, extracted), and loop_delay is met at every corner, worst
+38.1 ns at ss_cold (make check, extracted), and at every crossing, worst
+38.6 ns at ss_cold with passives low. The output stage now draws about 13 uA
+a side at tt, which raised the supply power at 10 uA from 116.6 to 139.6 uW
+(make check, extracted) against the 150 uW row.
 
 Request with ibias open
 -----------------------

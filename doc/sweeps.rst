@@ -17,18 +17,14 @@ and -40 C, ss at 1.62 V and 85 C, and the passives against the transistors
 block's shortest bench (pump, clock, detector, mirror, loop) ran once at each
 crossing.
 
-Two values miss their rows, and both are listed in signoff/pending:
+Every row is met at every crossing. The falling trip point is worst at
+ss_cold with passives low (-3.73 mV), and loop_delay there too (38.59 ns).
 
-- detector_trip_error reads 12.07 mV at fs_high_hot, 2.07 mV beyond the row.
-- loop_delay reads 40.99 ns at ss_cold_passives_low, beside the open
-  loop_delay row (42.4 ns at sf_cold).
-
-The first run of the sweep stopped in the detector bench at fs_high_cold
-(overflow in a res_xhigh_po expression) and in the loop bench at ss_high_hot
-and ss_low_hot, where the divider settled at a false operating point (vref at
-2.06 V). The detector, loop, regulation and startup benches now guide the tap
-and the top of the divider with .nodeset, and the tables below are from the
-second run.
+An earlier sizing of the comparator missed two rows here, the trip point at
+fs_high_hot (12.07 mV) and loop_delay at ss_cold_passives_low (40.99 ns). The
+cause and the fix are in the design failure notes ("Loop delay at the cold
+corners and offset at fs, 1.98 V, 85 C"), and the tables below are from the
+run after the fix.
 
 .. table:: Block benches at the crossings (make crossings)
 
@@ -65,56 +61,56 @@ second run.
    ss_low_hot                            clock_dead_time        1.543   at least 0.5              met
    ss_low_hot                            clock_runt_swallowed   1       at least 1                met
    ss_low_hot                            clock_half_period      8.818   at most 10                met
-   ff_hot_passives_high                  detector_trip_error    4.566   at least -10, at most 10  met
+   ff_hot_passives_high                  detector_trip_error    -0.063  at least -10, at most 10  met
    ff_hot_passives_high                  detector_vref_current  0.8739  at most 1.5               met
-   ff_low_cold                           detector_trip_error    -3.134  at least -10, at most 10  met
+   ff_low_cold                           detector_trip_error    -3.29   at least -10, at most 10  met
    ff_low_cold                           detector_vref_current  1.003   at most 1.5               met
-   fs_high_cold                          detector_trip_error    0.63    at least -10, at most 10  met
+   fs_high_cold                          detector_trip_error    -0.823  at least -10, at most 10  met
    fs_high_cold                          detector_vref_current  1.004   at most 1.5               met
-   fs_high_hot                           detector_trip_error    12.07   at least -10, at most 10  missed
+   fs_high_hot                           detector_trip_error    2.782   at least -10, at most 10  met
    fs_high_hot                           detector_vref_current  1.004   at most 1.5               met
-   sf_high_cold                          detector_trip_error    -2.513  at least -10, at most 10  met
+   sf_high_cold                          detector_trip_error    -1.801  at least -10, at most 10  met
    sf_high_cold                          detector_vref_current  1.004   at most 1.5               met
-   sf_high_hot                           detector_trip_error    -0.242  at least -10, at most 10  met
+   sf_high_hot                           detector_trip_error    -1.005  at least -10, at most 10  met
    sf_high_hot                           detector_vref_current  1.004   at most 1.5               met
-   ss_cold_passives_low                  detector_trip_error    -3.733  at least -10, at most 10  met
+   ss_cold_passives_low                  detector_trip_error    -3.729  at least -10, at most 10  met
    ss_cold_passives_low                  detector_vref_current  1.18    at most 1.5               met
-   ss_high_cold                          detector_trip_error    -0.934  at least -10, at most 10  met
+   ss_high_cold                          detector_trip_error    -1.098  at least -10, at most 10  met
    ss_high_cold                          detector_vref_current  1.004   at most 1.5               met
-   ss_high_hot                           detector_trip_error    2.422   at least -10, at most 10  met
+   ss_high_hot                           detector_trip_error    0.389   at least -10, at most 10  met
    ss_high_hot                           detector_vref_current  1.004   at most 1.5               met
-   ss_low_hot                            detector_trip_error    -0.533  at least -10, at most 10  met
+   ss_low_hot                            detector_trip_error    -2.437  at least -10, at most 10  met
    ss_low_hot                            detector_vref_current  1.004   at most 1.5               met
-   ff_hot_passives_high                  loop_delay             37.06   at most 40                met
-   ff_hot_passives_high                  loop.t_off_ns          19.41   printed
-   ff_hot_passives_high                  loop.t_on_ns           16.96   printed
-   ff_low_cold                           loop_delay             37.3    at most 40                met
-   ff_low_cold                           loop.t_off_ns          19.79   printed
-   ff_low_cold                           loop.t_on_ns           17.84   printed
-   fs_high_cold                          loop_delay             32.7    at most 40                met
-   fs_high_cold                          loop.t_off_ns          17.58   printed
-   fs_high_cold                          loop.t_on_ns           13.66   printed
-   fs_high_hot                           loop_delay             34.9    at most 40                met
-   fs_high_hot                           loop.t_off_ns          19.02   printed
-   fs_high_hot                           loop.t_on_ns           16.04   printed
-   sf_high_cold                          loop_delay             36.85   at most 40                met
-   sf_high_cold                          loop.t_off_ns          20.67   printed
-   sf_high_cold                          loop.t_on_ns           18.21   printed
-   sf_high_hot                           loop_delay             38.53   at most 40                met
-   sf_high_hot                           loop.t_off_ns          19.5    printed
-   sf_high_hot                           loop.t_on_ns           18.51   printed
-   ss_cold_passives_low                  loop_delay             40.99   at most 40                missed
-   ss_cold_passives_low                  loop.t_off_ns          22.66   printed
-   ss_cold_passives_low                  loop.t_on_ns           20.88   printed
-   ss_high_cold                          loop_delay             35.97   at most 40                met
-   ss_high_cold                          loop.t_off_ns          19.21   printed
-   ss_high_cold                          loop.t_on_ns           15.57   printed
-   ss_high_hot                           loop_delay             36.99   at most 40                met
-   ss_high_hot                           loop.t_off_ns          20.61   printed
-   ss_high_hot                           loop.t_on_ns           16.85   printed
-   ss_low_hot                            loop_delay             39.31   at most 40                met
-   ss_low_hot                            loop.t_off_ns          21.07   printed
-   ss_low_hot                            loop.t_on_ns           18.95   printed
+   ff_hot_passives_high                  loop_delay             34.96   at most 40                met
+   ff_hot_passives_high                  loop.t_off_ns          18.08   printed
+   ff_hot_passives_high                  loop.t_on_ns           15.22   printed
+   ff_low_cold                           loop_delay             35.58   at most 40                met
+   ff_low_cold                           loop.t_off_ns          18.06   printed
+   ff_low_cold                           loop.t_on_ns           15.35   printed
+   fs_high_cold                          loop_delay             32.26   at most 40                met
+   fs_high_cold                          loop.t_off_ns          17.62   printed
+   fs_high_cold                          loop.t_on_ns           11.97   printed
+   fs_high_hot                           loop_delay             33.11   at most 40                met
+   fs_high_hot                           loop.t_off_ns          17.64   printed
+   fs_high_hot                           loop.t_on_ns           14.21   printed
+   sf_high_cold                          loop_delay             34.43   at most 40                met
+   sf_high_cold                          loop.t_off_ns          19.05   printed
+   sf_high_cold                          loop.t_on_ns           14.06   printed
+   sf_high_hot                           loop_delay             34.96   at most 40                met
+   sf_high_hot                           loop.t_off_ns          18.26   printed
+   sf_high_hot                           loop.t_on_ns           15.29   printed
+   ss_cold_passives_low                  loop_delay             38.59   at most 40                met
+   ss_cold_passives_low                  loop.t_off_ns          19.03   printed
+   ss_cold_passives_low                  loop.t_on_ns           17.28   printed
+   ss_high_cold                          loop_delay             32.74   at most 40                met
+   ss_high_cold                          loop.t_off_ns          18.08   printed
+   ss_high_cold                          loop.t_on_ns           12.53   printed
+   ss_high_hot                           loop_delay             35.28   at most 40                met
+   ss_high_hot                           loop.t_off_ns          18.38   printed
+   ss_high_hot                           loop.t_on_ns           14.04   printed
+   ss_low_hot                            loop_delay             37.86   at most 40                met
+   ss_low_hot                            loop.t_off_ns          18.31   printed
+   ss_low_hot                            loop.t_on_ns           15.86   printed
    ff_hot_passives_high                  mirror_tail_current    2.021   at least 1.5, at most 3   met
    ff_low_cold                           mirror_tail_current    1.946   at least 1.5, at most 3   met
    fs_high_cold                          mirror_tail_current    1.999   at least 1.5, at most 3   met
@@ -155,7 +151,7 @@ second run.
    sf_high_cold (vstart = 0)             pump_n3_below_vbb      0.2137  at most 0.5               met
    sf_high_cold (vstart = 0)             pump_n3_above_well     0.2952  at most 0.5               met
    sf_high_cold (vstart = 0)             pump_driver_stress     2.227   at most 5.5               met
-   sf_high_hot (vstart = -1.2)           pump_n3_below_vbb      0.1725  at most 0.5               met
+   sf_high_hot (vstart = -1.2)           pump_n3_below_vbb      0.1727  at most 0.5               met
    sf_high_hot (vstart = -1.2)           pump_n3_above_well     0.2582  at most 0.5               met
    sf_high_hot (vstart = -1.2)           pump_driver_stress     2.224   at most 5.5               met
    sf_high_hot (vstart = 0)              pump_n3_below_vbb      0.1943  at most 0.5               met
@@ -187,11 +183,11 @@ second run.
    ss_low_hot (vstart = 0)               pump_driver_stress     1.836   at most 5.5               met
    ====================================  =====================  ======  ========================  ======
 
-   2 row values missed or not measured
+   0 row values missed or not measured
 
 The 20 uA ripple of the regulation bench ran at ss, sf and fs at 1.98 V at -40
-and 85 C, where the strokes are largest (design review R2-2). Every row is met there, at most 35.4 mV of ripple
-(ss_high_hot), with 1.1 to 2 strokes per burst.
+and 85 C, where the strokes are largest (design review R2-2). Every row is met there, at most 34.7 mV of ripple
+(sf_high_hot), with 1 to 1.8 strokes per burst.
 
 .. table:: Regulation at 20 uA and 1.98 V (make crossings)
 
@@ -199,29 +195,29 @@ and 85 C, where the strokes are largest (design review R2-2). Every row is met t
    Crossing                    Row or figure                 Value   Limit                          Status
    ==========================  ============================  ======  =============================  ======
    fs_high_cold (iload = 20u)  vbb_mean                      -1.197  at least -1.28, at most -1.12  met
-   fs_high_cold (iload = 20u)  ripple                        32.87   at most 60                     met
-   fs_high_cold (iload = 20u)  limit_cycle                   32.87   at most 60                     met
-   fs_high_cold (iload = 20u)  regulation.strokes_per_burst  1.25    printed
-   fs_high_hot (iload = 20u)   vbb_mean                      -1.186  at least -1.28, at most -1.12  met
-   fs_high_hot (iload = 20u)   ripple                        32.98   at most 60                     met
-   fs_high_hot (iload = 20u)   limit_cycle                   32.98   at most 60                     met
-   fs_high_hot (iload = 20u)   regulation.strokes_per_burst  1.125   printed
-   sf_high_cold (iload = 20u)  vbb_mean                      -1.203  at least -1.28, at most -1.12  met
-   sf_high_cold (iload = 20u)  ripple                        35.38   at most 60                     met
-   sf_high_cold (iload = 20u)  limit_cycle                   35.38   at most 60                     met
-   sf_high_cold (iload = 20u)  regulation.strokes_per_burst  2       printed
-   sf_high_hot (iload = 20u)   vbb_mean                      -1.199  at least -1.28, at most -1.12  met
-   sf_high_hot (iload = 20u)   ripple                        35.38   at most 60                     met
-   sf_high_hot (iload = 20u)   limit_cycle                   35.38   at most 60                     met
-   sf_high_hot (iload = 20u)   regulation.strokes_per_burst  2       printed
-   ss_high_cold (iload = 20u)  vbb_mean                      -1.199  at least -1.28, at most -1.12  met
-   ss_high_cold (iload = 20u)  ripple                        33.88   at most 60                     met
-   ss_high_cold (iload = 20u)  limit_cycle                   33.88   at most 60                     met
-   ss_high_cold (iload = 20u)  regulation.strokes_per_burst  1.429   printed
-   ss_high_hot (iload = 20u)   vbb_mean                      -1.196  at least -1.28, at most -1.12  met
-   ss_high_hot (iload = 20u)   ripple                        35.43   at most 60                     met
-   ss_high_hot (iload = 20u)   limit_cycle                   35.43   at most 60                     met
-   ss_high_hot (iload = 20u)   regulation.strokes_per_burst  2       printed
+   fs_high_cold (iload = 20u)  ripple                        23.38   at most 60                     met
+   fs_high_cold (iload = 20u)  limit_cycle                   23.38   at most 60                     met
+   fs_high_cold (iload = 20u)  regulation.strokes_per_burst  1       printed
+   fs_high_hot (iload = 20u)   vbb_mean                      -1.195  at least -1.28, at most -1.12  met
+   fs_high_hot (iload = 20u)   ripple                        33.87   at most 60                     met
+   fs_high_hot (iload = 20u)   limit_cycle                   33.87   at most 60                     met
+   fs_high_hot (iload = 20u)   regulation.strokes_per_burst  1.333   printed
+   sf_high_cold (iload = 20u)  vbb_mean                      -1.198  at least -1.28, at most -1.12  met
+   sf_high_cold (iload = 20u)  ripple                        23.2    at most 60                     met
+   sf_high_cold (iload = 20u)  limit_cycle                   23.2    at most 60                     met
+   sf_high_cold (iload = 20u)  regulation.strokes_per_burst  1       printed
+   sf_high_hot (iload = 20u)   vbb_mean                      -1.2    at least -1.28, at most -1.12  met
+   sf_high_hot (iload = 20u)   ripple                        34.71   at most 60                     met
+   sf_high_hot (iload = 20u)   limit_cycle                   34.71   at most 60                     met
+   sf_high_hot (iload = 20u)   regulation.strokes_per_burst  1.6     printed
+   ss_high_cold (iload = 20u)  vbb_mean                      -1.197  at least -1.28, at most -1.12  met
+   ss_high_cold (iload = 20u)  ripple                        23.2    at most 60                     met
+   ss_high_cold (iload = 20u)  limit_cycle                   23.2    at most 60                     met
+   ss_high_cold (iload = 20u)  regulation.strokes_per_burst  1       printed
+   ss_high_hot (iload = 20u)   vbb_mean                      -1.199  at least -1.28, at most -1.12  met
+   ss_high_hot (iload = 20u)   ripple                        34.69   at most 60                     met
+   ss_high_hot (iload = 20u)   limit_cycle                   34.69   at most 60                     met
+   ss_high_hot (iload = 20u)   regulation.strokes_per_burst  1.8     printed
    ==========================  ============================  ======  =============================  ======
 
    0 row values missed or not measured
@@ -274,27 +270,27 @@ core, so that the model is fitted to each corner's pump, loop and detector
 benches, and sweeps the model from 0 to 25 uA in 2.5 uA steps, 64 bursts at
 each load. Every figure in the first two tables is from the model. The
 largest spur sits at the burst rate and rises with the load until a burst
-gains a stroke, where it falls back (at tt, 6.84 MHz at 7.5 uA and 4.42 MHz
-at 10 uA). At ff_hot the pump gives one stroke per burst up to 20 uA, so the
-spur rises furthest there, to 15.9 MHz at 22.5 uA. The largest spur at any
-load and corner is -42.5 dBV (tt, 10 uA).
+gains a stroke, where it falls back (at tt, 8.83 MHz at 10 uA and 4.35 MHz
+at 12.5 uA). At ff_hot the pump gives one stroke per burst up to 20 uA, so the
+spur rises furthest there, to 16.0 MHz at 22.5 uA. The largest spur at any
+load and corner is -43.8 dBV (tt, 20 uA).
 
 .. table:: Largest spur of vbb per load (make spectra, model)
 
    =========  =============  ========  ==================  =============  =================  ============  ==================  =============  ==================  =============
    load (uA)  tt spur (MHz)  tt (dBV)  ss_cold spur (MHz)  ss_cold (dBV)  ff_hot spur (MHz)  ff_hot (dBV)  sf_cold spur (MHz)  sf_cold (dBV)  fs_cold spur (MHz)  fs_cold (dBV)
    =========  =============  ========  ==================  =============  =================  ============  ==================  =============  ==================  =============
-   0.0        0.804          -48.0     0.492               -45.9          0.799              -45.5         0.645               -46.1          0.624               -45.8
-   2.5        2.800          -48.0     1.895               -45.9          2.490              -45.5         2.245               -46.2          2.174               -45.8
-   5.0        4.811          -48.7     3.292               -46.1          4.178              -45.6         3.837               -46.4          3.710               -46.1
-   7.5        6.837          -49.5     2.935               -47.4          5.866              -45.7         4.399               -45.9          5.241               -46.4
-   10.0       4.424          -42.5     4.075               -43.2          7.536              -45.8         4.766               -46.0          4.565               -43.6
-   12.5       5.422          -42.7     5.000               -43.5          9.211              -45.9         5.738               -44.2          5.556               -43.7
-   15.0       6.415          -42.9     5.910               -44.2          10.900             -46.2         6.442               -46.6          6.576               -44.5
-   17.5       7.412          -43.3     6.590               -46.4          12.500             -45.4         5.916               -45.1          6.818               -44.4
-   20.0       8.378          -43.6     6.429               -46.1          14.189             -46.7         6.660               -44.4          7.609               -47.0
-   22.5       9.375          -44.0     6.000               -43.3          15.929             -50.0         6.351               -45.0          7.079               -44.9
-   25.0       8.678          -44.5     6.632               -48.0          14.789             -49.3         5.727               -44.2          6.287               -46.0
+   0.0        0.806          -48.0     0.494               -45.9          0.803              -45.6         0.647               -46.1          0.628               -45.8
+   2.5        2.813          -48.0     1.903               -46.0          2.504              -45.6         2.253               -46.2          2.184               -45.9
+   5.0        4.817          -48.1     3.302               -46.1          4.200              -45.6         3.846               -46.3          3.732               -46.1
+   7.5        6.803          -48.3     4.701               -46.4          5.888              -45.8         5.431               -46.7          5.268               -46.4
+   10.0       8.830          -50.1     5.575               -51.3          7.590              -45.9         7.031               -47.2          6.095               -47.5
+   12.5       4.348          -46.4     5.032               -47.0          9.265              -46.0         7.797               -47.7          5.529               -48.2
+   15.0       5.693          -46.4     5.943               -44.2          10.938             -46.2         9.238               -48.8          6.604               -44.6
+   17.5       7.797          -49.5     6.848               -44.9          12.600             -46.5         8.815               -48.7          7.159               -45.5
+   20.0       8.400          -43.8     6.674               -44.3          14.318             -46.5         8.311               -47.4          7.447               -46.3
+   22.5       9.431          -44.2     7.292               -46.2          16.000             -49.6         9.692               -49.9          7.031               -44.9
+   25.0       10.396         -44.6     7.079               -45.1          14.530             -49.7         8.511               -48.0          6.908               -45.7
    =========  =============  ========  ==================  =============  =================  ============  ==================  =============  ==================  =============
 
 .. table:: Mean, ripple and strokes per burst per load (make spectra, model)
@@ -302,30 +298,35 @@ load and corner is -42.5 dBV (tt, 10 uA).
    =========  ===========  ==============  ==========  ================  ===================  ===============  ===============  ==================  ==============  ================  ===================  ===============  ================  ===================  ===============
    load (uA)  tt mean (V)  tt ripple (mV)  tt strokes  ss_cold mean (V)  ss_cold ripple (mV)  ss_cold strokes  ff_hot mean (V)  ff_hot ripple (mV)  ff_hot strokes  sf_cold mean (V)  sf_cold ripple (mV)  sf_cold strokes  fs_cold mean (V)  fs_cold ripple (mV)  fs_cold strokes
    =========  ===========  ==============  ==========  ================  ===================  ===============  ===============  ==================  ==============  ================  ===================  ===============  ================  ===================  ===============
-   0.0        -1.1973      16.5            1.00        -1.2016           19.1                 2.00             -1.1962          21.4                1.00            -1.2025           19.1                 2.00             -1.2004           19.5                 2.00
-   2.5        -1.1965      16.9            1.00        -1.2006           19.0                 2.00             -1.1954          21.9                1.00            -1.2014           19.1                 2.00             -1.1995           18.9                 2.00
-   5.0        -1.1978      27.4            1.25        -1.1996           19.0                 2.00             -1.1944          22.4                1.00            -1.2004           19.1                 2.00             -1.1983           19.4                 2.00
-   7.5        -1.1987      27.8            1.57        -1.2007           24.3                 2.65             -1.1937          22.9                1.00            -1.2007           23.8                 2.48             -1.1973           19.3                 2.00
-   10.0       -1.1994      28.3            2.00        -1.2007           24.7                 3.00             -1.1928          23.4                1.00            -1.2005           24.1                 2.95             -1.1988           22.9                 2.98
-   12.5       -1.1984      28.1            2.00        -1.1998           22.0                 3.00             -1.1919          23.6                1.00            -1.1994           23.8                 3.00             -1.1973           22.7                 3.00
-   15.0       -1.1972      27.8            2.00        -1.1983           23.7                 3.00             -1.1911          24.3                1.00            -1.1985           25.2                 3.16             -1.1967           23.9                 3.00
-   17.5       -1.1965      28.2            2.00        -1.1976           25.0                 3.11             -1.1892          22.9                1.00            -1.1982           25.6                 3.90             -1.1960           24.8                 3.33
-   20.0       -1.1949      28.1            2.00        -1.1973           25.8                 3.62             -1.1896          25.3                1.00            -1.1978           24.8                 4.00             -1.1953           23.8                 3.38
-   22.5       -1.1946      27.6            2.00        -1.1968           26.1                 4.33             -1.1899          32.2                1.14            -1.1970           26.8                 4.68             -1.1945           24.7                 4.06
-   25.0       -1.1936      30.7            2.38        -1.1964           27.0                 4.33             -1.1895          31.8                1.19            -1.1958           26.2                 5.73             -1.1936           25.9                 5.05
+   0.0        -1.1990      16.3            1.00        -1.2029           19.0                 2.00             -1.1995          21.3                1.00            -1.2035           19.1                 2.00             -1.2020           19.4                 2.00
+   2.5        -1.1983      16.9            1.00        -1.2019           19.0                 2.00             -1.1987          21.8                1.00            -1.2025           19.1                 2.00             -1.2010           19.3                 2.00
+   5.0        -1.1976      17.3            1.00        -1.2010           18.9                 2.00             -1.1979          22.3                1.00            -1.2015           18.6                 2.00             -1.1999           19.1                 2.00
+   7.5        -1.1970      17.7            1.00        -1.2000           18.8                 2.00             -1.1970          22.8                1.00            -1.2004           18.8                 2.00             -1.1988           19.3                 2.00
+   10.0       -1.1978      26.3            1.22        -1.1999           23.1                 2.19             -1.1963          23.3                1.00            -1.1997           18.7                 2.00             -1.1989           23.0                 2.27
+   12.5       -1.1994      26.2            1.67        -1.2002           23.5                 2.98             -1.1954          23.4                1.00            -1.1989           21.4                 2.21             -1.1983           23.7                 2.25
+   15.0       -1.1985      27.2            1.65        -1.1998           23.7                 3.00             -1.1947          24.3                1.00            -1.1989           20.4                 2.21             -1.1984           23.6                 3.00
+   17.5       -1.1982      27.8            1.90        -1.1986           23.1                 3.00             -1.1938          24.7                1.00            -1.1984           22.2                 2.71             -1.1977           24.2                 3.19
+   20.0       -1.1975      27.9            2.00        -1.1984           23.4                 3.49             -1.1928          23.0                1.00            -1.1980           22.5                 3.21             -1.1969           24.4                 3.48
+   22.5       -1.1968      28.0            2.00        -1.1976           24.3                 3.57             -1.1938          31.9                1.14            -1.1978           21.8                 3.08             -1.1958           24.6                 4.11
+   25.0       -1.1958      27.9            2.00        -1.1970           24.0                 4.06             -1.1942          33.5                1.32            -1.1973           20.8                 3.88             -1.1954           24.5                 4.62
    =========  ===========  ==============  ==========  ================  ===================  ===============  ===============  ==================  ==============  ================  ===================  ===============  ================  ===================  ===============
 
 The model's spur is compared with the spectrum of the regulation bench's
 record at tt, over its whole limit cycles, from the same make target (extracted
-core). The two agree within 0.3 MHz and 0.2 dB at 10 and 20 uA, and the
-model's line sits 3 to 4% higher in frequency because its bursts are slightly
-shorter (119 ns against 123 ns at 20 uA).
+core). At 20 uA the two agree within 0.3 MHz and 0.3 dB, and the model's line
+sits 3% higher in frequency because its bursts are slightly shorter (119 ns
+against 123 ns). At 10 uA they disagree. The transistors take two strokes in
+every burst, so their spur is at 4.26 MHz and -42.3 dBV, while the model gives
+1.22 strokes per burst and puts its largest spur at 8.83 MHz and -50.1 dBV.
+At that load a stroke leaves vbb 3 to 5 mV below V_L, where the model's fall
+delay (13 to 18 ns, fitted to the detector's 20 and 10 mV steps) ends close to
+the next clock edge, and before it in most bursts.
 
 .. table:: Largest spur, model against the regulation bench at tt (make spectra)
 
    =========  ================  ===========  ================  ===========
    load (uA)  model spur (MHz)  model (dBV)  bench spur (MHz)  bench (dBV)
    =========  ================  ===========  ================  ===========
-   10         4.424             -42.5        4.255             -42.3
-   20         8.378             -43.6        8.108             -43.5
+   10         8.830             -50.1        4.255             -42.3
+   20         8.400             -43.8        8.140             -43.5
    =========  ================  ===========  ================  ===========

@@ -673,7 +673,7 @@ set comparator_input_devices [list \
     {XMtail_2 pfet_01v8 4 4 1 tail bias_p vcc vcc} \
 ]
 set comparator_n_devices {
-    {XMout_mirror_n nfet_01v8 6.72 0.5 1 out_mirror out_mirror vss vss}
+    {XMout_mirror_n nfet_01v8 3.36 0.5 1 out_mirror out_mirror vss vss}
     {XMgain_left nfet_01v8 5.04 0.5 1 pleft left vss vss}
     {XMload_dummy_1 nfet_01v8 1.26 1 1 vss vss vss vss}
     {XMload_left nfet_01v8 1.26 1 1 left left vss vss}
@@ -682,19 +682,19 @@ set comparator_n_devices {
     {XMload_right nfet_01v8 1.26 1 1 right right vss vss}
     {XMload_dummy_2 nfet_01v8 1.26 1 1 vss vss vss vss}
     {XMgain_right nfet_01v8 5.04 0.5 1 pright right vss vss}
-    {XMout_n nfet_01v8 6.72 0.5 1 out out_mirror vss vss}
+    {XMout_n nfet_01v8 3.36 0.5 1 out out_mirror vss vss}
 }
 set comparator_gain_devices {
     {XMhyst_source_left pfet_01v8 1.68 9 1 hyst_left bias_p vcc vcc}
     {XMhyst_switch_left pfet_01v8 0.42 0.15 1 pleft sense hyst_left vcc}
-    {XMout_mirror_p pfet_01v8_lvt 9.408 0.35 1 out_mirror pleft vcc vcc}
-    {XMgain_dummy_1 pfet_01v8_lvt 4.704 0.35 1 vcc vcc vcc vcc}
-    {XMgain_load_left pfet_01v8_lvt 4.704 0.35 1 pleft pleft vcc vcc}
-    {XMgain_cross_left pfet_01v8_lvt 2.352 0.35 1 pleft pright vcc vcc}
-    {XMgain_cross_right pfet_01v8_lvt 2.352 0.35 1 pright pleft vcc vcc}
-    {XMgain_load_right pfet_01v8_lvt 4.704 0.35 1 pright pright vcc vcc}
-    {XMgain_dummy_2 pfet_01v8_lvt 4.704 0.35 1 vcc vcc vcc vcc}
-    {XMout_p pfet_01v8_lvt 9.408 0.35 1 out pright vcc vcc}
+    {XMout_mirror_p pfet_01v8_lvt 5.9 0.35 1 out_mirror pleft vcc vcc}
+    {XMgain_dummy_1 pfet_01v8_lvt 1.18 0.35 1 vcc vcc vcc vcc}
+    {XMgain_load_left pfet_01v8_lvt 1.18 0.35 1 pleft pleft vcc vcc}
+    {XMgain_cross_left pfet_01v8_lvt 0.59 0.35 1 pleft pright vcc vcc}
+    {XMgain_cross_right pfet_01v8_lvt 0.59 0.35 1 pright pleft vcc vcc}
+    {XMgain_load_right pfet_01v8_lvt 1.18 0.35 1 pright pright vcc vcc}
+    {XMgain_dummy_2 pfet_01v8_lvt 1.18 0.35 1 vcc vcc vcc vcc}
+    {XMout_p pfet_01v8_lvt 5.9 0.35 1 out pright vcc vcc}
     {XMhyst_switch_right pfet_01v8 0.42 0.15 1 pright sense_b hyst_right vcc}
     {XMhyst_source_right pfet_01v8 1.68 9 1 hyst_right bias_p vcc vcc}
 }

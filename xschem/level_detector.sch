@@ -39,13 +39,15 @@ T {wire load estimate} 860 -240 0 0 0.2 0.2 {}
 T {wire load estimate} 1080 -240 0 0 0.2 0.2 {}
 T {GAIN STAGE} -20 -140 0 0 0.4 0.4 {}
 T {Mgain_left and Mgain_right copy the preamplifier diodes at eight
-times their W/L (about 6 uA), so the wire loads charge quickly.
-Low-Vt loads at 0.35 um with half-size cross-coupled devices keep
+times their W/L (about 4 uA at tt), so the wire loads charge quickly.
+The low-Vt loads are narrow, so they run 0.15 to 0.3 V above a threshold
+that nears zero at fs and 85 C. Wider loads sat within 0.1 V of it there,
+and the stage lost most of its gain. Half-size cross-coupled devices keep
 the stage fast and linear, so it leaves no latched state to recover from.} -20 60 0 0 0.2 0.2 {}
 T {wire load estimate} 1300 60 0 0 0.2 0.2 {}
 T {wire load estimate} 1520 60 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} -20 160 0 0 0.4 0.4 {}
-T {Copies at twice the load size drive out both ways
+T {Copies at five times the load size drive out both ways
 with the same current, so both edges are equally fast.} -20 360 0 0 0.2 0.2 {}
 T {wire load estimate} 860 360 0 0 0.2 0.2 {}
 T {wire load estimate} 1520 360 0 0 0.2 0.2 {}
@@ -697,7 +699,7 @@ C {devices/lab_pin.sym} 240 30 0 0 {name=l189 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l190 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=Mgain_load_left
 L=0.35
-W=4.704
+W=1.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -715,7 +717,7 @@ C {devices/lab_pin.sym} 460 30 0 0 {name=l193 sig_type=std_logic lab=pleft}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l194 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 0 0 0 {name=Mgain_load_right
 L=0.35
-W=4.704
+W=1.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -733,7 +735,7 @@ C {devices/lab_pin.sym} 680 30 0 0 {name=l197 sig_type=std_logic lab=pright}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l198 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=Mgain_cross_left
 L=0.35
-W=2.352
+W=0.59
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -751,7 +753,7 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=l201 sig_type=std_logic lab=pleft}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l202 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=Mgain_cross_right
 L=0.35
-W=2.352
+W=0.59
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -783,7 +785,7 @@ C {devices/lab_pin.sym} 1540 -30 0 0 {name=l209 sig_type=std_logic lab=pright}
 C {devices/lab_pin.sym} 1540 30 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mout_p
 L=0.35
-W=9.408
+W=5.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -801,7 +803,7 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l213 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l214 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 300 0 0 {name=Mout_mirror_p
 L=0.35
-W=9.408
+W=5.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -819,7 +821,7 @@ C {devices/lab_pin.sym} 240 330 0 0 {name=l217 sig_type=std_logic lab=out_mirror
 C {devices/lab_pin.sym} 240 300 0 0 {name=l218 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=Mout_mirror_n
 L=0.5
-W=6.72
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -837,7 +839,7 @@ C {devices/lab_pin.sym} 460 330 0 0 {name=l221 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 300 0 0 {name=Mout_n
 L=0.5
-W=6.72
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -47,24 +47,24 @@ corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the row.
 | Row of the specification | Limit | Extracted, worst (where) | Schematic, worst (where) | Model, worst (where) | Bench | Status |
 |---|---|---|---|---|---|---|
 | Unregulated \|Vbb\|/Vcc, no load, 1.62 V | at least 0.90 | 0.919 (ff_hot, 85 C) | 0.928 (ff_hot, 85 C) | not modelled | unregulated | met |
-| Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.1946 V (ff_hot, 25 uA) | -1.1917 V (ff_hot, 25 uA) | -1.1896 V (ff_hot, 25 uA) | regulation | met |
-| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.1424 V (ff_hot, 25 uA) | make mismatch, 100 samples: -1.1481 V (ff_hot, 25 uA) | not modelled | regulation | met |
-| Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | -1.2002 V | -1.1980 V | -1.1993 V | regulation | met |
-| Ripple at 20 uA | at most 60 mV | 32.6 mV (ff_hot) | 32.4 mV (ff_hot) | 28.1 mV (tt) | regulation | met |
-| Limit cycle at 0 and 25 uA | at most 60 mV | 35.7 mV (ff_hot, 25 uA) | 31.4 mV (ff_hot, 25 uA) | 31.8 mV (ff_hot, 25 uA) | regulation | met |
-| Start-up into 100 pF and 10 uA, to 5% | at most 6 us | 1.61 us (sf_cold) | 1.45 us (sf_cold) | not modelled | startup | met |
-| Supply power at 10 uA, 1.8 V, 27 C | at most 150 uW | 116.6 uW | 113.1 uW | not modelled | regulation | met |
-| Stretch: output over supply power at 20 uA, tt | at least 40% | 14.6% | 14.9% | not modelled | regulation | missed (stretch) |
-| Model ripple against transistors at 20 uA, tt | within 25% | 26.9 mV (transistors) | | 28.1 mV, 4.4% | model | met |
+| Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.2044 V (ss_cold, 0 uA) | -1.1967 V (ff_hot, 25 uA) | -1.1942 V (ff_hot, 25 uA) | regulation | met |
+| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.2575 V (ss_cold, 0 uA) | make mismatch, 100 samples: SCH_MC | not modelled | regulation | met |
+| Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | -1.2021 V | -1.1982 V | -1.1980 V | regulation | met |
+| Ripple at 20 uA | at most 60 mV | 34.2 mV (ff_hot) | 32.9 mV (ff_hot) | 27.9 mV (tt) | regulation | met |
+| Limit cycle at 0 and 25 uA | at most 60 mV | 35.3 mV (ff_hot, 25 uA) | 31.8 mV (ff_hot, 25 uA) | 33.2 mV (ff_hot, 25 uA) | regulation | met |
+| Start-up into 100 pF and 10 uA, to 5% | at most 6 us | 1.59 us (sf_cold) | 1.45 us (sf_cold) | not modelled | startup | met |
+| Supply power at 10 uA, 1.8 V, 27 C | at most 150 uW | 139.6 uW | 135.2 uW | not modelled | regulation | met |
+| Stretch: output over supply power at 20 uA, tt | at least 40% | 12.8% | 13.1% | not modelled | regulation | missed (stretch) |
+| Model ripple against transistors at 20 uA, tt | within 25% | 26.9 mV (transistors) | | 27.9 mV, 3.4% | model | met |
 | Comparator noise contribution to ripple (estimate from .noise) | none | 5.1 mV (4.4 mV at tt) | the same copy | not modelled | noise | printed |
 
 | Project row | Limit | Extracted, worst (where) | Schematic, worst (where) | Bench | Status |
 |---|---|---|---|---|---|
-| vbb at the end of start-up | -1.28 to -1.12 V | -1.1696 V (ss_cold) | -1.1707 V (ss_cold) | startup | met |
+| vbb at the end of start-up | -1.28 to -1.12 V | -1.1706 V (ss_cold) | -1.1726 V (ss_cold) | startup | met |
 | Peak of vbb - N3, from vbb = 0 and -1.20 V | at most 0.5 V | 0.192 V (ff_hot, 0 V) | 0.230 V (ss_cold, 0 V) | pump | met |
 | Peak of N3 above the clamp well | at most 0.5 V | 0.372 V (ff_hot, 0 V) | 0.384 V (ff_hot, 0 V) | pump | met |
 | Largest voltage across the 5 V pump driver pair | at most 5.5 V | 2.27 V (ff_hot) | 2.30 V (ff_hot) | pump | met |
-| Falling trip point against -1.20 V | within 10 mV | 5.1 mV (ff_hot) | 6.0 mV (ff_hot) | detector | met |
+| Falling trip point against -1.20 V | within 10 mV | -4.2 mV (ss_cold) | -3.7 mV (ss_cold) | detector | met |
 | vref current while regulating | at most 1.5 uA | 1.18 uA (ff_hot) | 1.18 uA (ff_hot) | detector | met |
 | Parked vbb, clock running and stopped | within 50 mV | 0.007 mV | 0.011 mV | park | met |
 | vref current while parked | at most 10 nA | 0.56 nA (ff_hot) | 0.0008 nA | park | met |
@@ -72,20 +72,20 @@ corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the row.
 | Least dead time | at least 0.5 ns | 0.82 ns (ff_hot) | the same schematic | clock | met |
 | Runt high phase swallowed | 1 | 1 | the same schematic | clock | met |
 | Longer half period | at most 10 ns | 9.15 ns (ss_cold) | the same schematic | clock | met |
-| Threshold crossing to next stroke, worst of 8 phases | at most 40 ns | 42.4 ns (sf_cold) | 39.0 ns (ss_cold) | loop | missed, listed |
+| Threshold crossing to next stroke, worst of 8 phases | at most 40 ns | 38.1 ns (ss_cold) | 34.5 ns (sf_cold) | loop | met |
 | Comparator tail current | 1.5 to 3 uA | 1.94 uA (sf_cold) | the same schematic | mirror | met |
-| Model mean at 0 and 25 uA | -1.28 to -1.12 V | | | -1.1896 V (ff_hot, 25 uA) | model | met |
-| Model ripple at 0 and 25 uA | at most 60 mV | | | 31.8 mV (ff_hot, 25 uA) | model | met |
+| Model mean at 0 and 25 uA | -1.28 to -1.12 V | | | -1.1942 V (ff_hot, 25 uA) | model | met |
+| Model ripple at 0 and 25 uA | at most 60 mV | | | 33.2 mV (ff_hot, 25 uA) | model | met |
 | Model load capacity, q(V_L)/T less the divider | at least 30 uA | | | 37.7 uA (sf_cold) | model | met |
 
 The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC in both decks
 and LVS with 107 devices and 11 ports, and its own row, the falling trip point
-of the core alone, reads -2.9, +0.2 and +6.0 mV at tt, ss_cold and ff_hot.
-Its area is 65,599 um2 and its extracted wiring 3,584 fF.
+of the core alone, reads -0.9, -3.1 and +1.5 mV at tt, ss_cold and ff_hot.
+Its area is 65,599 um2 and its extracted wiring 3,560 fF.
 
 ![vbb_core layout](doc/vbb_core_layout.png)
 
-The runs at the range crossings and their two misses are in the sweep notes (doc/).
+The runs at the range crossings are in the sweep notes (doc/).
 What is not met or not built yet is listed in `signoff/pending`.
 
 ## Ports
