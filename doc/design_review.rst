@@ -77,7 +77,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - CI takes about 46 minutes on two cores.
      - minor
      - The regulation stop time follows the load.
-     - make check prints each configuration's run time in the CI log (1185 s for signoff/bias_pump.toml on 8 cores, extracted, model bench and three planted faults included).
+     - make check prints each configuration's run time in the CI log (1288 s for signoff/bias_pump.toml on 8 cores, extracted, model bench and the planted faults included, in make check on the present design).
    * - DR13
      - At ss_cold the loop delay exceeds 1.5 periods.
      - serious (budget)
@@ -117,7 +117,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - The CI budget counted 5 us for a 0 uA regulation run and left out park and loop.
      - minor
      - Budget from the measured rate. One extracted 0 uA regulation run at tt took 122 s on one core for 12 us simulated (first drawing of the core), about twice the schematic rate.
-     - The CI log's run time: make check took 1216 s in the clean-clone CI run on 8 cores, 1185 s of it the sign-off of signoff/bias_pump.toml (the model bench at five corners and the planted faults included) and 19 s that of vbb_core. The whole .ci/run took 20 min 18 s.
+     - The CI log's run time: make check on the present design took 1316 s on 8 cores, 1288 s of it the sign-off of signoff/bias_pump.toml (the model bench at five corners and the planted faults included) and 23 s that of vbb_core.
    * - R3-5
      - A signed model error against a lone maximum fails when the model reads low.
      - minor
@@ -132,7 +132,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - The mean with 3-sigma mismatch reached -1.2565 V, 56.5 mV from -1.20 V, most of it the detector's offset.
      - serious
      - An offset study (each device's threshold shift alone, weighted by its sigma) showed the preamp's lvt loads and cross devices set most of the offset. They are now regular-Vt 1.26/1 loads with cross devices at a third, and the gain stage is larger.
-     - row vbb_mean_mismatch (12 samples, extracted) and make mismatch (100 samples, schematic): the 12-sample row reads -1.1424 V at ff_hot and 25 uA on the extracted core (57.6 mV from -1.20 V, met against 80 mV, the 40 mV target missed there), and -1.2367 V at tt and 0 uA on the schematic (36.7 mV). make mismatch (100 samples, schematic) gives sigma 14 to 16 mV and a 3-sigma band out to -1.1481 V at ff_hot and 25 uA (51.9 mV, met against 80 mV, the 40 mV target missed); 5 of its 600 runs gave no value and are listed (sweep notes, "Mismatch").
+     - row vbb_mean_mismatch (12 samples, extracted) and make mismatch (100 samples, schematic): the 12-sample row reads -1.2575 V at ss_cold and 0 uA on the extracted core (57.5 mV from -1.20 V, met against 80 mV, the 40 mV target missed there). The offset study's own 12-sample run read -1.2367 V at tt and 0 uA on the schematic (36.7 mV), before the gain loads were narrowed. make mismatch (100 samples, schematic) gives sigma 15.5 to 16.3 mV and a 3-sigma band out to -1.2544 V at ss_cold and 0 uA (54.4 mV, met against 80 mV, the 40 mV target missed); 8 of its 600 runs gave no value and are listed (sweep notes, "Mismatch").
    * - R3-8
      - The regulation bench placed the four blocks itself to split the supply current, so its rows would still simulate the schematic core.
      - serious

@@ -228,39 +228,42 @@ Mismatch
 ``make mismatch`` runs 100 mismatch samples of the regulation bench at tt,
 ss_cold and ff_hot, at 0 and 25 uA, on the schematic with wire-load estimates,
 and tabulates the mean, sigma, 3-sigma and worst sample of the mean vbb. The
-table below is from that run (600 runs, samples 1 to 100). The statistics are
-over the samples that gave a value. The 3-sigma band stays within 80 mV of
--1.20 V everywhere, the widest side being -1.1481 V at ff_hot and 25 uA
-(51.9 mV). The 40 mV design target of the offset study is missed at every
-corner and load. Sigma is 14 to 16 mV, which puts 3 sigma at 43 to 48 mV
-around a mean that sits within 7.4 mV of -1.20 V.
+table below is from that run (600 runs, samples 1 to 100), made after the
+comparator's gain loads were narrowed. The statistics are over the samples
+that gave a value. The 3-sigma band stays within 80 mV of -1.20 V everywhere,
+the widest side being -1.2544 V at ss_cold and 0 uA (54.4 mV). The 40 mV
+design target of the offset study is missed at every corner and load. Sigma
+is 15.5 to 16.3 mV, which puts 3 sigma at 47 to 49 mV around a mean that sits
+within 5.8 mV of -1.20 V. The same run before the loads were narrowed gave
+sigma 14 to 16 mV and a widest side of 51.9 mV (ff_hot, 25 uA).
 
 .. table:: Mean vbb over 100 mismatch samples (make mismatch, schematic)
 
    =======  ===========  =======  ======  ========  ==========  ==============  ==============  ============
    Corner   Load         Samples  Failed  Mean (V)  Sigma (mV)  Mean - 3 sigma  Mean + 3 sigma  Worst sample
    =======  ===========  =======  ======  ========  ==========  ==============  ==============  ============
-   ff_hot   iload = 0.0  100      0       -1.2011   15.84       -1.2486         -1.1536         -1.2430 (27)
-   ff_hot   iload = 25u  100      0       -1.1955   15.79       -1.2428         -1.1481         -1.1548 (63)
-   ss_cold  iload = 0.0  99       1       -1.2074   14.19       -1.2499         -1.1648         -1.2454 (27)
-   ss_cold  iload = 25u  100      0       -1.2010   14.52       -1.2446         -1.1575         -1.2394 (27)
-   tt       iload = 0.0  98       2       -1.2017   15.10       -1.2470         -1.1564         -1.1633 (63)
-   tt       iload = 25u  98       2       -1.1986   14.78       -1.2429         -1.1542         -1.1622 (63)
+   ff_hot   iload = 0.0  100      0       -1.2044   16.21       -1.2531         -1.1558         -1.2471 (27)
+   ff_hot   iload = 25u  100      0       -1.2004   16.02       -1.2484         -1.1523         -1.2431 (27)
+   ss_cold  iload = 0.0  100      0       -1.2058   16.19       -1.2544         -1.1573         -1.2477 (27)
+   ss_cold  iload = 25u  100      0       -1.2019   15.50       -1.2484         -1.1555         -1.2420 (27)
+   tt       iload = 0.0  96       4       -1.2040   16.29       -1.2529         -1.1552         -1.2464 (27)
+   tt       iload = 25u  96       4       -1.2012   15.93       -1.2490         -1.1534         -1.2432 (27)
    =======  ===========  =======  ======  ========  ==========  ==============  ==============  ============
 
-Five of the 600 runs gave no value, and they stay in the table as failures:
+Eight of the 600 runs gave no value, and they stay in the table as failures.
+Samples 43, 83, 87 and 94 at tt, at 0 and at 25 uA, ran to the end of the
+record, but the first attempt at the operating point (dynamic gmin stepping)
+printed an overflow in a res_xhigh_po expression ("out of range for ^"), and
+a log with an error fails the run. The same samples ran at ss_cold and
+ff_hot. A .nodeset on every divider unit did not remove the error in sample
+43 at tt. With ``.option gminsteps=0`` the operating point is found by source
+stepping and the same deck ran without it (ngspice on that sample's deck,
+outside signoff). The option is not yet in the benches. These runs are listed
+in signoff/pending.
 
-- Sample 27 at tt, at 0 and at 25 uA, stopped with an overflow in a
-  res_xhigh_po expression ("out of range for ^"), the false divider operating
-  point of the design failure notes. The same sample ran at ss_cold and
-  ff_hot.
-- Sample 63 at ss_cold and 0 uA held only two bursts in the 12 us record, so
-  no whole limit cycle was left after the first burst. This sample sets the
-  upper worst case at tt (-1.1633 V at 0 uA).
-
-These runs are listed in signoff/pending. The 12-sample row in CI (extracted
-core) reads -1.1424 V at 3 sigma, at ff_hot and 25 uA, from a smaller draw
-whose 3-sigma estimate is itself uncertain by about a fifth.
+The 12-sample row in CI (extracted core) reads -1.2575 V at 3 sigma, at
+ss_cold and 0 uA, from a smaller draw whose 3-sigma estimate is itself
+uncertain by about a fifth.
 
 Spectra
 -------

@@ -48,7 +48,7 @@ corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the row.
 |---|---|---|---|---|---|---|
 | Unregulated \|Vbb\|/Vcc, no load, 1.62 V | at least 0.90 | 0.919 (ff_hot, 85 C) | 0.928 (ff_hot, 85 C) | not modelled | unregulated | met |
 | Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.2044 V (ss_cold, 0 uA) | -1.1967 V (ff_hot, 25 uA) | -1.1942 V (ff_hot, 25 uA) | regulation | met |
-| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.2575 V (ss_cold, 0 uA) | make mismatch, 100 samples: SCH_MC | not modelled | regulation | met |
+| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.2575 V (ss_cold, 0 uA) | make mismatch, 100 samples: -1.2544 V (ss_cold, 0 uA) | not modelled | regulation | met |
 | Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | -1.2021 V | -1.1982 V | -1.1980 V | regulation | met |
 | Ripple at 20 uA | at most 60 mV | 34.2 mV (ff_hot) | 32.9 mV (ff_hot) | 27.9 mV (tt) | regulation | met |
 | Limit cycle at 0 and 25 uA | at most 60 mV | 35.3 mV (ff_hot, 25 uA) | 31.8 mV (ff_hot, 25 uA) | 33.2 mV (ff_hot, 25 uA) | regulation | met |
