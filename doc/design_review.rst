@@ -77,7 +77,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - CI takes about 46 minutes on two cores.
      - minor
      - The regulation stop time follows the load.
-     - make check prints each configuration's run time in the CI log (1288 s for signoff/bias_pump.toml on 8 cores, extracted, model bench and the planted faults included, in make check on the present design).
+     - make check prints each configuration's run time in the CI log (1389 s for signoff/bias_pump.toml on 8 cores in the clean-clone CI run, extracted, model bench and the planted faults included).
    * - DR13
      - At ss_cold the loop delay exceeds 1.5 periods.
      - serious (budget)
@@ -117,7 +117,7 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - The CI budget counted 5 us for a 0 uA regulation run and left out park and loop.
      - minor
      - Budget from the measured rate. One extracted 0 uA regulation run at tt took 122 s on one core for 12 us simulated (first drawing of the core), about twice the schematic rate.
-     - The CI log's run time: make check on the present design took 1316 s on 8 cores, 1288 s of it the sign-off of signoff/bias_pump.toml (the model bench at five corners and the planted faults included) and 23 s that of vbb_core.
+     - The CI log's run time: in the clean-clone CI run on 8 cores make check took 1432 s, 1389 s of it the sign-off of signoff/bias_pump.toml (the model bench at five corners and the planted faults included) and 28 s that of vbb_core. The whole .ci/run took 23 min 54 s.
    * - R3-5
      - A signed model error against a lone maximum fails when the model reads low.
      - minor

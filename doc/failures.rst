@@ -282,7 +282,7 @@ within 0.1 V of their threshold, which falls to 0.04 V at fs and 85 C. Their
 diode voltage there was 0.13 V, about four thermal voltages, so the
 cross-coupled devices were barely saturated and their own conductance
 cancelled most of the positive feedback. A DC sweep of the detector deck at
-that crossing put the gain from the tap to pleft minus pright at 5, against
+that crossing (extracted) put the gain from the tap to pleft minus pright at 5, against
 20 at tt. The output copies, 9.4/0.35 lvt with drains 0.4 V apart at the
 trip, then needed 31 mV between pleft and pright to balance, 6.5 mV at
 the tap. The wide copies also loaded pleft and pright and slowed the loop at

@@ -41,8 +41,8 @@ T {GAIN STAGE} -20 -140 0 0 0.4 0.4 {}
 T {Mgain_left and Mgain_right copy the preamplifier diodes at eight
 times their W/L (about 4 uA at tt), so the wire loads charge quickly.
 The low-Vt loads are narrow, so they run 0.15 to 0.3 V above a threshold
-that nears zero at fs and 85 C. Wider loads sat within 0.1 V of it there,
-and the stage lost most of its gain. Half-size cross-coupled devices keep
+that nears zero at fs and 85 C. Wider loads would sit within 0.1 V of it
+there and lose most of the stage's gain. Half-size cross-coupled devices keep
 the stage fast and linear, so it leaves no latched state to recover from.} -20 60 0 0 0.2 0.2 {}
 T {wire load estimate} 1300 60 0 0 0.2 0.2 {}
 T {wire load estimate} 1520 60 0 0 0.2 0.2 {}
