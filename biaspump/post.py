@@ -73,6 +73,7 @@ def regulation(environ):
     time = raw.time
     vbb = raw["vbb"]
     isupply = raw["isupply"]
+    ibench = raw["ibench"]
 
     cycle = limit_cycle(time, raw["phase"], vdd)
     window = (cycle.start, cycle.stop)
@@ -80,13 +81,15 @@ def regulation(environ):
     ripple = peak_to_peak(time, vbb, *window)
     spur_frequency, spur_level = largest_spur(*spectrum(time, vbb, *window))
 
-    # A negative supply current means the deck kept the source's own sign convention
+    # isupply is the generator's vcc pin alone, ibench the bench's buffers and sink reference.
+    # A negative supply current means the deck kept the source's own sign convention.
     supply_current = mean(time, isupply, *window)
     if supply_current <= 0:
         raise PostError(
             f"mean isupply is {supply_current:.4g} A, it must be the positive current drawn from vcc"
         )
     supply = vdd * supply_current
+    bench_supply = vdd * mean(time, ibench, *window)
     output = abs(vbb_mean) * iload
 
     figures = [
@@ -99,6 +102,7 @@ def regulation(environ):
         ("supply_uw", supply * 1e6),
         ("output_uw", output * 1e6),
         ("efficiency_pct", 100.0 * output / supply),
+        ("bench_supply_uw", bench_supply * 1e6),
     ]
     return figures
 

@@ -30,6 +30,13 @@ def _environment(run_dir, **settings):
     return environment
 
 
+BENCH_CURRENT = 1.7e-6  # the bench's buffers and sink reference, on their own source
+
+
+def _bench_current(record):
+    return np.full_like(record.time, BENCH_CURRENT)
+
+
 @pytest.fixture
 def regulation_dir(tmp_path, limit_cycle_record, write_raw):
     record = limit_cycle_record
@@ -40,6 +47,7 @@ def regulation_dir(tmp_path, limit_cycle_record, write_raw):
             "v(vbb)": record.vbb,
             "v(phase)": record.phase,
             "i(isupply)": record.isupply,
+            "i(ibench)": _bench_current(record),
         },
     )
     return tmp_path
@@ -100,6 +108,7 @@ def test_regulation_figures(capsys, regulation_dir, limit_cycle_record):
         "supply_uw",
         "output_uw",
         "efficiency_pct",
+        "bench_supply_uw",
     ]
     assert figures["vbb_mean"] == pytest.approx(-1.2, abs=0.5e-3)
     assert figures["ripple_mv"] == pytest.approx(23.0, rel=0.01)
@@ -110,6 +119,7 @@ def test_regulation_figures(capsys, regulation_dir, limit_cycle_record):
     assert figures["supply_uw"] == pytest.approx(supply_uw, rel=1e-3)
     assert figures["output_uw"] == pytest.approx(12.0, rel=1e-3)
     assert figures["efficiency_pct"] == pytest.approx(100 * 12.0 / supply_uw, rel=1e-3)
+    assert figures["bench_supply_uw"] == pytest.approx(1.8 * BENCH_CURRENT * 1e6, rel=1e-6)
 
 
 def test_regulation_without_load(capsys, regulation_dir):
@@ -164,12 +174,25 @@ def test_regulation_rejects_negative_supply_current(capsys, tmp_path, limit_cycl
     record = limit_cycle_record
     write_raw(
         tmp_path / "regulation.raw",
-        {"time": record.time, "vbb": record.vbb, "phase": record.phase, "isupply": -record.isupply},
+        {"time": record.time, "vbb": record.vbb, "phase": record.phase, "isupply": -record.isupply,
+         "ibench": _bench_current(record)},
     )
     status, out, err = _run(capsys, _environment(tmp_path, iload="10u"), "regulation")
     assert status != 0
     assert out == ""
     assert "isupply" in err
+
+
+def test_regulation_needs_bench_current(capsys, tmp_path, limit_cycle_record, write_raw):
+    record = limit_cycle_record
+    write_raw(
+        tmp_path / "regulation.raw",
+        {"time": record.time, "vbb": record.vbb, "phase": record.phase, "isupply": record.isupply},
+    )
+    status, out, err = _run(capsys, _environment(tmp_path, iload="10u"), "regulation")
+    assert status != 0
+    assert out == ""
+    assert "no vector 'ibench'" in err
 
 
 def test_regulation_needs_iload(capsys, regulation_dir):
@@ -183,7 +206,8 @@ def test_regulation_needs_strokes(capsys, tmp_path, limit_cycle_record, write_ra
     record = limit_cycle_record
     write_raw(
         tmp_path / "regulation.raw",
-        {"time": record.time, "vbb": record.vbb, "phase": 0 * record.phase, "isupply": record.isupply},
+        {"time": record.time, "vbb": record.vbb, "phase": 0 * record.phase, "isupply": record.isupply,
+         "ibench": _bench_current(record)},
     )
     status, out, err = _run(capsys, _environment(tmp_path, iload="10u"), "regulation")
     assert status != 0
