@@ -5,7 +5,7 @@ LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
 CORE_LEAVES := pump_stage level_detector
 
-.PHONY: all netlists lvs-netlist layout sim plots characteristics spectra crossings mismatch check test signoff clean
+.PHONY: all netlists lvs-netlist layout sim plots characteristics spectra crossings mismatch power check test signoff clean
 
 all: netlists
 
@@ -95,6 +95,14 @@ mismatch: netlists
 	-signoff sim sweeps/schematic.toml regulation --corner tt,ss_cold,ff_hot --at iload=0,25u --samples 100 --out build/mismatch
 	$(PYTHON) sweeps/summary.py mismatch build/mismatch/spec >build/mismatch/table.rst
 	@cat build/mismatch/table.rst
+
+# SUPPLY BY BLOCK
+# The power bench instances the four leaf schematics, each on its own vcc source, and
+# averages over whole limit cycles. Recorded, outside CI.
+power: netlists
+	-signoff sim sweeps/power.toml power --corner tt --at iload=0,10u,20u --samples 0 --out build/power
+	PYTHONPATH=. $(PYTHON) sweeps/power.py build/power/spec >build/power/table.rst
+	@cat build/power/table.rst
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -107,6 +107,42 @@ def regulation(environ):
     return figures
 
 
+# one vcc source per block in the power bench, and the bench's own parts
+BLOCKS = ("pump", "detector", "clock", "mirror", "bench")
+
+
+def power(environ):
+    run_dir = Path(_setting(environ, "SIGNOFF_DIR"))
+    vdd = _number_setting(environ, "SIGNOFF_VDD")
+    iload = _number_setting(environ, "SIGNOFF_ILOAD")
+    if iload < 0:
+        raise PostError(f"SIGNOFF_ILOAD is negative ({iload:g} A)")
+
+    raw = read_raw(run_dir / "power.raw")
+    time = raw.time
+    cycle = limit_cycle(time, raw["phase"], vdd)
+    window = (cycle.start, cycle.stop)
+
+    supplies = {block: vdd * mean(time, raw[f"i{block}"], *window) for block in BLOCKS}
+    generator = sum(supplies[block] for block in BLOCKS if block != "bench")
+    if generator <= 0:
+        raise PostError(
+            f"the four blocks draw {generator:.4g} W in all, it must be the positive power drawn from vcc"
+        )
+    vbb_mean = mean(time, raw["vbb"], *window)
+
+    figures = [(f"{block}_uw", supplies[block] * 1e6) for block in BLOCKS]
+    figures += [
+        ("generator_uw", generator * 1e6),
+        ("output_uw", abs(vbb_mean) * iload * 1e6),
+        ("vbb_mean", vbb_mean),
+        ("window_start_us", cycle.start * 1e6),
+        ("window_stop_us", cycle.stop * 1e6),
+        ("cycles", cycle.cycles),
+    ]
+    return figures
+
+
 def startup(environ):
     run_dir = Path(_setting(environ, "SIGNOFF_DIR"))
     vdd = _number_setting(environ, "SIGNOFF_VDD")
@@ -124,7 +160,7 @@ def startup(environ):
     return [("settle_us", settle * 1e6), ("final_v", final)]
 
 
-BENCHES = {"regulation": regulation, "startup": startup}
+BENCHES = {"regulation": regulation, "power": power, "startup": startup}
 
 
 # COMMAND LINE

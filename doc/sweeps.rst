@@ -333,3 +333,37 @@ the next clock edge, and before it in most bursts.
    10         8.830             -50.1        4.255             -42.3
    20         8.400             -43.8        8.140             -43.5
    =========  ================  ===========  ================  ===========
+
+Supply by block
+---------------
+
+``make power`` runs the power bench at tt and 1.8 V at 0, 10 and 20 uA. The
+bench is the regulation bench with the generator taken apart into its four
+leaf schematics (pump_stage, level_detector, clock_driver, bias_mirror), with
+the wire-load estimates of vbb_generator. Each leaf has its own vcc source,
+and the clock, enable and power-down buffers and the bias sink reference are
+on a fifth source (vcc_bench). Supply power is vdd times the mean current of
+each source over the whole limit cycles of the record, the window that the
+regulation bench uses. The table below is from that run, on schematic leaves,
+with the continuous-time level detector. ``sweeps/power.py`` writes it from
+the run folders.
+
+.. table:: Supply power by block at tt (make power, schematic leaves, one source per block)
+
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+   Load (uA)  Pump stage  Level detector  Clock driver  Bias mirror  Generator  Bench parts  Output
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+   0          1.6         78.7            5.5           1.8          87.7       3.1          0.0
+   10         17.6        76.5            36.2          1.8          132.0      3.1          12.0
+   20         33.9        77.2            67.2          1.8          180.1      3.1          24.0
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+
+Every figure is in uW. The generator column is the sum of the four blocks and
+leaves out the bench parts.
+
+The level detector draws 76 to 79 uW at every load, which is 90% of the
+generator's supply at no load and 43% at 20 uA. The pump stage and the clock
+driver grow with the stroke rate. Between 0 and 20 uA they add 1.6 and 3.1 uW
+for every uA of load, so the clock driver, which charges the pump's coupling
+capacitors, takes about twice what the pump stage takes from its own pin. The
+bias mirror holds 1.8 uW, its 1 uA from vcc.

@@ -222,6 +222,144 @@ def test_unknown_bench(capsys, regulation_dir):
     assert "usage" in err
 
 
+# POWER
+
+DETECTOR_CURRENT = 43e-6
+MIRROR_CURRENT = 1e-6
+CLOCK_SHARE = 0.4  # of each stroke's current peak, the rest is the pump stage's
+
+
+def _power_vectors(record, sign=1.0):
+    return {
+        "time": record.time,
+        "v(vbb)": record.vbb,
+        "v(phase)": record.phase,
+        "i(ipump)": sign * (1 - CLOCK_SHARE) * record.stroke_current,
+        "i(idetector)": sign * np.full_like(record.time, DETECTOR_CURRENT),
+        "i(iclock)": sign * (CLOCK_SHARE * record.stroke_current + record.base_current - DETECTOR_CURRENT
+                             - MIRROR_CURRENT),
+        "i(imirror)": sign * np.full_like(record.time, MIRROR_CURRENT),
+        "i(ibench)": sign * _bench_current(record),
+    }
+
+
+@pytest.fixture
+def power_dir(tmp_path, limit_cycle_record, write_raw):
+    write_raw(tmp_path / "power.raw", _power_vectors(limit_cycle_record))
+    return tmp_path
+
+
+def test_power_figures(capsys, power_dir, limit_cycle_record):
+    record = limit_cycle_record
+    status, out, err = _run(capsys, _environment(power_dir, iload="10u"), "power")
+    assert status == 0, err
+    figures = _figures(out)
+
+    stroke_uw = 1.8 * record.strokes * record.stroke_charge / record.period * 1e6
+    assert list(figures) == [
+        "pump_uw",
+        "detector_uw",
+        "clock_uw",
+        "mirror_uw",
+        "bench_uw",
+        "generator_uw",
+        "output_uw",
+        "vbb_mean",
+        "window_start_us",
+        "window_stop_us",
+        "cycles",
+    ]
+    assert figures["pump_uw"] == pytest.approx((1 - CLOCK_SHARE) * stroke_uw, rel=1e-3)
+    assert figures["detector_uw"] == pytest.approx(1.8 * DETECTOR_CURRENT * 1e6, rel=1e-6)
+    clock_uw = CLOCK_SHARE * stroke_uw + 1.8 * (record.base_current - DETECTOR_CURRENT - MIRROR_CURRENT) * 1e6
+    assert figures["clock_uw"] == pytest.approx(clock_uw, rel=1e-3)
+    assert figures["mirror_uw"] == pytest.approx(1.8 * MIRROR_CURRENT * 1e6, rel=1e-6)
+    assert figures["bench_uw"] == pytest.approx(1.8 * BENCH_CURRENT * 1e6, rel=1e-6)
+    assert figures["output_uw"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["vbb_mean"] == pytest.approx(-1.2, abs=0.5e-3)
+    assert figures["window_start_us"] * 1e-6 == pytest.approx(record.window[0], abs=5e-9)
+    assert figures["window_stop_us"] * 1e-6 == pytest.approx(record.window[1], abs=5e-9)
+    assert figures["cycles"] == 6
+
+
+def test_power_blocks_add_up_to_regulation_supply(capsys, power_dir, regulation_dir):
+    status, out, err = _run(capsys, _environment(power_dir, iload="10u"), "power")
+    assert status == 0, err
+    blocks = _figures(out)
+    status, out, err = _run(capsys, _environment(regulation_dir, iload="10u"), "regulation")
+    assert status == 0, err
+    whole = _figures(out)
+
+    four = sum(blocks[f"{block}_uw"] for block in ("pump", "detector", "clock", "mirror"))
+    assert blocks["generator_uw"] == pytest.approx(four, rel=1e-5)
+    assert blocks["generator_uw"] == pytest.approx(whole["supply_uw"], rel=1e-5)
+    assert blocks["output_uw"] == pytest.approx(whole["output_uw"], rel=1e-5)
+
+
+def test_power_leaves_bench_out_of_generator(capsys, tmp_path, limit_cycle_record, write_raw):
+    vectors = _power_vectors(limit_cycle_record)
+    results = {}
+    for name, scale in (("low", 1), ("high", 100)):
+        run_dir = tmp_path / name
+        run_dir.mkdir()
+        write_raw(run_dir / "power.raw", {**vectors, "i(ibench)": scale * vectors["i(ibench)"]})
+        status, out, err = _run(capsys, _environment(run_dir, iload="10u"), "power")
+        assert status == 0, err
+        results[name] = _figures(out)
+
+    assert results["high"]["bench_uw"] == pytest.approx(100 * results["low"]["bench_uw"], rel=1e-5)
+    assert results["high"]["generator_uw"] == results["low"]["generator_uw"]
+
+
+def test_power_without_load(capsys, power_dir):
+    status, out, err = _run(capsys, _environment(power_dir, iload="0"), "power")
+    assert status == 0, err
+    assert _figures(out)["output_uw"] == 0
+
+
+def test_power_rejects_source_sign(capsys, tmp_path, limit_cycle_record, write_raw):
+    write_raw(tmp_path / "power.raw", _power_vectors(limit_cycle_record, sign=-1.0))
+    status, out, err = _run(capsys, _environment(tmp_path, iload="10u"), "power")
+    assert status != 0
+    assert out == ""
+    assert "four blocks draw" in err
+
+
+@pytest.mark.parametrize("block", ["pump", "detector", "clock", "mirror", "bench"])
+def test_power_needs_every_source(capsys, tmp_path, limit_cycle_record, write_raw, block):
+    vectors = _power_vectors(limit_cycle_record)
+    del vectors[f"i(i{block})"]
+    write_raw(tmp_path / "power.raw", vectors)
+    status, out, err = _run(capsys, _environment(tmp_path, iload="10u"), "power")
+    assert status != 0
+    assert out == ""
+    assert f"no vector 'i{block}'" in err
+
+
+def test_power_needs_iload(capsys, power_dir):
+    status, out, err = _run(capsys, _environment(power_dir), "power")
+    assert status != 0
+    assert out == ""
+    assert "SIGNOFF_ILOAD" in err
+
+
+def test_power_rejects_negative_iload(capsys, power_dir):
+    status, out, err = _run(capsys, _environment(power_dir, iload="-10u"), "power")
+    assert status != 0
+    assert out == ""
+    assert "negative" in err
+
+
+def test_power_needs_strokes(capsys, tmp_path, limit_cycle_record, write_raw):
+    vectors = _power_vectors(limit_cycle_record)
+    vectors["v(phase)"] = 0 * vectors["v(phase)"]
+    write_raw(tmp_path / "power.raw", vectors)
+    status, out, err = _run(capsys, _environment(tmp_path, iload="10u"), "power")
+    assert status != 0
+    assert out == ""
+    assert "no strokes" in err
+
+
 # STARTUP
 
 def _startup_record(tau=0.5e-6):

@@ -121,6 +121,7 @@ signed off. Rows that are not met yet are listed with their reasons in
 | `make plots` | the tt start-up and regulation runs, the datasheet's PNG files from them, and the layout picture |
 | `make characteristics` | the datasheet's electrical-characteristics table from the last `make check` |
 | `make spectra` | the model fitted at the five corners, swept over 0 to 25 uA: spur table and the model plots (recorded, outside CI) |
+| `make power` | the regulation bench with one vcc source per leaf, supply power by block at tt and 0, 10 and 20 uA (recorded, outside CI) |
 
 `signoff/bias_pump.toml` judges every row with vbb_core extracted from its
 layout and the clock driver and mirror as schematics. `signoff/vbb_core.toml`
