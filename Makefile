@@ -48,7 +48,7 @@ build/layout/vbb_core.gds: layout/vbb_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vbb_core.tcl >vbb_core.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 build/layout/vbb_core.log; echo "Magic wrote no GDS for vbb_core"; exit 1; }
 
-sim: netlists
+sim: netlists lvs-netlist layout
 	signoff sim signoff/bias_pump.toml regulation --corner tt --at iload=10u --samples 0
 
 # doc/plots.py makes the datasheet's PNG files from these runs, and doc/layout_plot.py
