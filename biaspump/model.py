@@ -1,4 +1,5 @@
 import math
+import numbers
 from dataclasses import dataclass, fields
 
 import numpy as np
@@ -15,15 +16,20 @@ class ModelError(ValueError):
     """Parameters or a load that the model cannot run with."""
 
 
+PAIRS = ("v_charge", "q_charge")
+
+
+def _finite(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
 @dataclass(frozen=True)
 class Parameters:
     c_well: float  # F, well and load capacitance
-    v_low: float  # V, request falls once vbb is below
-    v_high: float  # V, request rises once vbb is above
-    t_on: float  # s, upper crossing to request high
-    t_off_floor: float  # s, fall delay at large overdrive
-    off_product: float  # V s, fall delay times overdrive above the floor
-    t_stroke: float  # s, sampling clock edge to pass turn-on
+    v_low: float  # V, a pumping decision ends at a sample below
+    v_high: float  # V, a resting decision ends at a sample above
+    t_sample: float  # s, rising clock edge to the detector's sample
+    t_stroke: float  # s, rising clock edge to pass turn-on
     t_transfer: float  # s, pass turn-on to the end of the charge transfer
     lift: float  # V, start-of-stroke step
     v_charge: tuple  # V, two well voltages of the pump bench
@@ -34,6 +40,8 @@ class Parameters:
 
     @classmethod
     def from_mapping(cls, values):
+        if not isinstance(values, dict):
+            raise ModelError(f"parameters must be a mapping of names to values, not {type(values).__name__}")
         values = {key: tuple(value) if isinstance(value, list) else value for key, value in values.items()}
         names = [field.name for field in fields(cls)]
         missing = [name for name in names if name not in values and cls._required(name)]
@@ -51,14 +59,19 @@ class Parameters:
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
-            items = value if isinstance(value, tuple) else (value,)
+            if field.name in PAIRS:
+                if not isinstance(value, tuple) or len(value) != 2:
+                    raise ModelError(f"{field.name} must hold two numbers ({value!r})")
+                items = value
+            else:
+                items = (value,)
             for item in items:
-                if not isinstance(item, (int, float)) or not math.isfinite(item):
+                if not _finite(item):
                     raise ModelError(f"{field.name} is not a finite number ({value!r})")
-        for name in ("c_well", "period", "t_transfer"):
+        for name in ("c_well", "period", "t_sample", "t_transfer"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive ({getattr(self, name):g})")
-        for name in ("t_on", "t_off_floor", "off_product", "t_stroke", "i_divider", "clock_phase"):
+        for name in ("t_stroke", "i_divider", "clock_phase"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative ({getattr(self, name):g})")
         if not self.v_low < self.v_high:
@@ -66,18 +79,21 @@ class Parameters:
                 f"thresholds in the wrong order: v_low {self.v_low:g} V is not below "
                 f"v_high {self.v_high:g} V"
             )
+        if self.t_sample >= self.period:
+            raise ModelError(
+                f"t_sample must fall within one clock period ({self.t_sample:g} s against "
+                f"{self.period:g} s)"
+            )
         if self.t_stroke + LIFT_TIME + self.t_transfer >= self.period:
-            raise ModelError("t_stroke + t_transfer must end within one clock period")
-        if len(self.v_charge) != 2 or len(self.q_charge) != 2:
-            raise ModelError("v_charge and q_charge each hold two values")
+            raise ModelError(
+                f"t_stroke + t_transfer must end within one clock period ({self.t_stroke:g} s + "
+                f"{self.t_transfer:g} s against {self.period:g} s)"
+            )
         if self.v_charge[0] == self.v_charge[1]:
             raise ModelError("v_charge holds the same voltage twice")
 
-    def t_off(self, overdrive):
-        # t_off = t_off_floor + off_product / overdrive, fitted to the detector bench's two steps
-        if overdrive is None or overdrive <= 0:
-            return math.inf
-        return self.t_off_floor + self.off_product / overdrive
+    def threshold(self, pumping):
+        return self.v_low if pumping else self.v_high
 
     def charge(self, vbb):
         # q(vbb), a line through the pump bench's strokes at two well voltages
@@ -90,7 +106,9 @@ class Record:
     time: np.ndarray
     vbb: np.ndarray
     phase: np.ndarray
-    strokes: np.ndarray
+    strokes: np.ndarray  # pass turn-on times
+    samples: np.ndarray  # sampling instants
+    decisions: np.ndarray  # held decision after each sample, True while pumping
 
 
 @dataclass
@@ -108,7 +126,7 @@ class Figures:
     capacity: float  # A, largest load held with a stroke at every edge
 
 
-# STROKE BY STROKE
+# PERIOD BY PERIOD
 
 def simulate(parameters, iload, bursts=24, start=None, max_periods=400_000, max_run=2000):
     """vbb, piecewise linear, from start until the given number of bursts has ended.
@@ -116,104 +134,80 @@ def simulate(parameters, iload, bursts=24, start=None, max_periods=400_000, max_
     A burst longer than max_run strokes ends the record: the pump cannot hold the load.
     """
     p = parameters
-    if not isinstance(iload, (int, float)) or not math.isfinite(iload) or iload < 0:
+    if not _finite(iload) or iload < 0:
         raise ModelError(f"iload must be a non-negative current ({iload!r})")
+    if start is not None and not _finite(start):
+        raise ModelError(f"start must be a well voltage ({start!r})")
 
-    # dv/dt = (iload + i_divider) / C_well between strokes, charge balance on the well
+    # dv/dt = (i_load + i_divider) / C_well between strokes
     slope = (iload + p.i_divider) / p.c_well
 
-    state = {"time": 0.0, "vbb": p.v_low - 1e-3 if start is None else float(start)}
-    state["high"] = state["vbb"] > p.v_high
-    points = [(state["time"], state["vbb"])]
-    request = state["high"]
-    pending = []  # request changes not yet reached, (time, level)
-    strokes = []
+    now = 0.0
+    vbb = p.v_low - 1e-3 if start is None else float(start)
+    points = [(now, vbb)]
 
-    # the request follows the comparator t_on (loop bench ramp) or t_off(overdrive) later
-    def flip(level, moment, overdrive=None):
-        state["high"] = level
-        pending.append((moment + (p.t_on if level else p.t_off(overdrive)), level))
+    def move(until, rate=slope):
+        nonlocal now, vbb
+        vbb += rate * (until - now)
+        now = until
+        points.append((now, vbb))
 
-    def advance(until, rate):
-        # a threshold already passed after the lift counts from now
-        if not state["high"] and rate > 0 and state["vbb"] >= p.v_high:
-            flip(True, state["time"])
+    decision = vbb > p.v_high
+    strokes, samples, decisions = [], [], []
+    run = ended = 0
+    move(p.clock_phase)
+    for count in range(max_periods):
+        edge = p.clock_phase + count * p.period
+        first = len(points) - 1
 
-        # a further stroke below V_L adds overdrive, so a pending fall comes sooner
-        if not state["high"] and rate < 0 and pending and not pending[-1][1]:
-            sooner = state["time"] + p.t_off(p.v_low - (state["vbb"] + rate * (until - state["time"])))
-            if sooner < pending[-1][0]:
-                pending[-1] = (sooner, False)
-        while state["time"] < until:
-            stop, level = until, None
-            if not state["high"] and rate > 0:
-                crossing = state["time"] + (p.v_high - state["vbb"]) / rate
-                if crossing < stop:
-                    stop, level = crossing, True
-            elif state["high"] and rate < 0 and state["vbb"] > p.v_low:
-                crossing = state["time"] + (p.v_low - state["vbb"]) / rate
-                if crossing < stop:
-                    stop, level = crossing, False
-            state["vbb"] += rate * (stop - state["time"])
-            state["time"] = stop
-            points.append((stop, state["vbb"]))
-            if level is not None:
-                flip(level, stop, p.v_low - (state["vbb"] + rate * (until - stop)))
-
-    edge = p.clock_phase
-    advance(edge, slope)
-    ended = 0
-    run = 0
-    pumping = False
-    for _ in range(max_periods):
-        # the clock driver's latch passes the request at the rising edge
-        for moment, level in sorted(pending):
-            if moment <= edge:
-                request = level
-        pending[:] = [(moment, level) for moment, level in pending if moment > edge]
-        next_edge = edge + p.period
-
-        if request:
-            # lift by the start-of-stroke step, then lower by q(vbb)/C_well over the transfer,
-            # both from the pump bench, t_stroke after the edge (loop bench phases)
+        # stroke at edge + t_stroke while the held decision is pumping
+        pumping = decision
+        if pumping:
             turn_on = edge + p.t_stroke
-            advance(turn_on, slope)
-            before = state["vbb"]
-            state["time"] += LIFT_TIME
-            state["vbb"] += p.lift + slope * LIFT_TIME
-            points.append((state["time"], state["vbb"]))
-            drop = p.lift + p.charge(before) / p.c_well
-            advance(state["time"] + p.t_transfer, slope - drop / p.t_transfer)
+            move(turn_on)
+
+            # lift, then q(vbb) / C_well over t_transfer
+            drop = p.lift + p.charge(vbb) / p.c_well
+            move(turn_on + LIFT_TIME, slope + p.lift / LIFT_TIME)
+            move(now + p.t_transfer, slope - drop / p.t_transfer)
             strokes.append(turn_on)
-            pumping = True
+        move(edge + p.period)
+
+        # sample at edge + t_sample against V_L while pumping, V_H while resting
+        # A sample taken before this edge's stroke has ended sees the stroke in part or not
+        # at all, as the latch would. Its decision still gates the next edge only.
+        sample = edge + p.t_sample
+        period_time, period_vbb = zip(*points[first:])
+        sampled = float(np.interp(sample, period_time, period_vbb))
+        decision = sampled > p.threshold(decision)
+        samples.append(sample)
+        decisions.append(decision)
+
+        # burst count
+        if pumping:
             run += 1
             if run > max_run:
                 break
-        elif pumping:
-            pumping = False
+        elif run:
             run = 0
             ended += 1
             if ended > bursts:
-                advance(next_edge, slope)
                 break
 
-        advance(next_edge, slope)
-        edge = next_edge
-
-    time, vbb = (np.array(column) for column in zip(*points))
+    time, vbb_points = (np.array(column) for column in zip(*points))
     keep = np.append(np.diff(time) > 0, True)
-    time, vbb = time[keep], vbb[keep]
+    time, vbb_points = time[keep], vbb_points[keep]
     strokes = np.array(strokes)
 
     # a rectangular pass phase, for the same burst finder as the benches
     edges = np.concatenate([strokes, strokes + PHASE_WIDTH])
     edges = np.concatenate([edges - 1e-12, edges + 1e-12])
     grid = np.union1d(time, edges[(edges > time[0]) & (edges < time[-1])])
-    vbb = np.interp(grid, time, vbb)
+    vbb_grid = np.interp(grid, time, vbb_points)
     index = np.searchsorted(strokes, grid, side="right") - 1
     since = grid - strokes[np.clip(index, 0, None)] if len(strokes) else np.full_like(grid, np.inf)
     phase = np.where((index >= 0) & (since < PHASE_WIDTH), PHASE_LEVEL, 0.0)
-    return Record(grid, vbb, phase, strokes)
+    return Record(grid, vbb_grid, phase, strokes, np.array(samples), np.array(decisions, dtype=bool))
 
 
 # FIGURES

@@ -17,6 +17,18 @@ GENERATOR = ROOT / "spice" / "vbb_generator.spice"
 NOMINAL_WELL = 100e-12  # the pump bench reports charge against this
 LOADS = {"0u": 0.0, "10u": 10e-6, "20u": 20e-6, "25u": 25e-6}
 
+# transistor ripple, strokes and mean, then the absolute and signed ripple error, by load
+AGREEMENT = {
+    "10u": (
+        "transistor_ripple_10u_mv", "transistor_strokes_10u", "transistor_vbb_mean_10u",
+        "ripple_error_10u_pct", "ripple_error_10u_signed_pct",
+    ),
+    "20u": (
+        "transistor_ripple_mv", "transistor_strokes_per_burst", "transistor_vbb_mean",
+        "ripple_error_pct", "ripple_error_signed_pct",
+    ),
+}
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\b")
 FAILED = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|no such command", re.IGNORECASE)
 
@@ -111,63 +123,34 @@ def need(values, bench, *names):
 
 # PARAMETERS FROM THE BLOCKS
 
-def parameters(run_dir, header, netlist, log):
-    def bench(name, overrides=None, title=None, body=None):
-        folder = run_dir / name
-        text = body if body is not None else bench_body(name.split("_")[0], overrides)
-        return simulate(folder, name.split("_")[0], title or name, text, header, netlist)
-
-    well = bench("well", title="Well: the 100 pF MIM load discharged by 1 uA", body=WELL_DECK)
+def fit(well, pump_rest, pump_regulated, loop, detector, period=20e-9):
+    """Model parameters from the figures that the block benches printed."""
     (c_well_pf,) = need(well, "well", "c_well_pf")
     c_well = c_well_pf * 1e-12
 
     # stroke charge at two well voltages
-    charges = []
-    for label, vstart in (("rest", "0"), ("regulated", "-1.2")):
-        pump = bench(f"pump_{label}", {"vstart": vstart})
-        charges.append(need(pump, "pump", "stroke_v", "stroke_pc", "vbb_lift_mv", "transfer_half_ns"))
-    (v_rest, q_rest, _, _), (v_regulated, q_regulated, lift_mv, half_ns) = charges
+    pump = ("stroke_v", "stroke_pc", "vbb_lift_mv", "transfer_half_ns")
+    v_rest, q_rest, _, _ = need(pump_rest, "pump", *pump)
+    v_regulated, q_regulated, lift_mv, half_ns = need(pump_regulated, "pump", *pump)
     step = q_regulated * 1e-12 / NOMINAL_WELL
     lift = lift_mv * 1e-3
 
-    # thresholds and delays
-    loop = bench("loop")
-    v_low, v_high, t_on_ns, delay_ns, delay_best_ns = need(
-        loop, "loop", "lower_v", "upper_v", "t_on_ns", "delay_ns", "delay_best_ns"
-    )
-    detector = bench("detector")
-    trip_fall, trip_rise, i_divider_ua, fall_ns, small_ns = need(
-        detector, "detector", "trip_fall_v", "trip_rise_v", "ivref_ua", "comp_delay_ns",
-        "comp_small_delay_ns",
-    )
-
-    # fall delay against overdrive, from the detector's 20 mV and 10 mV steps
-    middle = 0.5 * (trip_fall + trip_rise)
-    overdrive_large = 0.020 - (middle - v_low)
-    overdrive_small = 0.010 - (middle - v_low)
-    if overdrive_small <= 0 or small_ns <= fall_ns:
-        raise BenchError(
-            f"detector: the 10 mV step gives {overdrive_small * 1e3:.2f} mV overdrive and "
-            f"{small_ns:.2f} ns against {fall_ns:.2f} ns, so no fall-delay law can be fitted"
-        )
-    off_product = (small_ns - fall_ns) * 1e-9 / (1 / overdrive_small - 1 / overdrive_large)
-    t_off_floor = fall_ns * 1e-9 - off_product / overdrive_large
-
-    # the latch: clock edge to pass turn-on, from the best and worst of eight phases
-    period = 20e-9
-    t_stroke = 0.5 * (delay_best_ns + delay_ns) * 1e-9 - 0.5 * period - t_on_ns * 1e-9
+    # thresholds and the two timings left in the loop
+    v_low, v_high, stroke_ns = need(loop, "loop", "lower_v", "upper_v", "stroke_ns")
+    i_divider_ua, sample_ns = need(detector, "detector", "ivref_ua", "sample_ns")
 
     # linear charge transfer whose half-stroke time matches the pump bench's
     t_transfer = half_ns * 1e-9 * (lift + step) / (lift + 0.5 * step)
 
-    values = dict(
+    # sample_ns counts from the core's clk pin and stroke_ns from the generator's. The clock
+    # driver's buffer between the two pins is in no block figure, so the model samples early
+    # by that delay.
+    return dict(
         c_well=c_well,
         v_low=v_low,
         v_high=v_high,
-        t_on=t_on_ns * 1e-9,
-        t_off_floor=t_off_floor,
-        off_product=off_product,
-        t_stroke=t_stroke,
+        t_sample=sample_ns * 1e-9,
+        t_stroke=stroke_ns * 1e-9,
         t_transfer=t_transfer,
         lift=lift,
         v_charge=(v_rest, v_regulated),
@@ -175,19 +158,85 @@ def parameters(run_dir, header, netlist, log):
         i_divider=i_divider_ua * 1e-6,
         period=period,
     )
+
+
+def parameters(run_dir, header, netlist, log):
+    def bench(name, overrides=None, title=None, body=None):
+        folder = run_dir / name
+        text = body if body is not None else bench_body(name.split("_")[0], overrides)
+        return simulate(folder, name.split("_")[0], title or name, text, header, netlist)
+
+    well = bench("well", title="Well: the 100 pF MIM load discharged by 1 uA", body=WELL_DECK)
+    pump_rest = bench("pump_rest", {"vstart": "0"})
+    pump_regulated = bench("pump_regulated", {"vstart": "-1.2"})
+    loop = bench("loop")
+    detector = bench("detector")
+
+    values = fit(well, pump_rest, pump_regulated, loop, detector)
     json.dump(values, log, indent=1)
     return Parameters.from_mapping(values)
 
 
+# TRANSISTORS
+
 def transistors(run_dir, header, netlist):
-    simulate(
-        run_dir / "regulation", "regulation", "Regulation at 20 uA",
-        bench_body("regulation", {"iload": "20u"}), header, netlist,
-    )
+    for label in AGREEMENT:
+        simulate(
+            run_dir / f"regulation_{label}", "regulation", f"Regulation at {label[:-1]} uA",
+            bench_body("regulation", {"iload": label}), header, netlist,
+        )
 
 
-def regulation_environment(run_dir, vdd):
-    return {"SIGNOFF_DIR": str(run_dir / "regulation"), "SIGNOFF_VDD": vdd, "SIGNOFF_ILOAD": "20u"}
+def measured(run_dir, vdd, corner):
+    """The regulation records' figures by load, None where a record has no whole limit cycle."""
+    found = {}
+    for label in AGREEMENT:
+        environ = {"SIGNOFF_DIR": str(run_dir / f"regulation_{label}"), "SIGNOFF_VDD": vdd, "SIGNOFF_ILOAD": label}
+        try:
+            found[label] = dict(post.regulation(environ))
+        except (MeasureError, RawFileError, post.PostError) as error:
+            print(f"biaspump.model_bench ({corner}): regulation record at {label}: {error}", file=sys.stderr)
+            found[label] = None
+    return found
+
+
+# FIGURES
+
+def report(results, transistor):
+    """Printed figures, the model's own first. A regulation record without whole limit
+    cycles leaves that load's agreement unmeasured, and its row fails for want of a figure."""
+    lines = [
+        ("ripple_mv", results["20u"].ripple * 1e3),
+        ("strokes_per_burst", results["20u"].strokes_per_burst),
+        ("capacity_ua", results["25u"].capacity * 1e6),
+    ]
+    for label, names in AGREEMENT.items():
+        found = transistor.get(label)
+        if found is None:
+            continue
+        ripple_name, strokes_name, mean_name, error_name, signed_name = names
+        model_ripple = results[label].ripple * 1e3
+        signed = 100.0 * (model_ripple - found["ripple_mv"]) / found["ripple_mv"]
+        lines += [
+            (ripple_name, found["ripple_mv"]),
+            (error_name, abs(signed)),
+            (signed_name, signed),
+            (strokes_name, found["strokes_per_burst"]),
+            (mean_name, found["vbb_mean"]),
+        ]
+    for label, found in results.items():
+        lines += [
+            (f"vbb_mean_{label}", found.vbb_mean),
+            (f"mean_error_{label}_mv", found.mean_error * 1e3),
+            (f"ripple_{label}_mv", found.ripple * 1e3),
+            (f"strokes_{label}", found.strokes_per_burst),
+            (f"burst_{label}_ns", found.burst_period * 1e9),
+            (f"spur_{label}_mhz", found.spur_frequency * 1e-6),
+            (f"regulating_{label}", float(found.regulating)),
+        ]
+        if math.isfinite(found.spur_dbv):
+            lines.append((f"spur_{label}_dbv", found.spur_dbv))
+    return lines
 
 
 # COMMAND LINE
@@ -214,42 +263,7 @@ def main(environ=None):
         print(f"biaspump.model_bench ({corner}): {error}", file=sys.stderr)
         return 1
 
-    # A regulation record without whole limit cycles leaves the agreement unmeasured, and
-    # its row fails for want of a figure, while the model's own figures still print.
-    lines = [
-        ("ripple_mv", results["20u"].ripple * 1e3),
-        ("strokes_per_burst", results["20u"].strokes_per_burst),
-        ("capacity_ua", results["25u"].capacity * 1e6),
-    ]
-    try:
-        measured = post.regulation(regulation_environment(run_dir, vdd))
-    except (MeasureError, RawFileError, post.PostError) as error:
-        print(f"biaspump.model_bench ({corner}): regulation record: {error}", file=sys.stderr)
-        measured = None
-    if measured is not None:
-        measured = dict(measured)
-        transistor_ripple = measured["ripple_mv"]
-        signed = 100.0 * (lines[0][1] - transistor_ripple) / transistor_ripple
-        lines += [
-            ("transistor_ripple_mv", transistor_ripple),
-            ("ripple_error_pct", abs(signed)),
-            ("ripple_error_signed_pct", signed),
-            ("transistor_strokes_per_burst", measured["strokes_per_burst"]),
-            ("transistor_vbb_mean", measured["vbb_mean"]),
-        ]
-    for label, found in results.items():
-        lines += [
-            (f"vbb_mean_{label}", found.vbb_mean),
-            (f"mean_error_{label}_mv", found.mean_error * 1e3),
-            (f"ripple_{label}_mv", found.ripple * 1e3),
-            (f"strokes_{label}", found.strokes_per_burst),
-            (f"burst_{label}_ns", found.burst_period * 1e9),
-            (f"spur_{label}_mhz", found.spur_frequency * 1e-6),
-            (f"regulating_{label}", float(found.regulating)),
-        ]
-        if math.isfinite(found.spur_dbv):
-            lines.append((f"spur_{label}_dbv", found.spur_dbv))
-    for name, value in lines:
+    for name, value in report(results, measured(run_dir, vdd, corner)):
         print(f"{name} = {value:.6g}")
     return 0
 

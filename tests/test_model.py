@@ -1,18 +1,15 @@
-import math
-
+import numpy as np
 import pytest
 
 from biaspump.model import ModelError, Parameters, figures, simulate
 
-# Constant stroke charge of 1.6 pC into 100 pF is a 16 mV step. At 10 uA the well rises
-# 0.1 mV/ns, so the net 15.9 mV that one stroke removes takes exactly eight clock periods.
+# A constant stroke charge of 1.6 pC into 100 pF is a 16 mV step. At 10 uA the well rises
+# 0.1 mV/ns, 2 mV per period, so a pumping period lowers the sampled vbb by 14 mV.
 BASE = dict(
     c_well=100e-12,
     v_low=-1.205,
     v_high=-1.195,
-    t_on=0.0,
-    t_off_floor=5e-9,
-    off_product=0.0,
+    t_sample=10.5e-9,
     t_stroke=1e-9,
     t_transfer=1e-9,
     lift=0.0,
@@ -20,44 +17,106 @@ BASE = dict(
     q_charge=(1.6e-12, 1.6e-12),
     i_divider=0.0,
 )
+SLOPE = 0.1e-3 / 1e-9
+STEP = 16e-3
+PERIOD = 20e-9
+LIFT_TIME = 10e-12
 
 
 def parameters(**changes):
     return Parameters.from_mapping({**BASE, **changes})
 
 
+def sawtooth_mean(peak, burst_period, strokes):
+    # a line rising from peak, less one 16 mV step per stroke, each centred on its transfer
+    drops = sum(burst_period - (k * PERIOD + LIFT_TIME + 0.5e-9) for k in range(strokes))
+    return peak + SLOPE * burst_period / 2 - STEP * drops / burst_period
+
+
 # WORKED BY HAND
 
 def test_one_stroke_per_burst():
-    # From -1.206 V the well reaches V_H at 110 ns, the 125 ns edge takes the request and
-    # the stroke starts at 126 ns, 1.6 mV above V_H. Every later burst repeats it.
+    # From -1.206 V the first sample (15.5 ns) reads -1.20445 V, and the sixth (115.5 ns)
+    # -1.19445 V, above V_H. The 125 ns edge strokes at 126 ns from -1.1934 V, and the next
+    # sample reads -1.20845 V, below V_L. Seven more samples bring vbb back to -1.19445 V.
     found = figures(parameters(), 10e-6)
     assert found.regulating
     assert found.strokes_per_burst == 1
-    assert found.burst_period == pytest.approx(160e-9, rel=1e-6)
-    assert found.ripple == pytest.approx(16e-3 - 0.1e-3, abs=1e-7)
-    peak = -1.195 + 1.6e-3
-    assert found.vbb_mean == pytest.approx(peak - 0.5 * 15.9e-3, abs=2e-6)
+    assert found.burst_period == pytest.approx(8 * PERIOD, rel=1e-9)
+    assert found.ripple == pytest.approx(STEP - SLOPE * 1e-9, abs=1e-7)
+    assert found.vbb_mean == pytest.approx(sawtooth_mean(-1.1934, 8 * PERIOD, 1), abs=1e-7)
     assert found.mean_error == pytest.approx(found.vbb_mean + 1.2, abs=1e-12)
-    assert found.spur_frequency == pytest.approx(1 / 160e-9, rel=0.02)
+    assert found.spur_frequency == pytest.approx(1 / (8 * PERIOD), rel=0.02)
 
 
-def test_delay_across_an_edge_adds_a_stroke():
-    # The request falls 5 ns after the lower crossing, before the next edge, or 30 ns
-    # after it, after that edge, which then starts a second stroke.
-    short = figures(parameters(t_off_floor=5e-9), 10e-6)
-    long = figures(parameters(t_off_floor=30e-9), 10e-6)
-    assert short.strokes_per_burst == 1
-    assert long.strokes_per_burst == 2
-    assert long.ripple == pytest.approx(2 * 16e-3 - 0.1e-3 * 21e-9 / 1e-9, abs=1e-7)
-    assert long.burst_period == pytest.approx(2 * 160e-9, rel=1e-6)
+def test_wide_hysteresis_takes_several_strokes():
+    # V_H - V_L is 40 mV, so the load takes exactly 20 periods to lift vbb from V_L to V_H.
+    # The first sample above V_H reads V_H + 0.55 mV (-1.17945 V), three strokes take the
+    # sample 42 mV lower, below V_L, and 21 periods bring it back: 24 periods a burst.
+    found = figures(parameters(v_low=-1.22, v_high=-1.18), 10e-6)
+    assert found.strokes_per_burst == 3
+    assert found.burst_period == pytest.approx(24 * PERIOD, rel=1e-9)
+    assert found.ripple == pytest.approx(3 * STEP - SLOPE * (2 * PERIOD + 1e-9), abs=1e-7)
+    assert found.vbb_mean == pytest.approx(sawtooth_mean(-1.1784, 24 * PERIOD, 3), abs=1e-7)
 
 
-def test_overdrive_shortens_the_fall():
-    model = parameters(t_off_floor=5e-9, off_product=10e-3 * 1e-9)
-    assert model.t_off(10e-3) == pytest.approx(6e-9)
-    assert model.t_off(1e-3) == pytest.approx(15e-9)
-    assert math.isinf(model.t_off(0.0))
+def test_sample_ahead_of_the_stroke_adds_one():
+    # Sampled 0.5 ns after the edge, before that edge's stroke, the sample sees each stroke
+    # a period late: the burst above gains a stroke and the cycle doubles.
+    found = figures(parameters(t_sample=0.5e-9), 10e-6)
+    assert found.strokes_per_burst == 2
+    assert found.burst_period == pytest.approx(16 * PERIOD, rel=1e-9)
+    assert found.ripple == pytest.approx(2 * STEP - SLOPE * (PERIOD + 1e-9), abs=1e-7)
+
+
+def test_heavy_load_takes_two_strokes():
+    # At 40 uA vbb rises 8 mV a period, so a pumping period lowers the sample by 8 mV and
+    # a resting one raises it by 8 mV. A sample above V_H but below -1.189 V is still above
+    # V_L after one stroke and below it after two: two strokes and two rests, 80 ns a burst.
+    found = figures(parameters(), 40e-6)
+    assert found.regulating
+    assert found.strokes_per_burst == 2
+    assert found.burst_period == pytest.approx(4 * PERIOD, rel=1e-9)
+    assert found.ripple == pytest.approx(2 * STEP - 0.4e-3 * (PERIOD + 1e-9) / 1e-9, abs=1e-7)
+
+
+def test_sample_after_the_transfer_sees_the_whole_stroke():
+    model = parameters(lift=2e-3)
+    record = simulate(model, 10e-6, bursts=3)
+    for turn_on in record.strokes:
+        edge = turn_on - model.t_stroke
+        before = np.interp(turn_on, record.time, record.vbb)
+        sampled = np.interp(edge + model.t_sample, record.time, record.vbb)
+        expected = before + SLOPE * (model.t_sample - model.t_stroke) - STEP
+        assert sampled == pytest.approx(expected, abs=1e-9)
+
+
+def test_sample_inside_the_transfer_sees_part_of_it():
+    # The transfer runs from 1.01 ns to 5.01 ns after the edge, and a sample at 3.01 ns
+    # sees the lift and half the 16 mV.
+    model = parameters(t_transfer=4e-9, t_sample=3.01e-9, lift=2e-3)
+    record = simulate(model, 10e-6, bursts=3)
+    assert len(record.strokes)
+    for turn_on in record.strokes:
+        before = np.interp(turn_on, record.time, record.vbb)
+        sampled = np.interp(turn_on - model.t_stroke + model.t_sample, record.time, record.vbb)
+        expected = before + SLOPE * 2.01e-9 + 2e-3 - 0.5 * (STEP + 2e-3)
+        assert sampled == pytest.approx(expected, abs=1e-9)
+
+
+def test_thresholds_follow_the_decision():
+    # Each sample compares with V_L while the held decision pumps and with V_H while it
+    # rests, and a high decision strokes at the next edge.
+    model = parameters(v_low=-1.22, v_high=-1.18, lift=2e-3, i_divider=1e-6)
+    record = simulate(model, 7.3e-6, bursts=6)
+    sampled = np.interp(record.samples, record.time, record.vbb)
+    held = np.concatenate([[False], record.decisions[:-1]])
+    expected = np.where(held, sampled > model.v_low, sampled > model.v_high)
+    assert np.array_equal(record.decisions, expected)
+    gated = record.samples[record.decisions] - model.t_sample + model.period + model.t_stroke
+    assert len(gated) - len(record.strokes) in (0, 1)
+    assert record.strokes == pytest.approx(gated[: len(record.strokes)], abs=1e-15)
+    assert record.decisions.any() and not record.decisions.all()
 
 
 def test_lift_raises_the_peak_only():
@@ -80,22 +139,24 @@ def test_zero_load_leaves_the_divider():
     found = figures(parameters(i_divider=1e-6), 0.0)
     assert found.regulating
     assert found.strokes_per_burst == 1
-    assert found.burst_period == pytest.approx(1.6e-12 / 1e-6, rel=1e-3)
-    assert found.ripple == pytest.approx(16e-3 - 0.01e-3, abs=1e-7)
+    assert found.burst_period == pytest.approx(1.6e-12 / 1e-6, rel=1e-9)
+    assert found.ripple == pytest.approx(STEP - 0.01e-3, abs=1e-7)
 
 
 def test_load_beyond_the_pump():
     model = parameters(i_divider=1e-6)
-    assert figures(model, 10e-6).capacity == pytest.approx(1.6e-12 / 20e-9 - 1e-6)
+    assert figures(model, 10e-6).capacity == pytest.approx(1.6e-12 / PERIOD - 1e-6)
     found = figures(model, 100e-6, bursts=4)
     assert not found.regulating
 
 
-def test_strokes_sit_on_the_clock():
+def test_strokes_and_samples_sit_on_the_clock():
     model = parameters()
     record = simulate(model, 10e-6, bursts=3)
-    phase = (record.strokes - model.clock_phase - model.t_stroke) / model.period
-    assert phase == pytest.approx(phase.round(), abs=1e-9)
+    stroke_phase = (record.strokes - model.clock_phase - model.t_stroke) / model.period
+    sample_phase = (record.samples - model.clock_phase - model.t_sample) / model.period
+    assert stroke_phase == pytest.approx(stroke_phase.round(), abs=1e-9)
+    assert sample_phase == pytest.approx(np.arange(len(record.samples)), abs=1e-9)
 
 
 # BAD PARAMETERS
@@ -112,24 +173,55 @@ def test_thresholds_in_the_wrong_order():
 
 def test_missing_parameter():
     values = dict(BASE)
-    del values["lift"]
-    with pytest.raises(ModelError, match="missing parameter.*lift"):
+    del values["t_sample"]
+    with pytest.raises(ModelError, match="missing parameter.*t_sample"):
         Parameters.from_mapping(values)
 
 
-def test_unknown_parameter():
-    with pytest.raises(ModelError, match="unknown parameter.*c_load"):
-        Parameters.from_mapping({**BASE, "c_load": 1e-12})
+def test_continuous_comparator_parameters_refused():
+    with pytest.raises(ModelError, match="unknown parameter.*t_off_floor.*t_on"):
+        Parameters.from_mapping({**BASE, "t_on": 10e-9, "t_off_floor": 5e-9})
 
 
 def test_not_a_number():
-    with pytest.raises(ModelError, match="t_on is not a finite number"):
-        parameters(t_on=float("nan"))
+    with pytest.raises(ModelError, match="t_sample is not a finite number"):
+        parameters(t_sample=float("nan"))
+
+
+@pytest.mark.parametrize(
+    "t_sample, message",
+    [(0.0, "t_sample must be positive"), (20e-9, "t_sample must fall within one clock period")],
+)
+def test_sample_outside_the_period(t_sample, message):
+    with pytest.raises(ModelError, match=message):
+        parameters(t_sample=t_sample)
 
 
 def test_transfer_beyond_the_period():
     with pytest.raises(ModelError, match="within one clock period"):
         parameters(t_stroke=10e-9, t_transfer=12e-9)
+
+
+@pytest.mark.parametrize(
+    "changes, message",
+    [
+        ({"c_well": (100e-12,)}, "c_well is not a finite number"),
+        ({"t_stroke": True}, "t_stroke is not a finite number"),
+        ({"t_sample": "10n"}, "t_sample is not a finite number"),
+        ({"v_charge": -1.2}, "v_charge must hold two numbers"),
+        ({"q_charge": [1e-12, 1e-12, 1e-12]}, "q_charge must hold two numbers"),
+        ({"q_charge": [1e-12, None]}, "q_charge is not a finite number"),
+        ({"v_charge": [-1.2, -1.2]}, "v_charge holds the same voltage twice"),
+    ],
+)
+def test_malformed_parameter(changes, message):
+    with pytest.raises(ModelError, match=message):
+        parameters(**changes)
+
+
+def test_parameters_not_a_mapping():
+    with pytest.raises(ModelError, match="mapping of names to values, not list"):
+        Parameters.from_mapping(list(BASE.items()))
 
 
 def test_pump_without_charge_at_the_thresholds():
@@ -142,3 +234,9 @@ def test_pump_without_charge_at_the_thresholds():
 def test_negative_load():
     with pytest.raises(ModelError, match="iload"):
         figures(parameters(), -1e-6)
+
+
+@pytest.mark.parametrize("start", [float("nan"), "low"])
+def test_start_not_a_voltage(start):
+    with pytest.raises(ModelError, match="start must be a well voltage"):
+        simulate(parameters(), 10e-6, start=start)
