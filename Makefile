@@ -85,7 +85,7 @@ HIGH_SUPPLY := ss_high_cold,ss_high_hot,sf_high_cold,sf_high_hot,fs_high_cold,fs
 crossings: netlists
 	-signoff sim sweeps/crossings.toml pump clock detector mirror loop --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
 	-signoff sim sweeps/crossings.toml regulation --corner $(HIGH_SUPPLY) --at iload=20u --samples 0 --out build/crossings/ripple
-	$(PYTHON) sweeps/summary.py crossings build/crossings/blocks/spec --extra loop.t_off_ns --extra loop.t_on_ns >build/crossings/blocks.rst
+	$(PYTHON) sweeps/summary.py crossings build/crossings/blocks/spec --extra detector.sample_ns --extra loop.stroke_ns >build/crossings/blocks.rst
 	$(PYTHON) sweeps/summary.py crossings build/crossings/ripple/spec --extra regulation.strokes_per_burst >build/crossings/ripple.rst
 	@cat build/crossings/blocks.rst build/crossings/ripple.rst
 

@@ -51,8 +51,8 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
    * - DR7
      - Ripple comes in whole strokes, so a model with period-level timing fails the 25% agreement row by chance.
      - serious
-     - The model follows each stroke inside the period: the request is sampled at each rising edge, the stroke starts t_stroke later, and the fall delay shortens with the overdrive that the stroke leaves below V_L.
-     - model bench: the model and the 20 uA regulation run both print strokes per burst, 2 and 2 at tt, and model_ripple_error reads 3.4% at tt. tests/test_model.py holds a case in which a fall delay across the clock edge adds a stroke.
+     - The model follows each stroke inside the period. As the clocked detector does, it samples vbb t_sample after each rising edge against V_L or V_H as the held decision selects, and a pumping decision strokes t_stroke after the next edge.
+     - model bench: the model and the regulation runs at 10 and 20 uA print strokes per burst. With the continuous comparator and its fitted fall delay, model_ripple_error read 3.4% at tt (2 and 2 strokes at 20 uA). tests/test_model.py holds cases in which a sample ahead of its edge's stroke adds a stroke and in which 40 uA takes two strokes a burst.
    * - DR8
      - A parked pump leaves vbb to the divider, which pulls it toward vref.
      - serious

@@ -345,10 +345,16 @@ within a few nanoseconds, so the comparator falls faster than on the ramp,
 and the model gave two strokes per burst at 0 uA (29.3 mV ripple) where the
 transistors give one (17.0 mV), and 34.4 mV at 20 uA against 26.9 mV (28%,
 over the 25% row). A single step delay (9.0 ns, 17 mV overdrive) gave one
-stroke at 10 uA where the transistors give two. The detector bench now adds a
-10 mV step, and the model takes the fall delay as t_off_floor +
+stroke at 10 uA where the transistors give two. The detector bench then added
+a 10 mV step, and the model took the fall delay as t_off_floor +
 off_product/overdrive through the two steps, with the overdrive that each
-stroke leaves below V_L. The 20 uA ripple then reads 28.1 mV (4.4%) at tt.
+stroke left below V_L. The 20 uA ripple then read 28.1 mV (4.4%) at tt.
+
+At 10 uA and tt the fitted fall delay still ended near a clock edge, and the
+model gave 1.26 strokes per burst where the transistors give two. With the
+clocked detector no delay is fitted. The model samples vbb at the latch's own
+instant after each rising edge (detector bench, sample_ns), and the stroke
+follows at the next edge (loop bench, stroke_ns).
 
 Stroke charge at one well voltage
 ---------------------------------

@@ -23,7 +23,10 @@ def load_parameters(model_dir):
         path = model_dir / corner / "parameters.json"
         if not path.exists():
             raise SystemExit(f"spectra: {path} is missing; the model bench did not run at {corner}")
-        found[corner] = Parameters.from_mapping(json.loads(path.read_text()))
+        try:
+            found[corner] = Parameters.from_mapping(json.loads(path.read_text()))
+        except ModelError as error:
+            raise SystemExit(f"spectra: {path}: {error}")
     return found
 
 

@@ -40,7 +40,7 @@ only) and the clock driver and mirror as schematics with estimated wire loads.
 The schematic figures come from `signoff sim sweeps/schematic.toml` over the
 same benches with `--samples 0`, where all four leaves are schematics. The
 model figures come from the model bench of the same sign-off run, which fits
-the stroke-by-stroke model (`biaspump/model.py`) at each corner to the
+the model (`biaspump/model.py`) at each corner to the
 extracted core's pump, loop and detector benches. Worst is over the five
 corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the row.
 
