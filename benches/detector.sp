@@ -1,15 +1,25 @@
-Level detector of vbb_core with the bias mirror: trip points, divider tracking and comparator delay, pump at rest
+Level detector of vbb_core with the bias mirror: trip points, divider tracking, sampling instant, decisions near balance and supply, pump at rest
 
-.param mode=0 vmid=-1.2 vhigh=-1.17
+.param mode=0 vtop=-1.2 vhold=-1.2
+.csparam vdd_cs={vdd}
+* The latch decides on a few mV; with the default truncation-error control, or with
+* steps of 0.5 ns, its decisions come out wrong (doc/failures.rst). Ramps run with steps
+* of at most 0.1 ns.
+.option trtol=1
 
 * SUPPLIES AND INPUTS
+* The core has its own supply, so that the detector's power is read apart from the bench.
 vcc vcc 0 {vdd}
+vcore vcc_core 0 {vdd}
 vref_src vref_src 0 1.2
 rref vref_src vref 1k
 ven_in en_in 0 {vdd}
 vpd_in pd_in 0 0
+* The clock starts high, so that the latch starts in reset and the held decision as set.
+vclk_in clk_in 0 pulse({vdd} 0 15n 0.1n 0.1n 9.9n 20n)
 xen_buf en_in 0 0 vcc vcc en sky130_fd_sc_hd__buf_1
 xpd_buf pd_in 0 0 vcc vcc pd sky130_fd_sc_hd__buf_1
+xclk_buf clk_in 0 0 vcc vcc clk sky130_fd_sc_hd__buf_2
 
 * BIAS
 isink_ref vcc sink_gate 1u
@@ -28,67 +38,126 @@ xpass_buf pass_in 0 0 vcc vcc phi_pass sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
 .include ../spice/vbb_core.spice
-xcore vcc 0 vbb vref bias_p en pd phi_clamp phi_pump phi_pass pump_req vbb_core
+* vclk_pin carries the charge that the clock driver's buffer puts into the core's clk pin
+* each period, which the detector's power counts as well.
+vclk_pin clk clk_core 0
+xcore vcc_core 0 vbb vref bias_p en pd clk_core phi_clamp phi_pump phi_pass pump_req vbb_core
 * res_xhigh_po can settle the divider at a false operating point hundreds of volts
 * away at some corners, so its two inner nets are guided there.
 .nodeset v(xcore.x_detector.tap)=0 v(xcore.x_detector.divider_top)=1.2
-
 
 * LATCH INPUT OF THE CLOCK DRIVER
 cload pump_req 0 10f
 xlatch pump_req 0 0 vcc vcc latch_in sky130_fd_sc_hd__inv_1
 
 * WELL
-vramp ramp 0 pwl(0 '(1-mode)*-1.17' 100n '(1-mode)*-1.17' 400n '(1-mode)*-1.23'
-+ 500n '(1-mode)*-1.23' 800n '(1-mode)*-1.17')
-vstep well_src ramp pwl(0 'mode*vhigh' 50n 'mode*vhigh' 80n 'mode*vmid' 150n 'mode*vmid'
-+ 151n 'mode*(vmid-0.02)' 250n 'mode*(vmid-0.02)' 280n 'mode*vmid' 350n 'mode*vmid'
-+ 351n 'mode*(vmid+0.02)' 450n 'mode*(vmid+0.02)' 480n 'mode*vmid' 550n 'mode*vmid'
-+ 551n 'mode*(vmid-0.01)' 650n 'mode*(vmid-0.01)')
+* mode 0: slow triangle over both thresholds, 0.4 mV a period, for the trip points.
+* mode 2: from vtop, 10 uV a period down through the falling trip point, to find it finely.
+* mode 1: a 20 mV step down at 100 ns, for the tap's settling.
+* mode 3: vbb held at vhold from the operating point on, with the held decision starting
+* high, so that the divider has no step to settle from near balance.
+vramp ramp 0 pwl(0 '(mode==0)*-1.185' 100n '(mode==0)*-1.185' 1600n '(mode==0)*-1.215'
++ 1700n '(mode==0)*-1.215' 3200n '(mode==0)*-1.185')
+vfine fine ramp pwl(0 '(mode==2)*vtop' 100n '(mode==2)*vtop' 2500n '(mode==2)*(vtop-1.2m)')
+vstep step fine pwl(0 '(mode==1)*(vhold+0.02)' 100n '(mode==1)*(vhold+0.02)' 101n '(mode==1)*vhold')
+vheld well_src step '(mode==3)*vhold'
 rwell well_src vbb 10
-xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1 m=1
+xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
+* The held decision starts high (pump), as it is after vbb has come down from above.
+.ic v(xcore.x_detector.hold)={vdd}
 
 .control
-save v(vbb) v(pump_req) v(vref) v(xcore.x_detector.tap) v(vcc) i(vref_src)
+save v(vbb) v(pump_req) v(vref) v(xcore.x_detector.tap) v(clk)
++ v(xcore.x_detector.set) v(xcore.x_detector.clear) i(vref_src) i(vcore) i(vclk_pin)
 
 * RAMP
-tran 1n 800n
-let half = v(vcc)[0]/2
-meas tran trip_fall_v find v(vbb) when v(pump_req)=$&half fall=1
-meas tran trip_rise_v find v(vbb) when v(pump_req)=$&half rise=1
+tran 0.5n 3200n 0 0.1n
+let half = vdd_cs/2
+meas tran trip_fall_v find v(vbb) when v(pump_req)=half fall=1 from=105n
+meas tran trip_rise_v find v(vbb) when v(pump_req)=half rise=1 from=105n
 let hyst_mv = (trip_rise_v - trip_fall_v)*1000
 let trip_error_mv = (trip_fall_v + 1.2)*1000
-meas tran ivref_avg avg i(vref_src) from=100n to=800n
+meas tran ivref_avg avg i(vref_src) from=100n to=3200n
 let ivref_ua = -ivref_avg*1e6
 let tap_error = abs(v(xcore.x_detector.tap) - (v(vref) + v(vbb))/2)
-meas tran tap_error_max max tap_error from=100n to=800n
+meas tran tap_error_max max tap_error from=100n to=3200n
 let tap_error_mv = tap_error_max*1000
-let middle = (trip_fall_v + trip_rise_v)/2
-let high = trip_rise_v + 0.01
-print trip_fall_v trip_rise_v hyst_mv trip_error_mv ivref_ua tap_error_mv
 
-* STEPS
-* Start from the middle of the hysteresis measured on the ramp, so the 20 mV steps
-* cross a threshold at every corner. A last 10 mV step down gives the fall delay at a
-* smaller overdrive, as after a stroke that only just crosses.
-alterparam vmid = $&middle
-alterparam vhigh = $&high
+* detector supply, whole periods: the core's vcc and the charge into its clk pin, which
+* the clock buffer draws from vcc on each rising edge
+meas tran icore_avg avg i(vcore) from=105n to=3105n
+let iclk_in = (i(vclk_pin) + abs(i(vclk_pin)))/2
+meas tran iclk_avg avg iclk_in from=105n to=3105n
+let clk_pin_uw = iclk_avg*vdd_cs*1e6
+let supply_uw = -icore_avg*vdd_cs*1e6 + clk_pin_uw
+
+* sampling instant after the rising edge at the core's clk pin
+meas tran clk_rise when v(clk)=half rise=1 from=1000n
+meas tran sample_fall when v(clk)=half fall=1 from=clk_rise
+let sample_ns = (sample_fall - clk_rise)*1e9
+print trip_fall_v trip_rise_v hyst_mv trip_error_mv ivref_ua tap_error_mv supply_uw clk_pin_uw sample_ns
+set sample_time = $&sample_ns
+
+* FINE SEARCH FOR THE FALLING TRIP POINT
+* The ramp's samples are 0.4 mV apart at vbb. A second ramp, 10 uV a period, finds the
+* last sample that still decided to pump, 10 uV or less at vbb (5 uV at the tap) above
+* the falling trip point.
+let top = trip_fall_v + 0.6m
+alterparam vtop = $&top
+alterparam mode = 2
+reset
+tran 0.5n 2500n 0 0.1n
+let half = vdd_cs/2
+meas tran fine_fall when v(pump_req)=half fall=1 from=105n
+meas tran deciding_edge when v(clk)=half fall=last from=105n to=fine_fall
+let last_high_edge = deciding_edge - 20n
+meas tran vbb_last_high find v(vbb) at=last_high_edge
+print vbb_last_high
+let hold = vbb_last_high + 20u
+set hold_v = $&hold
+
+* STEP
+alterparam vhold = -1.2
 alterparam mode = 1
 reset
-tran 0.2n 650n
-let half = v(vcc)[0]/2
-meas tran comp_fall_s trig at=150.5n targ v(pump_req) val=$&half fall=1
-meas tran comp_rise_s trig at=350.5n targ v(pump_req) val=$&half rise=1
-meas tran small_fall when v(pump_req)=$&half fall=1 from=550.5n
-let comp_delay_ns = comp_fall_s*1e9
-let comp_rise_delay_ns = comp_rise_s*1e9
-let comp_small_delay_ns = (small_fall - 550.5n)*1e9
-meas tran tap_before find v(xcore.x_detector.tap) at=150n
-meas tran tap_after find v(xcore.x_detector.tap) at=250n
+tran 0.1n 130n
+meas tran tap_before find v(xcore.x_detector.tap) at=100n
+meas tran tap_after find v(xcore.x_detector.tap) at=120n
 let tap_95 = tap_before + 0.95*(tap_after - tap_before)
-meas tran tap_settle_s when v(xcore.x_detector.tap)=$&tap_95 fall=1 from=150n
-let step_delay_ns = (tap_settle_s - 150.5n)*1e9
+meas tran tap_settle_s when v(xcore.x_detector.tap)=tap_95 fall=1 from=100n
+let step_delay_ns = (tap_settle_s - 100.5n)*1e9
+print step_delay_ns
 
-print step_delay_ns comp_delay_ns comp_rise_delay_ns comp_small_delay_ns
+* HOLD NEAR BALANCE
+* vbb stays 20 uV above that last sample's level, so the held decision stays high and
+* every sample is 10 to 15 uV from balance at the tap. The tap's drift over the hold is
+* printed at the sampling edges, so that the hold is seen to stay within 20 uV of the trip
+* point; between edges the clock's kickback moves the tap by about 0.1 mV, the same in
+* every period.
+alterparam vhold = $hold_v
+alterparam mode = 3
+reset
+tran 0.1n 1125n
+let half = vdd_cs/2
+* each of 50 periods: sampling edge to a resolved latch, and to the next rising edge
+let spread = abs(v(xcore.x_detector.set) - v(xcore.x_detector.clear))
+let resolve = vector(50)
+let tap_sampled = vector(50)
+let period = 0
+while period < 50
+  let from = 105n + (period + 1)*20n
+  meas tran edge_sample when v(clk)=half fall=1 from=$&from
+  meas tran edge_resolved when spread=0.9*vdd_cs rise=1 from=$&edge_sample
+  meas tran tap_at_edge find v(xcore.x_detector.tap) at=edge_sample
+  let resolve[period] = edge_resolved - edge_sample
+  let tap_sampled[period] = tap_at_edge
+  let period = period + 1
+end
+let resolve_max_ns = vecmax(resolve)*1e9
+let tap_drift_uv = (vecmax(tap_sampled) - vecmin(tap_sampled))*1e6
+let settle_ns = $sample_time + resolve_max_ns
+meas tran req_low min v(pump_req) from=125n to=1125n
+let req_high_min_v = req_low
+print tap_drift_uv resolve_max_ns settle_ns req_high_min_v
 .endc
 .end

@@ -8,6 +8,9 @@ ven_in en_in 0 {vdd}
 vpd_in pd_in 0 0
 xen_buf en_in 0 0 vcc vcc en sky130_fd_sc_hd__buf_1
 xpd_buf pd_in 0 0 vcc vcc pd sky130_fd_sc_hd__buf_1
+* The clock starts high, so that the latch starts in reset.
+vclk_in clk_in 0 pulse({vdd} 0 15n 0.1n 0.1n 9.9n 20n)
+xclk_buf clk_in 0 0 vcc vcc clk sky130_fd_sc_hd__buf_2
 
 * BIAS
 * The ibias pin is left open, so the mirror diode settles wherever its own leakage puts it.
@@ -23,7 +26,7 @@ xpass_buf pass_in 0 0 vcc vcc phi_pass sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
 .include ../spice/vbb_core.spice
-xcore vcc 0 vbb vref bias_p en pd phi_clamp phi_pump phi_pass pump_req vbb_core
+xcore vcc 0 vbb vref bias_p en pd clk phi_clamp phi_pump phi_pass pump_req vbb_core
 cload pump_req 0 10f
 xlatch pump_req 0 0 vcc vcc latch_in sky130_fd_sc_hd__inv_1
 

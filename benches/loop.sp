@@ -1,5 +1,8 @@
 Loop: vbb_core and the clock driver on slow and 0.25 mV/ns vbb ramps, delay to the next stroke at eight clock phases
 .csparam vdd_cs={vdd}
+* The latch decides on a few mV; with the default truncation-error control the step
+* grows past it and the decision is lost (doc/failures.rst).
+.option trtol=1
 
 * SUPPLIES AND INPUTS
 vcc vcc 0 {vdd}
@@ -20,36 +23,40 @@ xsink ibias sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 p
 * DETECTOR, CLOCK DRIVER AND PUMP
 xbias vcc 0 ibias pd bias_p bias_mirror
 .include ../spice/vbb_core.spice
-xcore vcc 0 vbb vref bias_p en pd phi_clamp phi_pump phi_pass pump_req vbb_core
+xcore vcc 0 vbb vref bias_p en pd clk_buf phi_clamp phi_pump phi_pass pump_req vbb_core
 * res_xhigh_po can settle the divider at a false operating point hundreds of volts
 * away at some corners, so its two inner nets are guided there.
 .nodeset v(xcore.x_detector.tap)=0 v(xcore.x_detector.divider_top)=1.2
 
-xclock vcc 0 clk en pd pump_req phi_clamp phi_pump phi_pass clock_driver
+xclock vcc 0 clk en pd pump_req phi_clamp phi_pump phi_pass clk_buf clock_driver
 c_phi_clamp_route phi_clamp 0 10f
 c_phi_pass_route phi_pass 0 10f
 c_phi_pump_route phi_pump 0 20f
 c_pump_req_route pump_req 0 5f
+c_clk_buf_route clk_buf 0 10f
 
 * WELL RAMPS
-* Slow triangle first (0.025 mV/ns) for the thresholds, then eight pairs of 0.25 mV/ns
-* ramps, down and up, 402.5 ns apart. Each pair starts 2.5 ns later against the 20 ns
-* clock than the one before, so the upper crossings fall at eight phases spread evenly
-* over one period. The well is forced through 10 ohm so that the strokes do not move it.
-vramp ramp 0 pwl(0 -1.18 100n -1.18 1700n -1.22 1800n -1.22 3400n -1.18
-+ 3500n -1.18 3660n -1.22 3700n -1.22 3860n -1.18
-+ 3902.5n -1.18 4062.5n -1.22 4102.5n -1.22 4262.5n -1.18
-+ 4305n -1.18 4465n -1.22 4505n -1.22 4665n -1.18
-+ 4707.5n -1.18 4867.5n -1.22 4907.5n -1.22 5067.5n -1.18
-+ 5110n -1.18 5270n -1.22 5310n -1.22 5470n -1.18
-+ 5512.5n -1.18 5672.5n -1.22 5712.5n -1.22 5872.5n -1.18
-+ 5915n -1.18 6075n -1.22 6115n -1.22 6275n -1.18
-+ 6317.5n -1.18 6477.5n -1.22 6517.5n -1.22 6677.5n -1.18 6720n -1.18)
+* First run (fast=0): a slow triangle (0.025 mV/ns) for the thresholds. Second run
+* (fast=1): eight pairs of 0.25 mV/ns ramps, down and up, 402.5 ns apart. Each pair
+* starts 2.5 ns later against the 20 ns clock than the one before, so the upper crossings
+* fall at eight phases spread evenly over one period. The well is forced through 10 ohm
+* so that the strokes do not move it.
+.param fast=0
+vslow ramp fast_ramp pwl(0 '(1-fast)*-1.18' 100n '(1-fast)*-1.18' 1700n '(1-fast)*-1.22'
++ 1800n '(1-fast)*-1.22' 3400n '(1-fast)*-1.18')
+vfast fast_ramp 0 pwl(0 '-1.18*fast' 100n '-1.18*fast' 260n '-1.22*fast' 300n '-1.22*fast' 460n '-1.18*fast'
++ 502.5n '-1.18*fast' 662.5n '-1.22*fast' 702.5n '-1.22*fast' 862.5n '-1.18*fast'
++ 905n '-1.18*fast' 1065n '-1.22*fast' 1105n '-1.22*fast' 1265n '-1.18*fast'
++ 1307.5n '-1.18*fast' 1467.5n '-1.22*fast' 1507.5n '-1.22*fast' 1667.5n '-1.18*fast'
++ 1710n '-1.18*fast' 1870n '-1.22*fast' 1910n '-1.22*fast' 2070n '-1.18*fast'
++ 2112.5n '-1.18*fast' 2272.5n '-1.22*fast' 2312.5n '-1.22*fast' 2472.5n '-1.18*fast'
++ 2515n '-1.18*fast' 2675n '-1.22*fast' 2715n '-1.22*fast' 2875n '-1.18*fast'
++ 2917.5n '-1.18*fast' 3077.5n '-1.22*fast' 3117.5n '-1.22*fast' 3277.5n '-1.18*fast' 3320n '-1.18*fast')
 rwell ramp vbb 10
 
 .control
-save v(vbb) v(ramp) v(pump_req) v(phi_pass)
-tran 0.5n 6720n
+save v(vbb) v(ramp) v(pump_req) v(phi_pass) v(clk)
+tran 0.5n 3400n 0 0.1n
 
 * THRESHOLDS ON THE SLOW RAMP
 * Crossings are taken on the ramp itself, since each stroke spikes vbb by a few mV.
@@ -59,12 +66,33 @@ meas tran lower_v find v(ramp) at=slow_off
 meas tran upper_v find v(ramp) at=slow_on
 let hysteresis_mv = (upper_v - lower_v) * 1000
 
+* STROKE AFTER ITS RISING EDGE
+* From the generator's clk pin to pass turn-on, for the model.
+meas tran stroke_first when v(phi_pass)=vdd_cs/2 rise=1 from=slow_on
+meas tran stroke_edge when v(clk)=vdd_cs/2 rise=last from=slow_on to=stroke_first
+let stroke_ns = (stroke_first - stroke_edge) * 1e9
+set lower_level = $&lower_v
+set upper_level = $&upper_v
+set hysteresis = $&hysteresis_mv
+set stroke_time = $&stroke_ns
+
+* FAST RAMPS
+* Both runs take steps of at most 0.1 ns: with 0.5 ns steps the latch's decisions came
+* out up to two periods early or late at ff_hot (doc/failures.rst).
+alterparam fast = 1
+reset
+tran 0.5n 3320n 0 0.1n
+let lower_v = $lower_level
+let upper_v = $upper_level
+let hysteresis_mv = $hysteresis
+let stroke_ns = $stroke_time
+
 * DELAYS AT EIGHT CLOCK PHASES
 let t_off = vector(8)
 let t_on = vector(8)
 let stroke_delay = vector(8)
 foreach phase 0 1 2 3 4 5 6 7
-  let down_from = 3500n + $phase * 402.5n
+  let down_from = 100n + $phase * 402.5n
   let up_from = down_from + 200n
   let up_to = down_from + 400n
   meas tran cross_down_$phase when v(ramp)=lower_v fall=1 from=$&down_from to=$&up_from
@@ -80,6 +108,6 @@ let t_off_ns = vecmax(t_off) * 1e9
 let t_on_ns = vecmax(t_on) * 1e9
 let delay_ns = vecmax(stroke_delay) * 1e9
 let delay_best_ns = vecmin(stroke_delay) * 1e9
-print delay_ns delay_best_ns t_on_ns t_off_ns hysteresis_mv
+print delay_ns delay_best_ns t_on_ns t_off_ns hysteresis_mv stroke_ns
 .endc
 .end

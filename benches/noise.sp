@@ -48,20 +48,22 @@ rnoise_lower tap vbb {rbody}
 gcancel_lower tap vbb tap vbb {-1/rbody}
 
 * COMPARATOR PREAMPLIFIER, AS IN THE LEVEL DETECTOR
-* The gain-stage copies stay for their gate load on left and right. Their drains go to
-* vcc instead of the gain-stage loads, since their drain noise never reaches left and right.
+* The latch's input pair and its kick copies stay for their gate load on left and right,
+* as while the latch evaluates (clk low): the inputs' source and drain at vcc, the copies'
+* at ground. The latch's own noise reaches left and right only through the overlap.
 XMtail_1 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMtail_2 tail bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMin_tap left tap tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMin_ref right 0 tail tail sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMload_left left left 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMload_right right right 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMcross_left left right 0 0 sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMcross_right right left 0 0 sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMgain_left vcc left 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5.04 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-XMgain_right vcc right 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5.04 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-cleft_wire left 0 18f
-cright_wire right 0 18f
+XMcross_left left right 0 0 sky130_fd_pr__nfet_01v8 L=1 W=0.63 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XMcross_right right left 0 0 sky130_fd_pr__nfet_01v8 L=1 W=0.63 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XMlatch_in_set vcc left vcc vcc sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlatch_in_clear vcc right vcc vcc sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMkick_left 0 left 0 vcc sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMkick_right 0 right 0 vcc sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cleft_wire left 0 8f
+cright_wire right 0 8f
 
 .control
 * TRIP POINT AND DIVIDER RESISTANCE

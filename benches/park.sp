@@ -1,5 +1,8 @@
 Park: from a regulated well, en falls, and vbb returns to ground with vref drawing nothing
 .param clk_on=1
+* The latch decides on a few mV; with the default truncation-error control the step
+* grows past it and the decision is lost (doc/failures.rst).
+.option trtol=1
 
 * SUPPLIES AND INPUTS
 vcc vcc 0 {vdd}

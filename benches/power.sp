@@ -1,5 +1,8 @@
 * power: whole generator from its four leaves, one supply source per block, load iload
 .csparam iload_cs={iload}
+* The latch decides on a few mV; with the default truncation-error control the step
+* grows past it and the decision is lost (doc/failures.rst).
+.option trtol=1
 
 * SUPPLIES AND REFERENCES
 vcc_pump vcc_pump 0 {vdd}
@@ -26,8 +29,8 @@ xbpd pd_in 0 0 vcc_bench vcc_bench pd sky130_fd_sc_hd__buf_2
 * GENERATOR
 * The wiring of vbb_core and vbb_generator, with the leaves on their own supplies
 xpump vcc_pump 0 vbb phi_clamp phi_pump phi_pass pump_stage
-xdetector vcc_detector 0 vref vbb bias_p en pd pump_req level_detector
-xclock vcc_clock 0 clk en pd pump_req phi_clamp phi_pump phi_pass clock_driver
+xdetector vcc_detector 0 vref vbb bias_p en pd clk_buf pump_req level_detector
+xclock vcc_clock 0 clk en pd pump_req phi_clamp phi_pump phi_pass clk_buf clock_driver
 xmirror vcc_mirror 0 ibias pd bias_p bias_mirror
 
 * wire load estimates
@@ -36,6 +39,7 @@ c_phi_pass_route phi_pass 0 10f
 c_phi_pump_route phi_pump 0 20f
 c_pump_req_route pump_req 0 5f
 c_bias_route bias_p 0 5f
+c_clk_buf_route clk_buf 0 10f
 
 * WELL AND LEAKAGE
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1

@@ -25,12 +25,13 @@ xdiode bias_p bias_p vcc vcc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.1
 xreq_load core_req 0 0 vcc vcc core_req_b sky130_fd_sc_hd__inv_1
 
 * DRIVER AND PUMP
-xclock vcc 0 clk en pd pump_req phi_clamp phi_pump phi_pass clock_driver
+xclock vcc 0 clk en pd pump_req phi_clamp phi_pump phi_pass clk_buf clock_driver
 .include ../spice/vbb_core.spice
-xcore vcc 0 vbb vref bias_p en pd phi_clamp phi_pump phi_pass core_req vbb_core
+xcore vcc 0 vbb vref bias_p en pd clk_buf phi_clamp phi_pump phi_pass core_req vbb_core
 c_phi_clamp_route phi_clamp 0 10f
 c_phi_pass_route phi_pass 0 10f
 c_phi_pump_route phi_pump 0 20f
+c_clk_buf_route clk_buf 0 10f
 
 * WELL
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1

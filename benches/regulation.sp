@@ -1,5 +1,8 @@
 * regulation: whole generator from vbb near the threshold, load iload
 .csparam iload_cs={iload}
+* The latch decides on a few mV; with the default truncation-error control the step
+* grows past it and the decision is lost (doc/failures.rst).
+.option trtol=1
 
 * SUPPLIES AND REFERENCES
 * The generator's vcc pin has its own source, so that the supply figures leave out the

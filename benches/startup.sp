@@ -1,4 +1,7 @@
 * startup: whole generator, en rising into 100 pF and 10 uA
+* The latch decides on a few mV; with the default truncation-error control the step
+* grows past it and the decision is lost (doc/failures.rst).
+.option trtol=1
 
 vcc vcc 0 {vdd}
 vref_src vref_in 0 1.2

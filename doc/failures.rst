@@ -383,3 +383,53 @@ held no whole limit cycle, and the model bench stopped before printing the
 model's own figures. The model's figures now print first, and a regulation
 record that cannot be measured leaves only the agreement figures out, so
 model_ripple_error fails at that corner for want of a figure.
+
+Hysteresis source of one 20 um device
+-------------------------------------
+
+The clocked detector's hysteresis source was first one 0.42/20 PMOS from
+bias_p. At the ss corners ngspice stopped at the operating point with the
+BSIM4 fatal "Pclm not positive" for that device, so no run gave a value.
+Fix: three 0.42/18 devices in series, each within the model's range, for the
+same small current.
+
+Regular-Vt latch inputs at ss_cold
+----------------------------------
+
+With regular-Vt input devices (1/0.35) the clocked latch gave no decision at
+ss_cold in the detector bench (schematic): set and clear stayed near ground
+through the whole evaluation half period and pump_req never rose. The input
+pair sits in series with the clock switch and the cross pair from 1.62 V, with
+its gates at the preamplifier's output level, and at -40 C the regular
+threshold leaves it too little overdrive. Fix: low-Vt input devices of the
+same size.
+
+Latch decision lost to the time step
+------------------------------------
+
+The detector bench first ran with ngspice's default truncation-error control
+and a 0.5 ns print step, and the latch's decision was lost: the latch decides
+on a few mV, and the time step grew past its start of regeneration (detector
+bench, schematic). Fix: ``.option trtol=1`` in every bench where the detector
+decides, which holds the step to the latch's own time constant.
+
+Held decision cleared at time zero
+----------------------------------
+
+The detector bench forces the held decision high with ``.ic`` for its
+near-balance hold. With the bench clock starting low, the latch evaluated from
+time zero with the tap still settling from the operating point, cleared the
+held decision within 0.35 ns at ff_hot and sf_cold, and the fine search for the
+falling trip point found no fall (detector bench, schematic). Fix: the bench
+clock starts high, so that the latch starts in reset, as after any rising
+edge.
+
+Near-balance hold after a step
+------------------------------
+
+A first near-balance run stepped vbb by 20 mV to the trip point. The divider's
+resistors settle that step with a slow tail, which moved the tap by more than
+the 20 uV that the hold allows over its 50 periods (detector bench, schematic,
+tt). Fix: the hold runs with vbb held at its level from the operating point
+on, so that the divider has nothing to settle, and the bench prints the tap's
+drift at the sampling edges (at most 0.6 uV over the corners).

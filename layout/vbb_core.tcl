@@ -660,7 +660,8 @@ set switch_devices {
 # Matched pairs are common-centroid between shorted dummies. The input pair
 # is split into two units a side; single-unit pairs mirror about the centre.
 # Each stage has its own row, ordered so that the nets joining neighbouring
-# rows sit over each other.
+# rows sit over each other. The clocked rows lie below the loads, two rows
+# away from the input pair and the tap.
 set input_unit 4
 set comparator_input_devices [list \
     {XMtail_1 pfet_01v8 4 4 1 tail bias_p vcc vcc} \
@@ -670,66 +671,78 @@ set comparator_input_devices [list \
     [list XMin_ref_2 pfet_01v8 $input_unit 1 1 right vss tail tail] \
     [list XMin_tap_2 pfet_01v8 $input_unit 1 1 left tap tail tail] \
     [list XMin_dummy_2 pfet_01v8 $input_unit 1 1 tail tail tail tail] \
-    {XMtail_2 pfet_01v8 4 4 1 tail bias_p vcc vcc} \
+    {XMtail_dummy pfet_01v8 4 4 1 vcc vcc vcc vcc} \
 ]
 set comparator_n_devices {
-    {XMout_mirror_n nfet_01v8 3.36 0.5 1 out_mirror out_mirror vss vss}
-    {XMgain_left nfet_01v8 5.04 0.5 1 pleft left vss vss}
     {XMload_dummy_1 nfet_01v8 1.26 1 1 vss vss vss vss}
     {XMload_left nfet_01v8 1.26 1 1 left left vss vss}
-    {XMcross_left nfet_01v8 0.42 1 1 left right vss vss}
-    {XMcross_right nfet_01v8 0.42 1 1 right left vss vss}
+    {XMcross_left nfet_01v8 0.63 1 1 left right vss vss}
+    {XMcross_right nfet_01v8 0.63 1 1 right left vss vss}
     {XMload_right nfet_01v8 1.26 1 1 right right vss vss}
     {XMload_dummy_2 nfet_01v8 1.26 1 1 vss vss vss vss}
-    {XMgain_right nfet_01v8 5.04 0.5 1 pright right vss vss}
-    {XMout_n nfet_01v8 3.36 0.5 1 out out_mirror vss vss}
 }
-set comparator_gain_devices {
-    {XMhyst_source_left pfet_01v8 1.68 9 1 hyst_left bias_p vcc vcc}
-    {XMhyst_switch_left pfet_01v8 0.42 0.15 1 pleft sense hyst_left vcc}
-    {XMout_mirror_p pfet_01v8_lvt 5.9 0.35 1 out_mirror pleft vcc vcc}
-    {XMgain_dummy_1 pfet_01v8_lvt 1.18 0.35 1 vcc vcc vcc vcc}
-    {XMgain_load_left pfet_01v8_lvt 1.18 0.35 1 pleft pleft vcc vcc}
-    {XMgain_cross_left pfet_01v8_lvt 0.59 0.35 1 pleft pright vcc vcc}
-    {XMgain_cross_right pfet_01v8_lvt 0.59 0.35 1 pright pleft vcc vcc}
-    {XMgain_load_right pfet_01v8_lvt 1.18 0.35 1 pright pright vcc vcc}
-    {XMgain_dummy_2 pfet_01v8_lvt 1.18 0.35 1 vcc vcc vcc vcc}
-    {XMout_p pfet_01v8_lvt 5.9 0.35 1 out pright vcc vcc}
-    {XMhyst_switch_right pfet_01v8 0.42 0.15 1 pright sense_b hyst_right vcc}
-    {XMhyst_source_right pfet_01v8 1.68 9 1 hyst_right bias_p vcc vcc}
+# The latch and its set-reset latch stand at the left ends of their rows, next to
+# the clk column, and mirror about their centres so that set and clear, and the
+# two inner nodes, carry the same wiring. The latch inputs and their kick copies
+# mirror about the centre of their group.
+set latch_p_devices {
+    {XMhold_b_pa pfet_01v8 0.42 0.15 1 hold_b_mid set vcc vcc}
+    {XMhold_b_pb pfet_01v8 0.42 0.15 1 hold_b hold hold_b_mid vcc}
+    {XMlatch_cross_p_set pfet_01v8 0.42 0.15 1 set clear int_set vcc}
+    {XMkick_left pfet_01v8_lvt 1 0.35 1 clk left clk vcc}
+    {XMlatch_in_set pfet_01v8_lvt 1 0.35 1 int_set left latch_tail vcc}
+    {XMlatch_in_clear pfet_01v8_lvt 1 0.35 1 int_clear right latch_tail vcc}
+    {XMkick_right pfet_01v8_lvt 1 0.35 1 clk right clk vcc}
+    {XMlatch_cross_p_clear pfet_01v8 0.42 0.15 1 clear set int_clear vcc}
+    {XMhold_pb pfet_01v8 0.42 0.15 1 hold hold_b hold_mid vcc}
+    {XMhold_pa pfet_01v8 0.42 0.15 1 hold_mid clear vcc vcc}
+    {XMlatch_tail pfet_01v8 0.42 0.15 1 latch_tail clk vcc vcc}
+    {XMhyst_switch_left pfet_01v8 0.42 0.15 1 left hold hyst vcc}
+    {XMhyst_switch_right pfet_01v8 0.42 0.15 1 right hold_b hyst vcc}
+    {XMhyst_source_lower pfet_01v8 0.42 18 1 hyst bias_p hyst_middle vcc}
+    {XMhyst_source_middle pfet_01v8 0.42 18 1 hyst_middle bias_p hyst_upper vcc}
+    {XMhyst_source_upper pfet_01v8 0.42 18 1 hyst_upper bias_p vcc vcc}
+}
+set latch_n_devices {
+    {XMhold_b_na nfet_01v8 0.42 0.15 1 hold_b set vss vss}
+    {XMhold_b_nb nfet_01v8 0.42 0.15 1 hold_b hold vss vss}
+    {XMreset_int_set nfet_01v8 0.42 0.15 1 int_set clk vss vss}
+    {XMreset_set nfet_01v8 0.42 0.15 1 set clk vss vss}
+    {XMlatch_cross_n_set nfet_01v8 0.42 0.15 1 set clear vss vss}
+    {XMlatch_cross_n_clear nfet_01v8 0.42 0.15 1 clear set vss vss}
+    {XMreset_clear nfet_01v8 0.42 0.15 1 clear clk vss vss}
+    {XMreset_int_clear nfet_01v8 0.42 0.15 1 int_clear clk vss vss}
+    {XMhold_nb nfet_01v8 0.42 0.15 1 hold hold_b vss vss}
+    {XMhold_na nfet_01v8 0.42 0.15 1 hold clear vss vss}
 }
 set control_devices {
+    {XMreq_nor_na nfet_01v8 0.42 0.15 1 pump_req hold_b vss vss}
+    {XMreq_nor_nb nfet_01v8 0.42 0.15 1 pump_req park vss vss}
     {XMpd_inv_n nfet_01v8 0.42 0.15 1 pd_b pd vss vss}
     {XMpark_nand_na nfet_01v8 0.84 0.15 1 park en nand_mid vss}
     {XMpark_nand_nb nfet_01v8 0.84 0.15 1 nand_mid pd_b nand_low vss}
     {XMpark_nand_nc nfet_01v8 0.84 0.15 1 nand_low bias_ok vss vss}
     {XMrun_inv_n nfet_01v8 0.42 0.15 1 run park vss vss}
-    {XMsense_n nfet_01v8 0.42 0.15 1 sense out vss vss}
-    {XMsense_b_n nfet_01v8 0.42 0.15 1 sense_b sense vss vss}
-    {XMreq_nor_na nfet_01v8 0.42 0.15 1 pump_req sense vss vss}
-    {XMreq_nor_nb nfet_01v8 0.42 0.15 1 pump_req park vss vss}
+    {XMbias_load nfet_01v8 0.42 5 1 bias_ok bias_ok vss vss}
+    {XMreq_nor_pb pfet_01v8 0.84 0.15 1 nor_mid park vcc vcc}
+    {XMreq_nor_pa pfet_01v8 0.84 0.15 1 pump_req hold_b nor_mid vcc}
     {XMpd_inv_p pfet_01v8 0.84 0.15 1 pd_b pd vcc vcc}
     {XMpark_nand_pa pfet_01v8 0.84 0.15 1 park en vcc vcc}
     {XMpark_nand_pb pfet_01v8 0.84 0.15 1 park pd_b vcc vcc}
     {XMpark_nand_pc pfet_01v8 0.42 4 1 park bias_ok vcc vcc}
     {XMrun_inv_p pfet_01v8 0.84 0.15 1 run park vcc vcc}
-    {XMsense_p pfet_01v8 0.84 0.15 1 sense out vcc vcc}
-    {XMsense_b_p pfet_01v8 0.42 0.15 1 sense_b sense vcc vcc}
-    {XMreq_nor_pb pfet_01v8 0.84 0.15 1 nor_mid park vcc vcc}
-    {XMreq_nor_pa pfet_01v8 0.84 0.15 1 pump_req sense nor_mid vcc}
-    {XMbias_sense pfet_01v8 4 4 1 bias_ok bias_p vcc vcc}
-    {XMbias_load nfet_01v8 0.42 20 1 bias_ok bias_ok vss vss}
+    {XMbias_sense pfet_01v8 1 4 1 bias_ok bias_p vcc vcc}
 }
 # rows of the detector, bottom to top, and the nets that leave them
-set detector_rows [list control $control_devices comparator_gain $comparator_gain_devices \
-    comparator_n $comparator_n_devices comparator_input $comparator_input_devices \
-    switch $switch_devices]
-set detector_ports {vref bias_p en pd pump_req}
+set detector_rows [list control $control_devices latch_n $latch_n_devices \
+    latch_p $latch_p_devices comparator_n $comparator_n_devices \
+    comparator_input $comparator_input_devices switch $switch_devices]
+set detector_ports {bias_p vref en pd pump_req clk}
 
 # The differential tracks get twice the usual space, to cut their coupling.
-set row_options [dict create control {} comparator_gain {space 0.8} comparator_n {space 0.8} \
-    comparator_input {space 0.8} switch $hv_row]
-set linked_nets {left right pleft pright out out_mirror sense sense_b}
+set row_options [dict create control {} latch_n {space 0.8} latch_p {space 0.8} \
+    comparator_n {space 0.8} comparator_input {space 0.8} switch $hv_row]
+set linked_nets {left right set clear int_set int_clear hold hold_b}
 
 # DETECTOR ROW PLACEMENT
 # As row with centred risers, with two additions for the comparator: a net in "fixed" rises
@@ -813,7 +826,7 @@ proc detector_row {x0 y0 spec args} {
         while {!$clear} {
             set clear 1
             foreach other $taken {
-                if {abs($x - $other) < 1.2} {set x [expr {$other + 1.2}]; set clear 0}
+                if {abs($x - $other) < 1.2 - 1e-6} {set x [expr {$other + 1.2}]; set clear 0}
             }
         }
         dict set risers $net $x
@@ -960,12 +973,16 @@ foreach {name spec} $detector_rows {
     set rows_width [expr {max($rows_width, $last + 6.0)}]
 }
 set rows_x [expr {$detector_right - $rows_width - 12.0}]
-set columns_left [expr {$rows_x - 2.0 - [llength $column_nets] * $column_pitch}]
+set columns_left [expr {$rows_x - 2.0 - ([llength $column_nets] + 2) * $column_pitch}]
 set column_x [dict create]
 set x [expr {$rows_x - 2.0}]
+# The clk column has a free pitch on each side, so that it couples little to its
+# neighbours.
 foreach net $column_nets {
+    if {$net eq "clk"} {set x [expr {$x - $column_pitch}]}
     dict set column_x $net $x
     set x [expr {$x - $column_pitch}]
+    if {$net eq "clk"} {set x [expr {$x - $column_pitch}]}
 }
 set island_right [expr {$columns_left - 4.0}]
 set array_x [expr {$island_right - 6.5 - $array_width}]
@@ -1002,7 +1019,7 @@ foreach item [lsort -real -index 1 [lmap {net x} $link_x {list $net $x}]] {
     while {!$clear} {
         set clear 1
         foreach other $taken {
-            if {abs($x - $other) < 1.2} {set x [expr {$other + 1.2}]; set clear 0}
+            if {abs($x - $other) < 1.2 - 1e-6} {set x [expr {$other + 1.2}]; set clear 0}
         }
     }
     dict set link_x $net $x
@@ -1220,6 +1237,32 @@ dict for {net x} $link_x {
     }
     vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
     foreach y $ys {via metal3 metal4 $x $y}
+}
+
+# Balance of the latch's outputs. The set-reset latch's wiring puts more capacitance
+# on clear than on set, and the latch decides on the difference. Each output's link
+# runs on below its rows by its stub of metal4: the longer one on set evens the totals,
+# and both cross the same clk tracks, so that the clock's edges couple into both alike
+# (extracted, signoff extract).
+set output_stubs {set 24.0 clear 12.0}
+dict for {net stub} $output_stubs {
+    set ys {}
+    foreach {name spec} $detector_rows {
+        if {![dict exists $detector $name $net]} continue
+        foreach side {above below} {
+            if {[dict exists $detector $name $net $side]} {lappend ys [lindex [dict get $detector $name $net $side] 0]}
+        }
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    vwire metal4 [dict get $link_x $net] [expr {$low - $stub}] $low 0.3
+}
+
+# inner nets that the benches probe
+foreach net {set clear hold hold_b left right} {
+    set sides [dict get $detector latch_p $net]
+    set side [expr {[dict exists $sides above] ? "above" : "below"}]
+    lassign [dict get $sides $side] y x1 x2
+    net_label $net metal3 $x1 $y
 }
 
 # DETECTOR COLUMNS

@@ -9,10 +9,11 @@ NOISE_BENCH = ROOT / "benches" / "noise.sp"
 SCHEMATIC = ROOT / "xschem" / "level_detector.sch"
 
 # Devices of the level detector that the noise bench copies: the divider with its
-# switch and capacitors, and the comparator input stage with the gain-stage gates.
+# switch and capacitors, and the comparator input stage with the latch's input and kick
+# copy gates.
 COPIED = re.compile(
     r"^X(Mdivider_switch|Rupper_\d+|Rlower_\d+|Cupper|Clower|Mtail_\d+|Min_tap|Min_ref"
-    r"|Mload_(left|right)|Mcross_(left|right)|Mgain_(left|right))$"
+    r"|Mload_(left|right)|Mcross_(left|right)|Mlatch_in_(set|clear)|Mkick_(left|right))$"
 )
 SIZES = ("W", "L", "nf")
 

@@ -13,6 +13,7 @@ C {ipin.sym} -500 -1150 0 0 {name=p6 lab=pump_req}
 C {opin.sym} -500 -1120 0 0 {name=p7 lab=phi_clamp}
 C {opin.sym} -500 -1090 0 0 {name=p8 lab=phi_pump}
 C {opin.sym} -500 -1060 0 0 {name=p9 lab=phi_pass}
+C {opin.sym} -500 -1030 0 0 {name=p10 lab=clk_buf}
 T {INPUT BUFFER} -40 -1420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1300 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -1300 0 0 {name=g1 lab=pd}
