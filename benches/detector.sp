@@ -1,4 +1,7 @@
 Level detector of vbb_core with the bias mirror: trip points, divider tracking, sampling instant, decisions near balance and supply, pump at rest
+* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
+* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
+.option gminsteps=0
 
 .param mode=0 vtop=-1.2 vhold=-1.2
 .csparam vdd_cs={vdd}
@@ -51,13 +54,13 @@ cload pump_req 0 10f
 xlatch pump_req 0 0 vcc vcc latch_in sky130_fd_sc_hd__inv_1
 
 * WELL
-* mode 0: slow triangle over both thresholds, 0.4 mV a period, for the trip points.
+* mode 0: slow triangle over both thresholds, 0.67 mV a period, for the trip points.
 * mode 2: from vtop, 10 uV a period down through the falling trip point, to find it finely.
 * mode 1: a 20 mV step down at 100 ns, for the tap's settling.
 * mode 3: vbb held at vhold from the operating point on, with the held decision starting
 * high, so that the divider has no step to settle from near balance.
-vramp ramp 0 pwl(0 '(mode==0)*-1.185' 100n '(mode==0)*-1.185' 1600n '(mode==0)*-1.215'
-+ 1700n '(mode==0)*-1.215' 3200n '(mode==0)*-1.185')
+vramp ramp 0 pwl(0 '(mode==0)*-1.175' 100n '(mode==0)*-1.175' 1600n '(mode==0)*-1.225'
++ 1700n '(mode==0)*-1.225' 3200n '(mode==0)*-1.175')
 vfine fine ramp pwl(0 '(mode==2)*vtop' 100n '(mode==2)*vtop' 2500n '(mode==2)*(vtop-1.2m)')
 vstep step fine pwl(0 '(mode==1)*(vhold+0.02)' 100n '(mode==1)*(vhold+0.02)' 101n '(mode==1)*vhold')
 vheld well_src step '(mode==3)*vhold'
@@ -99,10 +102,10 @@ print trip_fall_v trip_rise_v hyst_mv trip_error_mv ivref_ua tap_error_mv supply
 set sample_time = $&sample_ns
 
 * FINE SEARCH FOR THE FALLING TRIP POINT
-* The ramp's samples are 0.4 mV apart at vbb. A second ramp, 10 uV a period, finds the
+* The ramp's samples are 0.67 mV apart at vbb. A second ramp, 10 uV a period, finds the
 * last sample that still decided to pump, 10 uV or less at vbb (5 uV at the tap) above
 * the falling trip point.
-let top = trip_fall_v + 0.6m
+let top = trip_fall_v + 0.8m
 alterparam vtop = $&top
 alterparam mode = 2
 reset

@@ -1,4 +1,7 @@
 Loop: vbb_core and the clock driver on slow and 0.25 mV/ns vbb ramps, delay to the next stroke at eight clock phases
+* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
+* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
+.option gminsteps=0
 .csparam vdd_cs={vdd}
 * The latch decides on a few mV; with the default truncation-error control the step
 * grows past it and the decision is lost (doc/failures.rst).
@@ -36,22 +39,23 @@ c_pump_req_route pump_req 0 5f
 c_clk_buf_route clk_buf 0 10f
 
 * WELL RAMPS
-* First run (fast=0): a slow triangle (0.025 mV/ns) for the thresholds. Second run
-* (fast=1): eight pairs of 0.25 mV/ns ramps, down and up, 402.5 ns apart. Each pair
-* starts 2.5 ns later against the 20 ns clock than the one before, so the upper crossings
-* fall at eight phases spread evenly over one period. The well is forced through 10 ohm
-* so that the strokes do not move it.
+* First run (fast=0): a slow triangle (0.0375 mV/ns) for the thresholds. Second run
+* (fast=1): eight pairs of 0.25 mV/ns ramps over 60 mV, down and up, 602.5 ns apart.
+* Each pair starts 2.5 ns later against the 20 ns clock than the one before, so the
+* upper crossings fall at eight phases spread evenly over one period. The well is forced
+* through 10 ohm so that the strokes do not move it.
 .param fast=0
-vslow ramp fast_ramp pwl(0 '(1-fast)*-1.18' 100n '(1-fast)*-1.18' 1700n '(1-fast)*-1.22'
-+ 1800n '(1-fast)*-1.22' 3400n '(1-fast)*-1.18')
-vfast fast_ramp 0 pwl(0 '-1.18*fast' 100n '-1.18*fast' 260n '-1.22*fast' 300n '-1.22*fast' 460n '-1.18*fast'
-+ 502.5n '-1.18*fast' 662.5n '-1.22*fast' 702.5n '-1.22*fast' 862.5n '-1.18*fast'
-+ 905n '-1.18*fast' 1065n '-1.22*fast' 1105n '-1.22*fast' 1265n '-1.18*fast'
-+ 1307.5n '-1.18*fast' 1467.5n '-1.22*fast' 1507.5n '-1.22*fast' 1667.5n '-1.18*fast'
-+ 1710n '-1.18*fast' 1870n '-1.22*fast' 1910n '-1.22*fast' 2070n '-1.18*fast'
-+ 2112.5n '-1.18*fast' 2272.5n '-1.22*fast' 2312.5n '-1.22*fast' 2472.5n '-1.18*fast'
-+ 2515n '-1.18*fast' 2675n '-1.22*fast' 2715n '-1.22*fast' 2875n '-1.18*fast'
-+ 2917.5n '-1.18*fast' 3077.5n '-1.22*fast' 3117.5n '-1.22*fast' 3277.5n '-1.18*fast' 3320n '-1.18*fast')
+vslow ramp fast_ramp pwl(0 '(1-fast)*-1.17' 100n '(1-fast)*-1.17' 1700n '(1-fast)*-1.23'
++ 1800n '(1-fast)*-1.23' 3400n '(1-fast)*-1.17')
+vfast fast_ramp 0 pwl(0 '-1.17*fast' 100n '-1.17*fast' 340n '-1.23*fast' 380n '-1.23*fast'
++ 620n '-1.17*fast' 702.5n '-1.17*fast' 942.5n '-1.23*fast' 982.5n '-1.23*fast'
++ 1222.5n '-1.17*fast' 1305n '-1.17*fast' 1545n '-1.23*fast' 1585n '-1.23*fast'
++ 1825n '-1.17*fast' 1907.5n '-1.17*fast' 2147.5n '-1.23*fast' 2187.5n '-1.23*fast'
++ 2427.5n '-1.17*fast' 2510n '-1.17*fast' 2750n '-1.23*fast' 2790n '-1.23*fast'
++ 3030n '-1.17*fast' 3112.5n '-1.17*fast' 3352.5n '-1.23*fast' 3392.5n '-1.23*fast'
++ 3632.5n '-1.17*fast' 3715n '-1.17*fast' 3955n '-1.23*fast' 3995n '-1.23*fast'
++ 4235n '-1.17*fast' 4317.5n '-1.17*fast' 4557.5n '-1.23*fast' 4597.5n '-1.23*fast'
++ 4837.5n '-1.17*fast' 4920n '-1.17*fast')
 rwell ramp vbb 10
 
 .control
@@ -81,7 +85,7 @@ set stroke_time = $&stroke_ns
 * out up to two periods early or late at ff_hot (doc/failures.rst).
 alterparam fast = 1
 reset
-tran 0.5n 3320n 0 0.1n
+tran 0.5n 4920n 0 0.1n
 let lower_v = $lower_level
 let upper_v = $upper_level
 let hysteresis_mv = $hysteresis
@@ -92,9 +96,9 @@ let t_off = vector(8)
 let t_on = vector(8)
 let stroke_delay = vector(8)
 foreach phase 0 1 2 3 4 5 6 7
-  let down_from = 100n + $phase * 402.5n
-  let up_from = down_from + 200n
-  let up_to = down_from + 400n
+  let down_from = 100n + $phase * 602.5n
+  let up_from = down_from + 260n
+  let up_to = down_from + 600n
   meas tran cross_down_$phase when v(ramp)=lower_v fall=1 from=$&down_from to=$&up_from
   meas tran req_off_$phase when v(pump_req)=vdd_cs/2 fall=1 from=$&down_from to=$&up_from
   meas tran cross_up_$phase when v(ramp)=upper_v rise=1 from=$&up_from to=$&up_to
