@@ -3,7 +3,8 @@ Level detector of vbb_core with the bias mirror: trip points, divider tracking, 
 * (mismatch samples at tt); source stepping finds it (doc/failures.rst).
 .option gminsteps=0
 
-.param mode=0 vtop=-1.2 vhold=-1.2
+.param mode=0 vtop=-1.2 vhold=-1.2 full=1
+.csparam full_cs={full}
 .csparam vdd_cs={vdd}
 * The latch decides on a few mV; with the default truncation-error control, or with
 * steps of 0.5 ns, its decisions come out wrong (doc/failures.rst). Ramps run with steps
@@ -55,13 +56,13 @@ xlatch pump_req 0 0 vcc vcc latch_in sky130_fd_sc_hd__inv_1
 
 * WELL
 * mode 0: slow triangle over both thresholds, 0.67 mV a period, for the trip points.
-* mode 2: from vtop, 10 uV a period down through the falling trip point, to find it finely.
+* mode 2: from vtop, 20 uV a period down through the falling trip point, to find it finely.
 * mode 1: a 20 mV step down at 100 ns, for the tap's settling.
 * mode 3: vbb held at vhold from the operating point on, with the held decision starting
 * high, so that the divider has no step to settle from near balance.
 vramp ramp 0 pwl(0 '(mode==0)*-1.175' 100n '(mode==0)*-1.175' 1600n '(mode==0)*-1.225'
 + 1700n '(mode==0)*-1.225' 3200n '(mode==0)*-1.175')
-vfine fine ramp pwl(0 '(mode==2)*vtop' 100n '(mode==2)*vtop' 2500n '(mode==2)*(vtop-1.2m)')
+vfine fine ramp pwl(0 '(mode==2)*vtop' 100n '(mode==2)*vtop' 2500n '(mode==2)*(vtop-2.4m)')
 vstep step fine pwl(0 '(mode==1)*(vhold+0.02)' 100n '(mode==1)*(vhold+0.02)' 101n '(mode==1)*vhold')
 vheld well_src step '(mode==3)*vhold'
 rwell well_src vbb 10
@@ -100,12 +101,16 @@ meas tran sample_fall when v(clk)=half fall=1 from=clk_rise
 let sample_ns = (sample_fall - clk_rise)*1e9
 print trip_fall_v trip_rise_v hyst_mv trip_error_mv ivref_ua tap_error_mv supply_uw clk_pin_uw sample_ns
 set sample_time = $&sample_ns
+* full=0 stops here, with the divider current and the sampling instant that the model takes.
+if full_cs = 0
+  quit
+end
 
 * FINE SEARCH FOR THE FALLING TRIP POINT
-* The ramp's samples are 0.67 mV apart at vbb. A second ramp, 10 uV a period, finds the
-* last sample that still decided to pump, 10 uV or less at vbb (5 uV at the tap) above
-* the falling trip point.
-let top = trip_fall_v + 0.8m
+* The ramp's samples are 0.67 mV apart at vbb. A second ramp, 20 uV a period from 1 mV
+* above the coarse trip point to 1.4 mV below it, finds the last sample that still
+* decided to pump, 20 uV or less at vbb (10 uV at the tap) above the falling trip point.
+let top = trip_fall_v + 1m
 alterparam vtop = $&top
 alterparam mode = 2
 reset
@@ -133,7 +138,7 @@ print step_delay_ns
 
 * HOLD NEAR BALANCE
 * vbb stays 20 uV above that last sample's level, so the held decision stays high and
-* every sample is 10 to 15 uV from balance at the tap. The tap's drift over the hold is
+* every sample is 10 to 20 uV from balance at the tap. The tap's drift over the hold is
 * printed at the sampling edges, so that the hold is seen to stay within 20 uV of the trip
 * point; between edges the clock's kickback moves the tap by about 0.1 mV, the same in
 * every period.

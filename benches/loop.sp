@@ -44,7 +44,8 @@ c_clk_buf_route clk_buf 0 10f
 * Each pair starts 2.5 ns later against the 20 ns clock than the one before, so the
 * upper crossings fall at eight phases spread evenly over one period. The well is forced
 * through 10 ohm so that the strokes do not move it.
-.param fast=0
+.param fast=0 full=1
+.csparam full_cs={full}
 vslow ramp fast_ramp pwl(0 '(1-fast)*-1.17' 100n '(1-fast)*-1.17' 1700n '(1-fast)*-1.23'
 + 1800n '(1-fast)*-1.23' 3400n '(1-fast)*-1.17')
 vfast fast_ramp 0 pwl(0 '-1.17*fast' 100n '-1.17*fast' 340n '-1.23*fast' 380n '-1.23*fast'
@@ -79,6 +80,11 @@ set lower_level = $&lower_v
 set upper_level = $&upper_v
 set hysteresis = $&hysteresis_mv
 set stroke_time = $&stroke_ns
+* full=0 stops here, with the thresholds and the stroke time that the model takes.
+if full_cs = 0
+  print lower_v upper_v hysteresis_mv stroke_ns
+  quit
+end
 
 * FAST RAMPS
 * Both runs take steps of at most 0.1 ns: with 0.5 ns steps the latch's decisions came

@@ -169,8 +169,9 @@ def parameters(run_dir, header, netlist, log):
     well = bench("well", title="Well: the 100 pF MIM load discharged by 1 uA", body=WELL_DECK)
     pump_rest = bench("pump_rest", {"vstart": "0"})
     pump_regulated = bench("pump_regulated", {"vstart": "-1.2"})
-    loop = bench("loop")
-    detector = bench("detector")
+    # the threshold and timing parts of the two benches, which are all that the fit takes
+    loop = bench("loop", {"full": "0"})
+    detector = bench("detector", {"full": "0"})
 
     values = fit(well, pump_rest, pump_regulated, loop, detector)
     json.dump(values, log, indent=1)

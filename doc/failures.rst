@@ -433,3 +433,77 @@ the 20 uV that the hold allows over its 50 periods (detector bench, schematic,
 tt). Fix: the hold runs with vbb held at its level from the operating point
 on, so that the divider has nothing to settle, and the bench prints the tap's
 drift at the sampling edges (at most 0.6 uV over the corners).
+
+Clocked latch kicking the preamplifier
+--------------------------------------
+
+With the cross pair at the loads' 0.84 um and 18 fF of wire estimate on left and
+right, the loop bench read a loop delay of 41.7 ns at sf_cold (schematic). With
+the cross pair at 0.42 um the loop bench at ff_hot, run with 0.1 ns steps, read
+43.9 ns (schematic). The records show why: each clock edge kicks left and right
+through the latch inputs' gates, up by about 70 mV as the latch tail rises and
+down by about 140 mV as it falls at ff_hot, and the 1 uA preamplifier spends most
+of the half period recovering, so the sample lags the tap by about 15 ns. Fix: a
+low-Vt copy of each latch input with source and drain on clk (Mkick_left,
+Mkick_right), which takes the channel charge back as clk moves the other way,
+the cross pair at 0.63 um and 8 fF of wire estimate. The loop bench then read
+36.8 ns at ff_hot and 38.5 ns at sf_cold (schematic, 0.1 ns steps). A 2 uA tail
+read 32.8 ns at ff_hot and was not taken, for the detector's power.
+
+Latch decisions with 0.5 ns steps
+---------------------------------
+
+The loop bench at ff_hot with 0.5 ns steps gave request delays of 6 to 51 ns over
+the eight phases, where a sampled decision can only give a sawtooth one period
+wide. The same deck with steps of at most 0.1 ns gave 16 to 34 ns, in order of
+phase. The slow triangle's thresholds moved by up to 2 mV between the two step
+sizes. Fix: the loop bench's two runs and the detector bench's ramps take steps
+of at most 0.1 ns. The regulation bench keeps its 1 ns step: at tt and 20 uA it
+read 112.6 uW and two strokes a burst with 1 ns steps and 112.5 uW and two
+strokes with 0.1 ns (schematic).
+
+Drawn latch deciding one way
+----------------------------
+
+The first drawing of the clocked detector put 25.3 fF of wiring on set and
+22.2 fF on clear, from the set-reset latch's gates at the far end of the logic
+row. The latch decided set at every sample, whatever the tap, and the core bench
+found no trip point (signoff extract and signoff run signoff/vbb_core.toml). The
+latch's outputs are minimum devices loaded by wiring, so it decides on a few
+percent of difference in their capacitance. Fix: the latch and the set-reset
+latch stand mirrored at the left ends of their rows, and the links of set and
+clear run on below the rows by 24 and 12 um of metal4. The lengths were chosen
+by the core bench's trip error at tt, ss_cold and ff_hot, not by the extracted
+totals (17.3 fF on set and 19.5 fF on clear), since the clock's couplings into
+the two sides also differ (1.16 fF to set, 0.51 fF to clear). The core bench then read trip
+errors of +0.6 mV at tt, -3.9 mV at ss_cold and +1.5 mV at ff_hot (extracted).
+Without the stubs the mirrored rows read -7.1 mV at tt and -13.0 mV at ss_cold,
+and ff_hot found no trip point.
+
+Layout script that did not end
+------------------------------
+
+After the latch rows were added, Magic ran for more than ten minutes without
+writing the core. A riser or link placed exactly 1.2 um from another compared as
+closer than 1.2 um in floating point, was moved by 1.2 um onto the same spot, and
+the spacing loop never ended. Fix: the comparison allows 1e-6 um.
+
+Clocked detector on the extracted core
+--------------------------------------
+
+The drawn detector misses what its schematic meets. On the extracted core
+(signoff sim signoff/bias_pump.toml detector and loop, five corners) left and
+right carry 22 fF of wiring against the 8 fF estimate, the clk net 26 fF against
+4 fF, and set and clear 17 to 19 fF. The hysteresis grew from 8 to 11 mV to 13
+to 19 mV, the loop delay to 45 to 58 ns, and the detector's supply with the
+charge into its clk pin to 12.8 uW at ss_cold, 5.3 uW of it at the clk pin. A
+further drawing, not kept, gave the latch minimum inverters on set and clear
+(with a NAND set-reset latch behind them) and moved the clk port onto the
+latch's own link, which cut the clk wiring to 12 to 14 fF; there the clock
+edge kicked left by 117 mV and right by 94 mV through their couplings to clear
+and clk (2.1 and 1.1 fF on left against 0.6 and 0.4 fF on right), which took
+away a 26 mV lead of the preamplifier at the sampling edge, and the latch
+decided set at every sample at tt, ss_cold and ff_hot, with or without up to
+40 um of balancing metal on set. What holds the detector is the layout of the
+latch and the preamplifier's outputs: it needs a hand-drawn, mirrored latch
+cell whose clocked and output wires do not run beside left and right.

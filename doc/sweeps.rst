@@ -344,8 +344,8 @@ the wire-load estimates of vbb_generator. Each leaf has its own vcc source,
 and the clock, enable and power-down buffers and the bias sink reference are
 on a fifth source (vcc_bench). Supply power is vdd times the mean current of
 each source over the whole limit cycles of the record, the window that the
-regulation bench uses. The table below is from that run, on schematic leaves,
-with the continuous-time level detector. ``sweeps/power.py`` writes it from
+regulation bench uses. The first table below is from that run on schematic leaves with the
+continuous-time level detector, before the clocked decision. ``sweeps/power.py`` writes it from
 the run folders.
 
 .. table:: Supply power by block at tt (make power, schematic leaves, one source per block)
@@ -367,3 +367,27 @@ driver grow with the stroke rate. Between 0 and 20 uA they add 1.6 and 3.1 uW
 for every uA of load, so the clock driver, which charges the pump's coupling
 capacitors, takes about twice what the pump stage takes from its own pin. The
 bias mirror holds 1.8 uW, its 1 uA from vcc.
+
+
+With the clocked level detector the same bench reads the second table
+(``make power``, schematic leaves, tt). The detector's clock pin is driven
+by the clock driver's clk_buf, so the charge into it counts in the clock
+driver's column here; the detector bench counts it as the detector's own
+(row detector_supply).
+
+.. table:: Supply power by block at tt with the clocked detector (make power, schematic leaves, one source per block)
+
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+   Load (uA)  Pump stage  Level detector  Clock driver  Bias mirror  Generator  Bench parts  Output
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+   0          1.6         5.9             9.0           1.8          18.3       3.2          0.0
+   10         17.9        6.1             39.8          1.8          65.6       3.2          12.0
+   20         33.8        6.4             70.6          1.8          112.6      3.2          24.0
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+
+The detector falls from 76 to 79 uW to 5.9 to 6.4 uW, and the generator at no
+load from 87.7 to 18.3 uW. The clock driver rises from 5.5 to 9.0 uW at no
+load; it now also drives the detector's clock pin (the latch's tail and resets,
+the kick copies and 10 fF of route estimate), which this bench does not split
+out. The pump stage and the clock
+driver are unchanged and still grow by about 1.6 and 3.1 uW for every uA.

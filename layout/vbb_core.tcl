@@ -1240,10 +1240,9 @@ dict for {net x} $link_x {
 }
 
 # Balance of the latch's outputs. The set-reset latch's wiring puts more capacitance
-# on clear than on set, and the latch decides on the difference. Each output's link
-# runs on below its rows by its stub of metal4: the longer one on set evens the totals,
-# and both cross the same clk tracks, so that the clock's edges couple into both alike
-# (extracted, signoff extract).
+# on clear than on set, and the latch decides on a few percent of difference. Each
+# output's link runs on below its rows by its stub of metal4, with lengths chosen by
+# the core bench's trip error at tt, ss_cold and ff_hot on the extracted core.
 set output_stubs {set 24.0 clear 12.0}
 dict for {net stub} $output_stubs {
     set ys {}

@@ -12,8 +12,9 @@ III). A PMOS clamp and an NMOS pass device, both gate-boosted by their own MIM
 coupling capacitors, take the pump node to -vcc with no threshold loss. Both
 are 5 V (g5v0d10v5) devices, and the pass device sits in a p-well at vbb inside
 deep n-well. A level detector compares the well with a divided bench reference
-and gates the 50 MHz clock whole periods at a time, so the loop regulates in
-skip mode.
+once per clock period, with a clocked latch after a 1 uA preamplifier, and
+gates the 50 MHz clock whole periods at a time, so the loop regulates in skip
+mode.
 
 ```
    vref   ibias           en   pd   clk
@@ -22,8 +23,9 @@ skip mode.
  | level       |<---------+ bias_mirror                      |
  | detector    |          +--------------------------------+ |
  | divider,    | pump_req | clock_driver                    |
- | comparator, +--------->| latch, clock gate, phases,      |
- | park switch |          | drivers                         |
+ | preamp,     +--------->| latch, clock gate, phases,      |
+ | clocked     | clk_buf  | drivers                         |
+ | latch, park |<---------+                                 |
  +------+------+          +--+-----------+-----------+------+
         |                 phi_clamp   phi_pump    phi_pass
         |                 +--+-----------+-----------+------+
