@@ -37,7 +37,9 @@ Xbuf_en en_source 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 Xbuf_pd pd_source 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-Xdut vcc_dut 0 clk en pd pump_req phi_clamp phi_pump phi_pass clock_driver
+Xdut vcc_dut 0 clk en pd pump_req phi_clamp phi_pump phi_pass clk_buf clock_driver
+* the level detector's clock pin and its route, as in vbb_generator
+Cclk_buf_load clk_buf 0 20f      $ load estimate
 
 * PUMP STAGE LOADS
 * The top plate stands for N3 and is grounded here.

@@ -1,7 +1,4 @@
 Level detector of vbb_core with the bias mirror: trip points, divider tracking, sampling instant, decisions near balance and supply, pump at rest
-* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
-* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
-.option gminsteps=0
 
 .param mode=0 vtop=-1.2 vhold=-1.2 full=1
 .csparam full_cs={full}
@@ -55,14 +52,14 @@ cload pump_req 0 10f
 xlatch pump_req 0 0 vcc vcc latch_in sky130_fd_sc_hd__inv_1
 
 * WELL
-* mode 0: slow triangle over both thresholds, 0.67 mV a period, for the trip points.
-* mode 2: from vtop, 20 uV a period down through the falling trip point, to find it finely.
+* mode 0: slow triangle over both thresholds, 1.07 mV a period, for the trip points.
+* mode 2: from vtop, 25 uV a period down through the falling trip point, to find it finely.
 * mode 1: a 20 mV step down at 100 ns, for the tap's settling.
 * mode 3: vbb held at vhold from the operating point on, with the held decision starting
 * high, so that the divider has no step to settle from near balance.
-vramp ramp 0 pwl(0 '(mode==0)*-1.175' 100n '(mode==0)*-1.175' 1600n '(mode==0)*-1.225'
-+ 1700n '(mode==0)*-1.225' 3200n '(mode==0)*-1.175')
-vfine fine ramp pwl(0 '(mode==2)*vtop' 100n '(mode==2)*vtop' 2500n '(mode==2)*(vtop-2.4m)')
+vramp ramp 0 pwl(0 '(mode==0)*-1.16' 100n '(mode==0)*-1.16' 1600n '(mode==0)*-1.24'
++ 1700n '(mode==0)*-1.24' 3200n '(mode==0)*-1.16')
+vfine fine ramp pwl(0 '(mode==2)*vtop' 100n '(mode==2)*vtop' 2500n '(mode==2)*(vtop-3m)')
 vstep step fine pwl(0 '(mode==1)*(vhold+0.02)' 100n '(mode==1)*(vhold+0.02)' 101n '(mode==1)*vhold')
 vheld well_src step '(mode==3)*vhold'
 rwell well_src vbb 10
@@ -99,7 +96,16 @@ let supply_uw = -icore_avg*vdd_cs*1e6 + clk_pin_uw
 meas tran clk_rise when v(clk)=half rise=1 from=1000n
 meas tran sample_fall when v(clk)=half fall=1 from=clk_rise
 let sample_ns = (sample_fall - clk_rise)*1e9
-print trip_fall_v trip_rise_v hyst_mv trip_error_mv ivref_ua tap_error_mv supply_uw clk_pin_uw sample_ns
+* one figure a line, so that a threshold beyond the ramp leaves the others printed
+print trip_fall_v
+print trip_error_mv
+print trip_rise_v
+print hyst_mv
+print ivref_ua
+print tap_error_mv
+print supply_uw
+print clk_pin_uw
+print sample_ns
 set sample_time = $&sample_ns
 * full=0 stops here, with the divider current and the sampling instant that the model takes.
 if full_cs = 0
@@ -107,10 +113,10 @@ if full_cs = 0
 end
 
 * FINE SEARCH FOR THE FALLING TRIP POINT
-* The ramp's samples are 0.67 mV apart at vbb. A second ramp, 20 uV a period from 1 mV
-* above the coarse trip point to 1.4 mV below it, finds the last sample that still
-* decided to pump, 20 uV or less at vbb (10 uV at the tap) above the falling trip point.
-let top = trip_fall_v + 1m
+* The ramp's samples are 1.07 mV apart at vbb. A second ramp, 25 uV a period from 1.2 mV
+* above the coarse trip point to 1.8 mV below it, finds the last sample that still
+* decided to pump, 25 uV or less at vbb (12.5 uV at the tap) above the falling trip point.
+let top = trip_fall_v + 1.2m
 alterparam vtop = $&top
 alterparam mode = 2
 reset
@@ -121,7 +127,7 @@ meas tran deciding_edge when v(clk)=half fall=last from=105n to=fine_fall
 let last_high_edge = deciding_edge - 20n
 meas tran vbb_last_high find v(vbb) at=last_high_edge
 print vbb_last_high
-let hold = vbb_last_high + 20u
+let hold = vbb_last_high + 15u
 set hold_v = $&hold
 
 * STEP
@@ -137,8 +143,8 @@ let step_delay_ns = (tap_settle_s - 100.5n)*1e9
 print step_delay_ns
 
 * HOLD NEAR BALANCE
-* vbb stays 20 uV above that last sample's level, so the held decision stays high and
-* every sample is 10 to 20 uV from balance at the tap. The tap's drift over the hold is
+* vbb stays 15 uV above that last sample's level, so the held decision stays high and
+* every sample is 7.5 to 20 uV from balance at the tap. The tap's drift over the hold is
 * printed at the sampling edges, so that the hold is seen to stay within 20 uV of the trip
 * point; between edges the clock's kickback moves the tap by about 0.1 mV, the same in
 * every period.
@@ -166,6 +172,9 @@ let tap_drift_uv = (vecmax(tap_sampled) - vecmin(tap_sampled))*1e6
 let settle_ns = $sample_time + resolve_max_ns
 meas tran req_low min v(pump_req) from=125n to=1125n
 let req_high_min_v = req_low
-print tap_drift_uv resolve_max_ns settle_ns req_high_min_v
+print tap_drift_uv
+print resolve_max_ns
+print settle_ns
+print req_high_min_v
 .endc
 .end

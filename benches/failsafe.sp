@@ -1,7 +1,4 @@
 Failsafe: level detector with ibias left open, pump_req held low while vbb crosses both thresholds
-* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
-* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
-.option gminsteps=0
 
 * SUPPLIES AND INPUTS
 vcc vcc 0 {vdd}

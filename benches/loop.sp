@@ -1,7 +1,4 @@
 Loop: vbb_core and the clock driver on slow and 0.25 mV/ns vbb ramps, delay to the next stroke at eight clock phases
-* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
-* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
-.option gminsteps=0
 .csparam vdd_cs={vdd}
 * The latch decides on a few mV; with the default truncation-error control the step
 * grows past it and the decision is lost (doc/failures.rst).
@@ -82,7 +79,10 @@ set hysteresis = $&hysteresis_mv
 set stroke_time = $&stroke_ns
 * full=0 stops here, with the thresholds and the stroke time that the model takes.
 if full_cs = 0
-  print lower_v upper_v hysteresis_mv stroke_ns
+  print lower_v
+  print upper_v
+  print hysteresis_mv
+  print stroke_ns
   quit
 end
 
@@ -118,6 +118,11 @@ let t_off_ns = vecmax(t_off) * 1e9
 let t_on_ns = vecmax(t_on) * 1e9
 let delay_ns = vecmax(stroke_delay) * 1e9
 let delay_best_ns = vecmin(stroke_delay) * 1e9
-print delay_ns delay_best_ns t_on_ns t_off_ns hysteresis_mv stroke_ns
+print delay_ns
+print delay_best_ns
+print t_on_ns
+print t_off_ns
+print hysteresis_mv
+print stroke_ns
 .endc
 .end

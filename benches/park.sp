@@ -1,7 +1,4 @@
 Park: from a regulated well, en falls, and vbb returns to ground with vref drawing nothing
-* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
-* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
-.option gminsteps=0
 .param clk_on=1
 * The latch decides on a few mV; with the default truncation-error control the step
 * grows past it and the decision is lost (doc/failures.rst).

@@ -50,7 +50,7 @@ iload 0 vbb {iload}
 
 .control
 * three limit cycles at the slowest rise, as in the regulation bench
-let tstop = 0.6u + 3 * 100p * 40m / (iload_cs + 1u)
+let tstop = 0.6u + 3 * 100p * 80m / (iload_cs + 1u)
 if tstop > 12u
   let tstop = 12u
 end

@@ -1,7 +1,4 @@
 Pump stage: strokes of vbb_core from vbb = vstart into the 100 pF well, driven by the clock driver
-* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
-* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
-.option gminsteps=0
 .param vstart=0
 .csparam vdd_cs={vdd}
 

@@ -1,7 +1,4 @@
 * regulation: whole generator from vbb near the threshold, load iload
-* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
-* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
-.option gminsteps=0
 .csparam iload_cs={iload}
 * The latch decides on a few mV; with the default truncation-error control the step
 * grows past it and the decision is lost (doc/failures.rst).
@@ -43,8 +40,9 @@ iload 0 vbb {iload}
 .nodeset v(xgen.x_core.x_detector_tap)=0 v(xgen.x_core.x_detector_divider_top)=1.2
 
 .control
-* three limit cycles at the slowest rise, set by load and the 1 uA divider
-let tstop = 0.6u + 3 * 100p * 40m / (iload_cs + 1u)
+* three limit cycles at the slowest rise, set by load and the 1 uA divider, for up to
+* 80 mV of hysteresis and strokes
+let tstop = 0.6u + 3 * 100p * 80m / (iload_cs + 1u)
 if tstop > 12u
   let tstop = 12u
 end

@@ -1,7 +1,4 @@
 * startup: whole generator, en rising into 100 pF and 10 uA
-* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
-* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
-.option gminsteps=0
 * The latch decides on a few mV; with the default truncation-error control the step
 * grows past it and the decision is lost (doc/failures.rst).
 .option trtol=1

@@ -1,7 +1,4 @@
 * unregulated: whole generator, vref tied to vcc so the detector never trips, no load
-* Dynamic gmin stepping can overflow in a res_xhigh_po expression at the operating point
-* (mismatch samples at tt); source stepping finds it (doc/failures.rst).
-.option gminsteps=0
 .csparam vdd_cs={vdd}
 
 vcc vcc 0 {vdd}

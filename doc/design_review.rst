@@ -8,6 +8,9 @@ plan, worked through with the plan's own numbers. The status column says what
 the design shows now and which run shows it. Unless a row says otherwise, figures
 are from the sign-off run of signoff/bias_pump.toml at the five corners, with
 vbb_core extracted from its layout and the clock driver and mirror as schematics.
+The rows up to R3-11 were closed with the continuous-time comparator; where they
+name its figures, those are from that design. The R4 rows give the clocked
+detector's status.
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +156,28 @@ vbb_core extracted from its layout and the clock driver and mirror as schematics
      - serious (reliability)
      - The pump driver's output pair is g5v0d10v5 (54/0.5 PMOS, 14/0.5 NMOS), turned on softly so that N3 is not kicked.
      - pump bench, row pump_driver_stress at the five corners: at most 2.27 V across either device (ff_hot, extracted) against the kit's 5.5 V.
+   * - R4-1
+     - The detector drew 42.5 uA, 78.4 uW of the 88.4 uW at no load and 76.5 of 136 uW at 10 uA (schematic leaves, tt), bought for the loop delay on a slow ramp.
+     - serious
+     - A clocked decision: a 1 uA PMOS-input preamplifier with switched hysteresis, a PMOS latch that samples at each falling edge of the clock driver's buffered clock, and a set-reset latch that holds the decision. The detector gains a clk port, as do vbb_core and vbb_generator.
+     - make power (schematic leaves, tt): the detector's vcc draws 5.9, 6.1 and 6.4 uW at 0, 10 and 20 uA (78.7, 76.5 and 77.2 before), and the generator 18.3, 65.6 and 112.6 uW (87.7, 132.0 and 180.1). Detector bench, with the charge into the clk pin counted: 8.9 uW at tt on the schematic and 17.5 uW on the extracted core, 7.3 uW of it at the clk pin (row detector_supply, at most 8 uW, missed, in signoff/pending). Regulation bench at 0 uA, tt, extracted core: 27.2 uW at the IP's pin (row supply_power_no_load, at most 20 uW, missed, in signoff/pending).
+   * - R4-2
+     - The model's fitted fall delay ended near a clock edge, so at 10 uA and tt it gave 1.26 strokes per burst against 2.
+     - serious
+     - The model samples vbb t_sample after each rising edge against V_L or V_H as the held decision selects, and strokes at the next edge (detector bench sample_ns, loop bench stroke_ns).
+     - Model bench at the five corners, rows model_ripple_error (20 uA, tt), model_ripple_error_10u (10 uA, tt) and model_ripple_error_corners (20 uA, every corner); their figures and status are in the sign-off report, and any row missed stands in signoff/pending.
+   * - R4-3
+     - The regulation bench's supply figure held the bench's clock, en and pd buffers and the sink's reference, 3.1 uW.
+     - minor
+     - The generator's vcc pin has its own source; the bench parts sit on vcc_bench.
+     - supply_power and efficiency from the IP's pin; the regulation bench prints bench_supply_uw apart (3.2 uW at tt, 20 uA, schematic).
+   * - R4-4
+     - 8 of 600 runs of the 100-sample mismatch sweep gave no value: dynamic gmin stepping overflowed in a res_xhigh_po expression.
+     - moderate
+     - ``.option gminsteps=0`` was put in every bench that meets the divider's operating point, so that source stepping finds it. In the sign-off run it made the failsafe bench overflow in the same res_xhigh_po expression at sf_cold and fs_cold, left the operating points of the regulation, unregulated, park and loop benches to ngspice's transient fallback, and in the power bench put vbb at +0.6 V at the start of the 10 uA record. It was taken out again, and the benches keep dynamic gmin stepping.
+     - Not mended: make mismatch has not been run again with the clocked detector, and signoff/pending keeps the failed runs.
+   * - R4-7
+     - At 4 C vcc^2 f the clocked detector's nodes of 10 to 15 fF cost 6.5 to 9.7 uW, over the 8 uW target.
+     - serious
+     - Minimum devices on every clocked node, and the detector bench counts the clock pin's charge with the detector's own vcc.
+     - Detector bench, supply_uw and clk_pin_uw at every corner. On the extracted core the clk net carries 26 fF of wiring against the 4 fF estimate, set and clear 17 to 19 fF, and the detector reads 12.7 to 17.5 uW over the corners (row detector_supply, missed at tt, in signoff/pending; design failures, "Clocked detector on the extracted core").

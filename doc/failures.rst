@@ -507,3 +507,15 @@ decided set at every sample at tt, ss_cold and ff_hot, with or without up to
 40 um of balancing metal on set. What holds the detector is the layout of the
 latch and the preamplifier's outputs: it needs a hand-drawn, mirrored latch
 cell whose clocked and output wires do not run beside left and right.
+
+Source stepping at the divider's operating point
+------------------------------------------------
+
+To mend the mismatch runs whose operating point overflowed under dynamic gmin
+stepping, ``.option gminsteps=0`` went into every bench that meets the
+divider's operating point. In the sign-off run the failsafe bench then
+overflowed in the same res_xhigh_po expression at sf_cold and fs_cold, the
+regulation, unregulated, park and loop benches found their operating points
+only through ngspice's transient fallback, and the power bench started its
+10 uA record with vbb at +0.6 V (make power, tt). The option was taken out
+again; the failed mismatch runs stay listed.

@@ -258,8 +258,12 @@ a log with an error fails the run. The same samples ran at ss_cold and
 ff_hot. A .nodeset on every divider unit did not remove the error in sample
 43 at tt. With ``.option gminsteps=0`` the operating point is found by source
 stepping and the same deck ran without it (ngspice on that sample's deck,
-outside signoff). The option is not yet in the benches. These runs are listed
-in signoff/pending.
+outside signoff). Put in every bench that meets the divider's operating point,
+the option made the failsafe bench overflow at sf_cold and fs_cold in the
+sign-off run and left four benches' operating points to ngspice's transient
+fallback, so it was taken out again. The table above is from the
+continuous-time detector; ``make mismatch`` has not been run again with the
+clocked detector, and signoff/pending says so.
 
 The 12-sample row in CI (extracted core) reads -1.2575 V at 3 sigma, at
 ss_cold and 0 uA, from a smaller draw whose 3-sigma estimate is itself
