@@ -513,9 +513,10 @@ Source stepping at the divider's operating point
 
 To mend the mismatch runs whose operating point overflowed under dynamic gmin
 stepping, ``.option gminsteps=0`` went into every bench that meets the
-divider's operating point. In the sign-off run the failsafe bench then
-overflowed in the same res_xhigh_po expression at sf_cold and fs_cold, the
-regulation, unregulated, park and loop benches found their operating points
-only through ngspice's transient fallback, and the power bench started its
+divider's operating point. In the sign-off run the regulation, unregulated,
+park and loop benches then found their operating points only through ngspice's
+transient fallback, and the power bench started its
 10 uA record with vbb at +0.6 V (make power, tt). The option was taken out
-again; the failed mismatch runs stay listed.
+again; the failed mismatch runs stay listed. The failsafe bench prints the
+same overflow at sf_cold and fs_cold with dynamic gmin stepping as with source
+stepping, which fails its runs there (signoff/pending).

@@ -259,9 +259,9 @@ ff_hot. A .nodeset on every divider unit did not remove the error in sample
 43 at tt. With ``.option gminsteps=0`` the operating point is found by source
 stepping and the same deck ran without it (ngspice on that sample's deck,
 outside signoff). Put in every bench that meets the divider's operating point,
-the option made the failsafe bench overflow at sf_cold and fs_cold in the
-sign-off run and left four benches' operating points to ngspice's transient
-fallback, so it was taken out again. The table above is from the
+the option left four benches' operating points to ngspice's transient
+fallback in the sign-off run, so it was taken out again. The failsafe bench
+prints the same overflow at sf_cold and fs_cold with or without it. The table above is from the
 continuous-time detector; ``make mismatch`` has not been run again with the
 clocked detector, and signoff/pending says so.
 

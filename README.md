@@ -36,54 +36,62 @@ mode.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/bias_pump.toml`, the run
-that CI makes, with vbb_core extracted from its layout (Magic, capacitance
-only) and the clock driver and mirror as schematics with estimated wire loads.
-The schematic figures come from `signoff sim sweeps/schematic.toml` over the
-same benches with `--samples 0`, where all four leaves are schematics. The
-model figures come from the model bench of the same sign-off run, which fits
-the model (`biaspump/model.py`) at each corner to the
-extracted core's pump, loop and detector benches. Worst is over the five
-corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the loads of the row.
+The figures come from `signoff run signoff/bias_pump.toml`, the run that CI
+makes, with vbb_core extracted from its layout (Magic, capacitance only) and
+the clock driver and mirror as schematics with estimated wire loads. Worst is
+over the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the row's
+loads. The level detector now decides once per clock period with a clocked
+latch. On the schematic it meets its trip-point, settling and loop-delay
+rows at every corner (detector and loop benches, schematic) and reads 8.9 uW
+at tt with its clock pin counted, over its 8 uW row. The drawn detector misses
+more: its wiring adds
+hysteresis and loop delay, and every row that it misses is listed with its
+figure in `signoff/pending` (design failures in doc/failures.rst). A row
+"not measured at every corner" had a run that gave no value, most often a
+regulation record with fewer than three bursts.
 
-| Row of the specification | Limit | Extracted, worst (where) | Schematic, worst (where) | Model, worst (where) | Bench | Status |
-|---|---|---|---|---|---|---|
-| Unregulated \|Vbb\|/Vcc, no load, 1.62 V | at least 0.90 | 0.919 (ff_hot, 85 C) | 0.928 (ff_hot, 85 C) | not modelled | unregulated | met |
-| Mean Vbb, 0 to 25 uA, untrimmed | -1.20 V +- 80 mV | -1.2044 V (ss_cold, 0 uA) | -1.1967 V (ff_hot, 25 uA) | -1.1942 V (ff_hot, 25 uA) | regulation | met |
-| Mean Vbb with 3-sigma detector mismatch, 12 samples | -1.20 V +- 80 mV | -1.2575 V (ss_cold, 0 uA) | make mismatch, 100 samples: -1.2544 V (ss_cold, 0 uA) | not modelled | regulation | met |
-| Mean Vbb at 10 uA, typical alone | -1.20 V +- 80 mV | -1.2021 V | -1.1982 V | -1.1980 V | regulation | met |
-| Ripple at 20 uA | at most 60 mV | 34.2 mV (ff_hot) | 32.9 mV (ff_hot) | 27.9 mV (tt) | regulation | met |
-| Limit cycle at 0 and 25 uA | at most 60 mV | 35.3 mV (ff_hot, 25 uA) | 31.8 mV (ff_hot, 25 uA) | 33.2 mV (ff_hot, 25 uA) | regulation | met |
-| Start-up into 100 pF and 10 uA, to 5% | at most 6 us | 1.59 us (sf_cold) | 1.45 us (sf_cold) | not modelled | startup | met |
-| Supply power at 10 uA, 1.8 V, 27 C | at most 150 uW | 139.6 uW | 135.2 uW | not modelled | regulation | met |
-| Stretch: output over supply power at 20 uA, tt | at least 40% | 12.8% | 13.1% | not modelled | regulation | missed (stretch) |
-| Model ripple against transistors at 20 uA, tt | within 25% | 26.9 mV (transistors) | | 27.9 mV, 3.4% | model | met |
-| Comparator noise contribution to ripple (estimate from .noise) | none | 5.1 mV (4.4 mV at tt) | the same copy | not modelled | noise | printed |
+| Row of the specification | Limit | Extracted core, worst (where) | Status |
+|---|---|---|---|
+| Unregulated \|Vbb\|/Vcc, no load, 1.62 V, every process and temperature corner | at least 0.9 V/V | 0.9197 V/V (ff_hot temp=85 vdd=1.62) | met |
+| Mean Vbb at 10 uA load, typical corner alone | -1.28 to -1.12 V | -1.195 V (tt iload=10u) | met |
+| Mean Vbb over 0 to 25 uA load, untrimmed | -1.28 to -1.12 V | not measured at every corner | missed |
+| Mean Vbb over 0 to 25 uA load with 3-sigma mismatch, untrimmed | -1.28 to -1.12 V | not measured at every corner | missed |
+| Vbb ripple, peak to peak, at 20 uA load | at most 60 mV | 60.33 mV (ff_hot iload=20u) | missed |
+| Regulation loop stability: bounded limit cycle, peak to peak, at no load and full load | at most 60 mV | not measured at every corner | missed |
+| Start-up from enable into 100 pF and 10 uA, to within 5% of final | at most 6 us | 1.588 us (sf_cold) | met |
+| Supply power at 10 uA load, typical, 1.8 V, 27 C | at most 150 uW | 75.03 uW (tt iload=10u) | met |
+| Output power over total supply power at 20 uA, typical | at least 40 % | 19.13 % (tt iload=20u) | stretch, missed |
+| Model ripple against transistors at 20 uA, typical | at most 25 % | 3.385 % (tt) | met |
+| Comparator noise contribution to ripple, peak to peak, estimated from .noise | printed | 6.506 mV (ff_hot) | stretch, printed |
 
-| Project row | Limit | Extracted, worst (where) | Schematic, worst (where) | Bench | Status |
-|---|---|---|---|---|---|
-| vbb at the end of start-up | -1.28 to -1.12 V | -1.1706 V (ss_cold) | -1.1726 V (ss_cold) | startup | met |
-| Peak of vbb - N3, from vbb = 0 and -1.20 V | at most 0.5 V | 0.192 V (ff_hot, 0 V) | 0.230 V (ss_cold, 0 V) | pump | met |
-| Peak of N3 above the clamp well | at most 0.5 V | 0.372 V (ff_hot, 0 V) | 0.384 V (ff_hot, 0 V) | pump | met |
-| Largest voltage across the 5 V pump driver pair | at most 5.5 V | 2.27 V (ff_hot) | 2.30 V (ff_hot) | pump | met |
-| Falling trip point against -1.20 V | within 10 mV | -4.2 mV (ss_cold) | -3.7 mV (ss_cold) | detector | met |
-| vref current while regulating | at most 1.5 uA | 1.18 uA (ff_hot) | 1.18 uA (ff_hot) | detector | met |
-| Parked vbb, clock running and stopped | within 50 mV | 0.007 mV | 0.011 mV | park | met |
-| vref current while parked | at most 10 nA | 0.56 nA (ff_hot) | 0.0008 nA | park | met |
-| Request with ibias open | within 100 mV of ground | 0.0012 mV | 0.0014 mV | failsafe | met |
-| Least dead time | at least 0.5 ns | 0.82 ns (ff_hot) | the same schematic | clock | met |
-| Runt high phase swallowed | 1 | 1 | the same schematic | clock | met |
-| Longer half period | at most 10 ns | 9.15 ns (ss_cold) | the same schematic | clock | met |
-| Threshold crossing to next stroke, worst of 8 phases | at most 40 ns | 38.1 ns (ss_cold) | 34.5 ns (sf_cold) | loop | met |
-| Comparator tail current | 1.5 to 3 uA | 1.94 uA (sf_cold) | the same schematic | mirror | met |
-| Model mean at 0 and 25 uA | -1.28 to -1.12 V | | | -1.1942 V (ff_hot, 25 uA) | model | met |
-| Model ripple at 0 and 25 uA | at most 60 mV | | | 33.2 mV (ff_hot, 25 uA) | model | met |
-| Model load capacity, q(V_L)/T less the divider | at least 30 uA | | | 37.7 uA (sf_cold) | model | met |
+| Project row | Limit | Extracted core, worst (where) | Status |
+|---|---|---|---|
+| Mean vbb at the end of the start-up record, so that a pump that never starts cannot pass startup_time | -1.28 to -1.12 V | -1.172 V (ss_cold) | met |
+| Supply power at the generator's vcc pin at no load | at most 20 uW | not measured at every corner | missed |
+| Peak of vbb - N3 during a stroke, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.1926 V (ff_hot vstart=0) | met |
+| Peak of N3 above the clamp n-well, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.3724 V (ff_hot vstart=0) | met |
+| Falling trip point referred to vbb, against -1.20 V | -10 to 10 mV | not measured at every corner | missed |
+| Detector supply power, vcc pin and clock pin, pump at rest | at most 8 uW | not measured at every corner | missed |
+| Rising clock edge to a resolved latch, longest of 50 periods with the tap within 20 uV of the trip point | at most 19 ns | not measured at every corner | missed |
+| Current drawn from vref while regulating | at most 1.5 uA | not measured at every corner | missed |
+| Parked vbb from -1.20 V with en low, clock running and stopped | -50 to 50 mV | 0.0071 mV (fs_cold clk_on=0) | met |
+| Current drawn from vref while parked | at most 10 nA | 0.5657 nA (ff_hot clk_on=1) | met |
+| Least dead time between clamp and pass device, both edges | at least 0.5 ns | 0.8176 ns (ff_hot) | met |
+| A high pulse shorter than the dead time makes no pass-device pulse (1 if swallowed) | at least 1 | 1  (tt) | met |
+| Clock edge to the end of the phi_pump edge, the longer half period | at most 10 ns | 9.305 ns (ss_cold) | met |
+| Delay from the upper threshold crossing on a rising 0.25 mV/ns vbb ramp to the next stroke | at most 40 ns | 55.72 ns (ss_cold) | missed |
+| Comparator tail current, two mirror units, from the 1 uA bench sink | 1.5 to 3 uA | 1.937 uA (sf_cold) | met |
+| Largest voltage across the pump driver's output devices, gate to drain, drain to source and gate to source | at most 5.5 V | 2.272 V (ff_hot vstart=0) | met |
+| Highest pump_req with ibias left open while vbb crosses both thresholds | -100 to 100 mV | not measured at every corner | missed |
+| Mean vbb at 0 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.191 V (ff_hot) | met |
+| Mean vbb at 25 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.189 V (ff_hot) | met |
+| Ripple at 0 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 38.12 mV (ff_hot) | met |
+| Ripple at 25 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 53.81 mV (ff_hot) | met |
+| Largest load that the model holds with a stroke on every clock edge, q(V_L)/T less the divider | at least 30 uA | 37.61 uA (sf_cold) | met |
+| Model ripple against transistors at 10 uA, typical | at most 25 % | 17.67 % (tt) | met |
+| Model ripple against transistors at 20 uA, every corner | at most 25 % | 28.64 % (sf_cold) | missed |
 
-The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC in both decks
-and LVS with 107 devices and 11 ports, and its own row, the falling trip point
-of the core alone, reads -0.9, -3.1 and +1.5 mV at tt, ss_cold and ff_hot.
-Its area is 65,599 um2 and its extracted wiring 3,560 fF.
+The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC and LVS, and its own row, the falling trip point of the core alone, reads +0.6, -3.9 and +1.5 mV at tt, ss_cold and ff_hot. Its area is 69,055 um2 and its extracted wiring 3,584 fF. The noise row is an estimate from .noise on a copy of the divider and comparator input stage.
 
 ![vbb_core layout](doc/vbb_core_layout.png)
 
