@@ -1,6 +1,6 @@
 Level detector of vbb_core with the bias mirror: trip points, divider tracking, sampling instant, decisions near balance and supply, pump at rest
 
-.param mode=0 vtop=-1.2 vhold=-1.2 full=1
+.param mode=0 vhold=-1.2 voffset=0 full=1
 .csparam full_cs={full}
 .csparam vdd_cs={vdd}
 * The latch decides on a few mV; with the default truncation-error control, or with
@@ -53,15 +53,14 @@ xlatch pump_req 0 0 vcc vcc latch_in sky130_fd_sc_hd__inv_1
 
 * WELL
 * mode 0: slow triangle over both thresholds, 1.07 mV a period, for the trip points.
-* mode 2: from vtop, 25 uV a period down through the falling trip point, to find it finely.
 * mode 1: a 20 mV step down at 100 ns, for the tap's settling.
-* mode 3: vbb held at vhold from the operating point on, with the held decision starting
-* high, so that the divider has no step to settle from near balance.
+* mode 3: vbb held at vhold + voffset from the operating point on, with the held decision
+* starting high, so that the divider has no step to settle from: after a step it settles
+* over microseconds, as its resistors and capacitors divide in slightly different ratios.
 vramp ramp 0 pwl(0 '(mode==0)*-1.16' 100n '(mode==0)*-1.16' 1600n '(mode==0)*-1.24'
 + 1700n '(mode==0)*-1.24' 3200n '(mode==0)*-1.16')
-vfine fine ramp pwl(0 '(mode==2)*vtop' 100n '(mode==2)*vtop' 2500n '(mode==2)*(vtop-3m)')
-vstep step fine pwl(0 '(mode==1)*(vhold+0.02)' 100n '(mode==1)*(vhold+0.02)' 101n '(mode==1)*vhold')
-vheld well_src step '(mode==3)*vhold'
+vstep step ramp pwl(0 '(mode==1)*(vhold+0.02)' 100n '(mode==1)*(vhold+0.02)' 101n '(mode==1)*vhold')
+vheld well_src step '(mode==3)*(vhold+voffset)'
 rwell well_src vbb 10
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 * The held decision starts high (pump), as it is after vbb has come down from above.
@@ -112,23 +111,61 @@ if full_cs = 0
   quit
 end
 
-* FINE SEARCH FOR THE FALLING TRIP POINT
-* The ramp's samples are 1.07 mV apart at vbb. A second ramp, 25 uV a period from 1.2 mV
-* above the coarse trip point to 1.8 mV below it, finds the last sample that still
-* decided to pump, 25 uV or less at vbb (12.5 uV at the tap) above the falling trip point.
-let top = trip_fall_v + 1.2m
-alterparam vtop = $&top
-alterparam mode = 2
+* FALLING TRIP POINT FROM REST
+* The latch's recent decisions move its trip point by a few mV on the drawn core, so the
+* level for the hold below is found as the hold runs: vbb held from the operating point,
+* the held decision high, and the request read after eight decisions. A bisection over
+* 16 mV about the triangle's trip point, thirteen runs, finds the lowest level that keeps
+* the request high to within 2 uV. Vectors belong to the run that made them, so the
+* search keeps its bounds in variables, as offsets from the trip point in mV, which keep
+* their digits in a variable's six. If the two ends do not bracket the trip point, the
+* hold is not run and its figures are not printed.
+set trip_v = $&trip_fall_v
+set lower_mv = -2
+set upper_mv = 14
+alterparam vhold = $trip_v
+alterparam mode = 3
+set found = 1
+alterparam voffset = 14m
 reset
-tran 0.5n 2500n 0 0.1n
+tran 0.1n 180n
 let half = vdd_cs/2
-meas tran fine_fall when v(pump_req)=half fall=1 from=105n
-meas tran deciding_edge when v(clk)=half fall=last from=105n to=fine_fall
-let last_high_edge = deciding_edge - 20n
-meas tran vbb_last_high find v(vbb) at=last_high_edge
-print vbb_last_high
-let hold = vbb_last_high + 15u
-set hold_v = $&hold
+meas tran req_upper find v(pump_req) at=175n
+if req_upper < half
+  set found = 0
+end
+alterparam voffset = -2m
+reset
+tran 0.1n 180n
+let half = vdd_cs/2
+meas tran req_lower find v(pump_req) at=175n
+if req_lower > half
+  set found = 0
+end
+if $found = 1
+  repeat 13
+    let middle = ($lower_mv + $upper_mv)/2
+    set middle_mv = $&middle
+    let middle_offset = middle*1m
+    set middle_offset_v = $&middle_offset
+    alterparam voffset = $middle_offset_v
+    reset
+    tran 0.1n 180n
+    let half = vdd_cs/2
+    meas tran req_middle find v(pump_req) at=175n
+    if req_middle > half
+      set upper_mv = $middle_mv
+    else
+      set lower_mv = $middle_mv
+    end
+  end
+  let balance_mv = $upper_mv
+  print balance_mv
+  let upper_offset = balance_mv*1m
+  set hold_offset_v = $&upper_offset
+else
+  echo "trip point from rest: the held request at trip_fall_v - 2 mV and + 14 mV does not bracket it; the hold is not run"
+end
 
 * STEP
 alterparam vhold = -1.2
@@ -142,16 +179,18 @@ meas tran tap_settle_s when v(xcore.x_detector.tap)=tap_95 fall=1 from=100n
 let step_delay_ns = (tap_settle_s - 100.5n)*1e9
 print step_delay_ns
 
+if $found = 1
 * HOLD NEAR BALANCE
-* vbb stays 15 uV above that last sample's level, so the held decision stays high and
-* every sample is 7.5 to 20 uV from balance at the tap. The tap's drift over the hold is
-* printed at the sampling edges, so that the hold is seen to stay within 20 uV of the trip
-* point; between edges the clock's kickback moves the tap by about 0.1 mV, the same in
-* every period.
-alterparam vhold = $hold_v
+* vbb stays at that level, so the held decision stays high and the first samples are
+* within 2 uV of balance at vbb; later decisions move the trip point away. The tap's
+* drift over the hold is printed at the sampling edges, so that the hold is seen to stay
+* at its level; between edges the clock's kickback moves the tap by about 0.1 mV, the
+* same in every period.
+alterparam vhold = $trip_v
+alterparam voffset = $hold_offset_v
 alterparam mode = 3
 reset
-tran 0.1n 1125n
+tran 0.1n 1145n
 let half = vdd_cs/2
 * each of 50 periods: sampling edge to a resolved latch, and to the next rising edge
 let spread = abs(v(xcore.x_detector.set) - v(xcore.x_detector.clear))
@@ -161,7 +200,10 @@ let period = 0
 while period < 50
   let from = 105n + (period + 1)*20n
   meas tran edge_sample when v(clk)=half fall=1 from=$&from
-  meas tran edge_resolved when spread=0.9*vdd_cs rise=1 from=$&edge_sample
+  * a latch still unresolved a period after its sampling edge counts as a whole period
+  let edge_limit = edge_sample + 20n
+  let edge_resolved = edge_limit
+  meas tran edge_resolved when spread=0.9*vdd_cs rise=1 from=$&edge_sample to=$&edge_limit
   meas tran tap_at_edge find v(xcore.x_detector.tap) at=edge_sample
   let resolve[period] = edge_resolved - edge_sample
   let tap_sampled[period] = tap_at_edge
@@ -176,5 +218,6 @@ print tap_drift_uv
 print resolve_max_ns
 print settle_ns
 print req_high_min_v
+end
 .endc
 .end

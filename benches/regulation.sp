@@ -32,21 +32,52 @@ xgen vcc 0 vbb vref ibias clk en pd vbb_generator
 * WELL AND LEAKAGE
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 iload 0 vbb {iload}
-.ic v(vbb)=-1.21
+* Under load vbb starts just below the falling trip point. At no load it starts above the
+* rising one, so that the first burst, which the post step skips, comes at once.
+.ic v(vbb)={iload > 0 ? -1.21 : -1.17}
 * res_xhigh_po can settle the divider at a false operating point at some corners. The
 * dotted names are the schematic's, the others the flat extracted core's; ngspice ignores
 * the pair that does not exist.
 .nodeset v(xgen.x_core.x_detector.tap)=0 v(xgen.x_core.x_detector.divider_top)=1.2
 .nodeset v(xgen.x_core.x_detector_tap)=0 v(xgen.x_core.x_detector_divider_top)=1.2
 
+* BURST COUNTER
+* A two-bit count of the request's rising edges, in XSPICE digital parts: a bridge with
+* thresholds at 0.6 and 1.2 V, an AND with a start that rises at 1 ns, so that a request
+* already high at the operating point counts as an edge, and two toggle flip-flops. timer
+* starts 100 ns after the third edge.
+breq_copy req_copy 0 v = v(xgen.pump_req)
+vstart start 0 pwl(0 0 1n 0 1.1n 1.8)
+abridge [req_copy start] [req_d start_d] count_bridge
+.model count_bridge adc_bridge(in_low=0.6 in_high=1.2)
+aand [req_d start_d] req_started count_and
+.model count_and d_and
+apull one count_pullup
+.model count_pullup d_pullup
+acount_0 one req_started null null bit_0 bit_0_b count_tff
+acount_1 one bit_0_b null null bit_1 bit_1_b count_tff
+.model count_tff d_tff
+adac [bit_0 bit_1] [bit_0_v bit_1_v] count_dac
+.model count_dac dac_bridge(out_low=0 out_high=1)
+btimer 0 timer i = v(bit_0_v) * v(bit_1_v) > 0.5 ? 1e7 : 0
+ctimer timer 0 1
+rtimer timer 0 1g
+
 .control
-* three limit cycles at the slowest rise, set by load and the 1 uA divider, for up to
-* 80 mV of hysteresis and strokes
-let tstop = 0.6u + 3 * 100p * 80m / (iload_cs + 1u)
-if tstop > 12u
-  let tstop = 12u
+* Under load: three limit cycles at the slowest rise, set by load and the 1 uA divider,
+* for up to 80 mV of hysteresis and strokes. At no load the cycle is slowest and set by
+* the detector's hysteresis, so the record ends 100 ns after the third request, which
+* gives the post step one whole limit cycle after the skipped first burst, or at 20 us.
+if iload_cs > 0
+  let tstop = 0.6u + 3 * 100p * 80m / (iload_cs + 1u)
+  if tstop > 12u
+    let tstop = 12u
+  end
+else
+  let tstop = 20u
+  stop when v(timer) > 1
 end
-save v(vbb) v(xgen.phi_pass) vcc#branch vcc_bench#branch
+save v(vbb) v(xgen.phi_pass) vcc#branch vcc_bench#branch v(timer)
 tran 1n $&tstop
 let phase = v(xgen.phi_pass)
 let isupply = -vcc#branch

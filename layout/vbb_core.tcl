@@ -1012,18 +1012,23 @@ foreach net $linked_nets {
     }
     dict set link_x $net [expr {([tcl::mathfunc::max {*}$lows] + [tcl::mathfunc::min {*}$highs]) / 2.0}]
 }
+# The preamplifier's outputs keep three pitches from the latch's links: a latch output
+# 1.2 um from right put 2 fF on it, whose kick at each decision the preamplifier had not
+# lost by the next sample, so the decision leaned on the last one.
+set differential_nets {left right}
 set taken {}
 foreach item [lsort -real -index 1 [lmap {net x} $link_x {list $net $x}]] {
     lassign $item net x
     set clear 0
     while {!$clear} {
         set clear 1
-        foreach other $taken {
-            if {abs($x - $other) < 1.2 - 1e-6} {set x [expr {$other + 1.2}]; set clear 0}
+        foreach {other other_x} $taken {
+            set gap [expr {($net in $differential_nets) != ($other in $differential_nets) ? 3.6 : 1.2}]
+            if {abs($x - $other_x) < $gap - 1e-6} {set x [expr {$other_x + $gap}]; set clear 0}
         }
     }
     dict set link_x $net $x
-    lappend taken $x
+    lappend taken $net $x
 }
 
 # POWER RAILS AND PINS
@@ -1243,7 +1248,7 @@ dict for {net x} $link_x {
 # on clear than on set, and the latch decides on a few percent of difference. Each
 # output's link runs on below its rows by its stub of metal4, with lengths chosen by
 # the core bench's trip error at tt, ss_cold and ff_hot on the extracted core.
-set output_stubs {set 24.0 clear 12.0}
+set output_stubs {set 21.0 clear 12.0}
 dict for {net stub} $output_stubs {
     set ys {}
     foreach {name spec} $detector_rows {
