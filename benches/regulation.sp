@@ -42,32 +42,32 @@ iload 0 vbb {iload}
 .nodeset v(xgen.x_core.x_detector_tap)=0 v(xgen.x_core.x_detector_divider_top)=1.2
 
 * BURST COUNTER
-* A two-bit count of the request's rising edges, in XSPICE digital parts: a bridge with
-* thresholds at 0.6 and 1.2 V, an AND with a start that rises at 1 ns, so that a request
-* already high at the operating point counts as an edge, and two toggle flip-flops. timer
-* starts 100 ns after the third edge.
+* A two-bit count, in XSPICE digital parts, of the request's rising edges after the first
+* 200 ns: by then the first burst, which the post step skips, has begun, and the counter
+* is held in reset until then, so a request already high then counts nothing. A bridge
+* with thresholds at 0.6 and 1.2 V and two toggle flip-flops; timer starts 100 ns after
+* the second edge, so the record holds the first burst and two more.
 breq_copy req_copy 0 v = v(xgen.pump_req)
-vstart start 0 pwl(0 0 1n 0 1.1n 1.8)
-abridge [req_copy start] [req_d start_d] count_bridge
+vcount_reset count_reset 0 pwl(0 1.8 200n 1.8 201n 0)
+abridge [req_copy count_reset] [req_d reset_d] count_bridge
 .model count_bridge adc_bridge(in_low=0.6 in_high=1.2)
-aand [req_d start_d] req_started count_and
-.model count_and d_and
 apull one count_pullup
 .model count_pullup d_pullup
-acount_0 one req_started null null bit_0 bit_0_b count_tff
-acount_1 one bit_0_b null null bit_1 bit_1_b count_tff
+acount_0 one req_d null reset_d bit_0 bit_0_b count_tff
+acount_1 one bit_0_b null reset_d bit_1 bit_1_b count_tff
 .model count_tff d_tff
-adac [bit_0 bit_1] [bit_0_v bit_1_v] count_dac
+adac [bit_1] [bit_1_v] count_dac
 .model count_dac dac_bridge(out_low=0 out_high=1)
-btimer 0 timer i = v(bit_0_v) * v(bit_1_v) > 0.5 ? 1e7 : 0
+btimer 0 timer i = v(bit_1_v) > 0.5 ? 1e7 : 0
 ctimer timer 0 1
 rtimer timer 0 1g
 
 .control
 * Under load: three limit cycles at the slowest rise, set by load and the 1 uA divider,
 * for up to 80 mV of hysteresis and strokes. At no load the cycle is slowest and set by
-* the detector's hysteresis, so the record ends 100 ns after the third request, which
-* gives the post step one whole limit cycle after the skipped first burst, or at 20 us.
+* the detector's hysteresis, so the record ends 100 ns after the second request that
+* follows the first burst, which gives the post step one whole limit cycle after the
+* skipped first burst, or at 20 us.
 if iload_cs > 0
   let tstop = 0.6u + 3 * 100p * 80m / (iload_cs + 1u)
   if tstop > 12u

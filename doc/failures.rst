@@ -520,3 +520,102 @@ transient fallback, and the power bench started its
 again; the failed mismatch runs stay listed. The failsafe bench prints the
 same overflow at sf_cold and fs_cold with dynamic gmin stepping as with source
 stepping, which fails its runs there (signoff/pending).
+
+Latch output beside the preamplifier's output
+---------------------------------------------
+
+On the extracted core the metal4 link of clear ran 1.2 um from that of right
+for 19 um and put 2.01 fF on right, against 0.52 fF on left. Each decision to
+clear kicked right at the sampling edge and back at the reset edge, and the
+1 uA preamplifier had not lost the kick by the next sample, so each decision
+leaned on the last one: the hysteresis read 24 to 29 mV at tt and ff_hot
+against 9 to 12 mV on the schematic (detector bench, extracted). Fix: the links
+of left and right keep three pitches (3.6 um) from every other link. Clear then
+couples 0.95 fF into right and 0.80 fF into left, and the detector bench read a
+hysteresis of 8.5, 19.8, 9.3, 13.4 and 11.0 mV at tt, ss_cold, ff_hot, sf_cold
+and fs_cold, the loop bench a loop delay of 36.8, 46.7 and 45.3 ns at tt,
+ss_cold and sf_cold (42.7, 55.7 and 53.5 ns before), and the regulation bench a
+ripple of 34.0 mV at ff_hot and 20 uA (60.3 mV before; signoff sim on the
+extracted core). The move changed the latch's balance, and the set stub was
+chosen again by the core bench's trip error at tt, ss_cold and ff_hot: 20 um
+read -0.2, -5.9 and +1.5 mV, 21 um +1.4, -5.5 and +3.9 mV, 22 um +2.6, -5.1 and
++5.5 mV, 24 um +4.2, -4.7 and +7.9 mV, and 36 um, or no stub on clear, found no
+trip point at any of the three (signoff run signoff/vbb_core.toml). 21 um was
+kept until the latch was widened (below). Two further changes were drawn and not
+kept: one more pitch on each side
+of the metal3 tracks of left and right in every row cut the coupling of
+int_clear into left from 0.87 to 0.50 fF, but the core bench then found no trip
+point at ff_hot and read +5.8 mV at tt; the clk column placed next to the rows
+cut the clk net from 25.7 to 24.1 fF of wiring but coupled it 2.4 fF into set,
+and was not simulated.
+
+Trip point from rest
+--------------------
+
+With the latch drawn, the detector bench's fine search, a slow ramp from 1.2 mV
+above the triangle's falling trip point, found no fall at four corners, and the
+error that followed voided the whole run. The held request had fallen before the
+ramp began: from the operating point, with no decisions behind it, the latch's
+balance lies 5.4 to 9.0 mV above the triangle's falling trip point (extracted,
+five corners). Two searches were tried first. Three ramps moved up or down by
+3 mV found no fall at any corner; ten periods 15 mV above the ramp's start, so
+that the latch had decided to pump as it does when vbb comes down from above,
+let the divider's slow tail move the tap by 110 to 140 uV over the hold, and the
+held decision fell at every corner. Fix: the level is found as the hold runs,
+with vbb held from the operating point, by a bisection of thirteen short runs
+over 16 mV to within 2 uV. The held decision then stayed high at all five
+corners, with the tap drifting 11 to 28 uV over the 50 periods (detector bench,
+extracted).
+
+Latch unresolved in its period
+------------------------------
+
+In the hold near balance at ss_cold, the latch did not reach 90% of the supply
+between set and clear within one period of a sampling edge, and the measure of
+that period found the next period's decision, 50 ns later (detector bench,
+extracted). Fix: each period's measure ends a period after its sampling edge,
+and a latch not resolved by then counts as a whole period: settle_ns reads
+30.0 ns at ss_cold, against 19 ns (row detector_settle, missed).
+
+No-load record too short
+------------------------
+
+At no load the regulation bench's 12 us record held two bursts at tt on the
+extracted core, at 3.13 and 8.63 us, fewer than the three that one whole cycle
+after the skipped first burst needs, and gave no value. Fix: at no load vbb
+starts above the rising trip point, so that the first burst comes at once, and
+the record ends 100 ns after the third rising edge of pump_req, or at 20 us.
+The edges are counted by XSPICE digital parts (a bridge and two toggle
+flip-flops). A first counter, which integrated the rising part of the time
+derivative of a smooth step of the request, counted 2.06 for a request high at
+the start and 0.375 for a 1 ns edge (a test deck), and ended a record after
+two bursts. The record at tt then held three bursts and ended at 4.0 us
+(standby bench, extracted).
+
+Main command judging the no-load row
+------------------------------------
+
+make sim runs the regulation bench at 10 uA, and signoff sim's --at sets the load
+for every row of the bench, so the no-load supply row was judged on the 10 uA
+run (75.0 uW against 20 uW) and make sim exited 1. Fix: the no-load supply row
+takes its figure from the standby bench, the regulation deck run for that row
+alone at no load.
+
+Request missing the clock edge at the cold corners
+--------------------------------------------------
+
+With the links spaced, the loop bench still read 46.7 ns at ss_cold and 45.3 ns
+at sf_cold. The clock driver's gate latch closes at the rising edge, 10 ns after
+the detector's sampling edge, and at ss_cold pump_req rose 9.9 to 11.3 ns after
+the sampling edge over the eight phases, so most ramps waited a further period
+(loop bench, extracted). On a slow ramp at ss_cold the decision took 7.3 ns from
+the sampling edge to set, 2.3 ns from set to hold_b and 1.1 ns from hold_b to
+pump_req (detector deck, extracted). Fix: the latch's tail and both cross pairs,
+and the two pull-downs of the set-reset latch that set and clear drive, go from
+0.42 to 0.84 um. With those widths edited into the extracted netlist the request
+came 7.5 to 9.4 ns after the sampling edge at ss_cold, and the redrawn core read
+a loop delay of 33.5 to 38.7 ns over the five corners (loop bench, extracted).
+The set stub was chosen again: 21 um read -9.4, -6.3 and -8.5 mV at tt, ss_cold
+and ff_hot, 26 um -5.4, -5.1 and -2.9 mV, 29 um -3.0, -4.3 and +0.7 mV, and
+31 um, kept, -1.4, -3.1 and +2.7 mV (core bench). The detector's supply at tt
+rose from 17.5 to 18.5 uW (detector bench, extracted).

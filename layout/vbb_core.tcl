@@ -688,15 +688,15 @@ set comparator_n_devices {
 set latch_p_devices {
     {XMhold_b_pa pfet_01v8 0.42 0.15 1 hold_b_mid set vcc vcc}
     {XMhold_b_pb pfet_01v8 0.42 0.15 1 hold_b hold hold_b_mid vcc}
-    {XMlatch_cross_p_set pfet_01v8 0.42 0.15 1 set clear int_set vcc}
+    {XMlatch_cross_p_set pfet_01v8 0.84 0.15 1 set clear int_set vcc}
     {XMkick_left pfet_01v8_lvt 1 0.35 1 clk left clk vcc}
     {XMlatch_in_set pfet_01v8_lvt 1 0.35 1 int_set left latch_tail vcc}
     {XMlatch_in_clear pfet_01v8_lvt 1 0.35 1 int_clear right latch_tail vcc}
     {XMkick_right pfet_01v8_lvt 1 0.35 1 clk right clk vcc}
-    {XMlatch_cross_p_clear pfet_01v8 0.42 0.15 1 clear set int_clear vcc}
+    {XMlatch_cross_p_clear pfet_01v8 0.84 0.15 1 clear set int_clear vcc}
     {XMhold_pb pfet_01v8 0.42 0.15 1 hold hold_b hold_mid vcc}
     {XMhold_pa pfet_01v8 0.42 0.15 1 hold_mid clear vcc vcc}
-    {XMlatch_tail pfet_01v8 0.42 0.15 1 latch_tail clk vcc vcc}
+    {XMlatch_tail pfet_01v8 0.84 0.15 1 latch_tail clk vcc vcc}
     {XMhyst_switch_left pfet_01v8 0.42 0.15 1 left hold hyst vcc}
     {XMhyst_switch_right pfet_01v8 0.42 0.15 1 right hold_b hyst vcc}
     {XMhyst_source_lower pfet_01v8 0.42 18 1 hyst bias_p hyst_middle vcc}
@@ -704,16 +704,16 @@ set latch_p_devices {
     {XMhyst_source_upper pfet_01v8 0.42 18 1 hyst_upper bias_p vcc vcc}
 }
 set latch_n_devices {
-    {XMhold_b_na nfet_01v8 0.42 0.15 1 hold_b set vss vss}
+    {XMhold_b_na nfet_01v8 0.84 0.15 1 hold_b set vss vss}
     {XMhold_b_nb nfet_01v8 0.42 0.15 1 hold_b hold vss vss}
     {XMreset_int_set nfet_01v8 0.42 0.15 1 int_set clk vss vss}
     {XMreset_set nfet_01v8 0.42 0.15 1 set clk vss vss}
-    {XMlatch_cross_n_set nfet_01v8 0.42 0.15 1 set clear vss vss}
-    {XMlatch_cross_n_clear nfet_01v8 0.42 0.15 1 clear set vss vss}
+    {XMlatch_cross_n_set nfet_01v8 0.84 0.15 1 set clear vss vss}
+    {XMlatch_cross_n_clear nfet_01v8 0.84 0.15 1 clear set vss vss}
     {XMreset_clear nfet_01v8 0.42 0.15 1 clear clk vss vss}
     {XMreset_int_clear nfet_01v8 0.42 0.15 1 int_clear clk vss vss}
     {XMhold_nb nfet_01v8 0.42 0.15 1 hold hold_b vss vss}
-    {XMhold_na nfet_01v8 0.42 0.15 1 hold clear vss vss}
+    {XMhold_na nfet_01v8 0.84 0.15 1 hold clear vss vss}
 }
 set control_devices {
     {XMreq_nor_na nfet_01v8 0.42 0.15 1 pump_req hold_b vss vss}
@@ -1248,7 +1248,7 @@ dict for {net x} $link_x {
 # on clear than on set, and the latch decides on a few percent of difference. Each
 # output's link runs on below its rows by its stub of metal4, with lengths chosen by
 # the core bench's trip error at tt, ss_cold and ff_hot on the extracted core.
-set output_stubs {set 21.0 clear 12.0}
+set output_stubs {set 31.0 clear 12.0}
 dict for {net stub} $output_stubs {
     set ys {}
     foreach {name spec} $detector_rows {
