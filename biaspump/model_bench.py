@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import post
@@ -16,6 +17,8 @@ BENCHES = ROOT / "benches"
 GENERATOR = ROOT / "spice" / "vbb_generator.spice"
 NOMINAL_WELL = 100e-12  # the pump bench reports charge against this
 LOADS = {"0u": 0.0, "10u": 10e-6, "20u": 20e-6, "25u": 25e-6}
+# simulations run at once for one corner, each an ngspice run of one thread in its own folder
+WORKERS = 4
 
 # transistor ripple, strokes and mean, then the absolute and signed ripple error, by load
 AGREEMENT = {
@@ -160,32 +163,36 @@ def fit(well, pump_rest, pump_regulated, loop, detector, period=20e-9):
     )
 
 
-def parameters(run_dir, header, netlist, log):
+def parameters(run_dir, header, netlist, log, pool):
     def bench(name, overrides=None, title=None, body=None):
         folder = run_dir / name
         text = body if body is not None else bench_body(name.split("_")[0], overrides)
-        return simulate(folder, name.split("_")[0], title or name, text, header, netlist)
+        return pool.submit(simulate, folder, name.split("_")[0], title or name, text, header, netlist)
 
+    # the longest first; the threshold and timing parts of the loop and detector benches,
+    # which are all that the fit takes
+    loop = bench("loop", {"full": "0"})
+    detector = bench("detector", {"full": "0"})
     well = bench("well", title="Well: the 100 pF MIM load discharged by 1 uA", body=WELL_DECK)
     pump_rest = bench("pump_rest", {"vstart": "0"})
     pump_regulated = bench("pump_regulated", {"vstart": "-1.2"})
-    # the threshold and timing parts of the two benches, which are all that the fit takes
-    loop = bench("loop", {"full": "0"})
-    detector = bench("detector", {"full": "0"})
 
-    values = fit(well, pump_rest, pump_regulated, loop, detector)
+    values = fit(well.result(), pump_rest.result(), pump_regulated.result(), loop.result(), detector.result())
     json.dump(values, log, indent=1)
     return Parameters.from_mapping(values)
 
 
 # TRANSISTORS
 
-def transistors(run_dir, header, netlist):
-    for label in AGREEMENT:
-        simulate(
-            run_dir / f"regulation_{label}", "regulation", f"Regulation at {label[:-1]} uA",
+def transistors(run_dir, header, netlist, pool):
+    """The regulation runs, started in the pool; the caller waits for them."""
+    return [
+        pool.submit(
+            simulate, run_dir / f"regulation_{label}", "regulation", f"Regulation at {label[:-1]} uA",
             bench_body("regulation", {"iload": label}), header, netlist,
         )
+        for label in AGREEMENT
+    ]
 
 
 def measured(run_dir, vdd, corner):
@@ -256,10 +263,13 @@ def main(environ=None):
 
     corner = environ.get("SIGNOFF_CORNER", "?")
     try:
-        with open(run_dir / "parameters.json", "w") as log:
-            model = parameters(run_dir, header, netlist, log)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            regulation_runs = transistors(run_dir, header, netlist, pool)
+            with open(run_dir / "parameters.json", "w") as log:
+                model = parameters(run_dir, header, netlist, log, pool)
+            for run in regulation_runs:
+                run.result()
         results = {label: figures(model, load) for label, load in LOADS.items()}
-        transistors(run_dir, header, netlist)
     except (BenchError, ModelError, MeasureError, RawFileError, post.PostError, OSError) as error:
         print(f"biaspump.model_bench ({corner}): {error}", file=sys.stderr)
         return 1
