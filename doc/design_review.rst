@@ -160,7 +160,7 @@ detector's status.
      - The detector drew 42.5 uA, 78.4 uW of the 88.4 uW at no load and 76.5 of 136 uW at 10 uA (schematic leaves, tt), bought for the loop delay on a slow ramp.
      - serious
      - A clocked decision: a 1 uA PMOS-input preamplifier with switched hysteresis, a PMOS latch that samples at each falling edge of the clock driver's buffered clock, and a set-reset latch that holds the decision. The detector gains a clk port, as do vbb_core and vbb_generator.
-     - make power (schematic leaves, tt): the detector's vcc draws 5.9, 6.1 and 6.4 uW at 0, 10 and 20 uA (78.7, 76.5 and 77.2 before), and the generator 18.3, 65.6 and 112.6 uW (87.7, 132.0 and 180.1). Detector bench, with the charge into the clk pin counted: 8.9 uW at tt on the schematic and 17.5 uW on the extracted core, 7.3 uW of it at the clk pin (row detector_supply, at most 8 uW, missed, in signoff/pending). Regulation bench at 0 uA, tt, extracted core: 27.2 uW at the IP's pin in one sign-off run, and no value in the last, whose record held too few bursts (row supply_power_no_load, at most 20 uW, missed, in signoff/pending). At 10 uA, tt, extracted core: 75.0 uW (row supply_power, at most 150 uW, met; 136 uW before).
+     - make power (schematic leaves, tt): the detector's vcc draws 5.9, 6.1 and 6.4 uW at 0, 10 and 20 uA (78.7, 76.5 and 77.2 before), and the generator 18.3, 65.6 and 112.6 uW (87.7, 132.0 and 180.1). Detector bench, with the charge into the clk pin counted: 8.9 uW at tt on the schematic, before the latch was widened, and 18.5 uW on the extracted core in the sign-off run, 7.4 uW of it at the clk pin (row detector_supply, at most 8 uW, missed, in signoff/pending). Standby bench, 0 uA, tt, extracted core: 28.2 uW at the IP's pin (row supply_power_no_load, at most 20 uW, missed, in signoff/pending). Regulation bench at 10 uA, tt, extracted core: 79.5 uW (row supply_power, at most 150 uW, met; 136 uW before).
    * - R4-2
      - The model's fitted fall delay ended near a clock edge, so at 10 uA and tt it gave 1.26 strokes per burst against 2.
      - serious
@@ -174,10 +174,10 @@ detector's status.
    * - R4-4
      - 8 of 600 runs of the 100-sample mismatch sweep gave no value: dynamic gmin stepping overflowed in a res_xhigh_po expression.
      - moderate
-     - ``.option gminsteps=0`` was put in every bench that meets the divider's operating point, so that source stepping finds it. In the sign-off run it left the operating points of the regulation, unregulated, park and loop benches to ngspice's transient fallback, and in the power bench put vbb at +0.6 V at the start of the 10 uA record. It was taken out again, and the benches keep dynamic gmin stepping. The failsafe bench prints the same overflow at sf_cold and fs_cold with or without the option (row failsafe_ibias_open, in signoff/pending).
+     - ``.option gminsteps=0`` was put in every bench that meets the divider's operating point, so that source stepping finds it. In the sign-off run it left the operating points of the regulation, unregulated, park and loop benches to ngspice's transient fallback, and in the power bench put vbb at +0.6 V at the start of the 10 uA record. It was taken out again, and the benches keep dynamic gmin stepping. The failsafe bench printed the same overflow at sf_cold and fs_cold with or without the option; in the last sign-off run, with the latch widened, its runs at every corner gave values (row failsafe_ibias_open met, 13.5 mV at most), and why the overflow went away was not looked into.
      - Not mended: make mismatch has not been run again with the clocked detector, and signoff/pending keeps the failed runs.
    * - R4-7
      - At 4 C vcc^2 f the clocked detector's nodes of 10 to 15 fF cost 6.5 to 9.7 uW, over the 8 uW target.
      - serious
-     - Minimum devices on every clocked node, and the detector bench counts the clock pin's charge with the detector's own vcc.
-     - Detector bench, supply_uw and clk_pin_uw at every corner. On the extracted core the clk net carries 26 fF of wiring against the 4 fF estimate, set and clear 17 to 19 fF, and the detector reads 12.7 to 17.5 uW over the corners (row detector_supply, missed at tt, in signoff/pending; design failures, "Clocked detector on the extracted core").
+     - Minimum devices on every clocked node but the latch's tail and cross pairs (0.84 um, for the decision time at the cold corners), and the detector bench counts the clock pin's charge with the detector's own vcc.
+     - Detector bench, supply_uw and clk_pin_uw at every corner. On the extracted core the clk net carries 26 fF of wiring against the 4 fF estimate, set and clear 17 to 20 fF, and the detector reads 13.2 to 30.3 uW over the corners, 18.5 uW at tt (sign-off run; row detector_supply, missed at tt, in signoff/pending; design failures, "Clocked detector on the extracted core").

@@ -517,9 +517,11 @@ divider's operating point. In the sign-off run the regulation, unregulated,
 park and loop benches then found their operating points only through ngspice's
 transient fallback, and the power bench started its
 10 uA record with vbb at +0.6 V (make power, tt). The option was taken out
-again; the failed mismatch runs stay listed. The failsafe bench prints the
+again; the failed mismatch runs stay listed. The failsafe bench printed the
 same overflow at sf_cold and fs_cold with dynamic gmin stepping as with source
-stepping, which fails its runs there (signoff/pending).
+stepping, which failed its runs there. In the sign-off run after the latch was
+widened its runs gave values at every corner; why the overflow went away was
+not looked into.
 
 Latch output beside the preamplifier's output
 ---------------------------------------------
