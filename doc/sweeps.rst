@@ -395,3 +395,22 @@ load; it now also drives the detector's clock pin (the latch's tail and resets,
 the kick copies and 10 fF of route estimate), which this bench does not split
 out. The pump stage and the clock
 driver are unchanged and still grow by about 1.6 and 3.1 uW for every uA.
+
+With the latch's tail and cross pairs and the set-reset latch's two pull-downs
+widened from 0.42 to 0.84 um, for the decision time at the cold corners (design
+failures, "Request missing the clock edge at the cold corners"), the same bench
+reads the third table (``make power``, schematic leaves, tt).
+
+.. table:: Supply power by block at tt with the widened latch (make power, schematic leaves, one source per block)
+
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+   Load (uA)  Pump stage  Level detector  Clock driver  Bias mirror  Generator  Bench parts  Output
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+   0          1.6         6.5             9.1           1.8          19.0       3.2          0.0
+   10         17.8        6.8             40.0          1.8          66.4       3.2          12.0
+   20         34.0        7.0             71.0          1.8          113.8      3.2          24.0
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+
+The detector's vcc rises by 0.6 uW, and the generator at no load reads 19.0 uW
+on the schematic leaves; on the extracted core the standby bench reads 28.2 uW
+(sign-off run, row supply_power_no_load, missed).
