@@ -42,11 +42,11 @@ iload 0 vbb {iload}
 .nodeset v(xgen.x_core.x_detector_tap)=0 v(xgen.x_core.x_detector_divider_top)=1.2
 
 * BURST COUNTER
-* A two-bit count, in XSPICE digital parts, of the request's rising edges after the first
-* 200 ns: by then the first burst, which the post step skips, has begun, and the counter
-* is held in reset until then, so a request already high then counts nothing. A bridge
-* with thresholds at 0.6 and 1.2 V and two toggle flip-flops; timer starts 100 ns after
-* the second edge, so the record holds the first burst and two more.
+* A three-bit count, in XSPICE digital parts, of the request's rising edges after the
+* first 200 ns: by then the first burst, which the post step skips, has begun, and the
+* counter is held in reset until then, so a request already high then counts nothing. A
+* bridge with thresholds at 0.6 and 1.2 V and three toggle flip-flops; timer starts 100 ns
+* after the fourth edge, so the record holds the first burst and four more.
 breq_copy req_copy 0 v = v(xgen.pump_req)
 vcount_reset count_reset 0 pwl(0 1.8 200n 1.8 201n 0)
 abridge [req_copy count_reset] [req_d reset_d] count_bridge
@@ -55,26 +55,27 @@ apull one count_pullup
 .model count_pullup d_pullup
 acount_0 one req_d null reset_d bit_0 bit_0_b count_tff
 acount_1 one bit_0_b null reset_d bit_1 bit_1_b count_tff
+acount_2 one bit_1_b null reset_d bit_2 bit_2_b count_tff
 .model count_tff d_tff
-adac [bit_1] [bit_1_v] count_dac
+adac [bit_2] [bit_2_v] count_dac
 .model count_dac dac_bridge(out_low=0 out_high=1)
-btimer 0 timer i = v(bit_1_v) > 0.5 ? 1e7 : 0
+btimer 0 timer i = v(bit_2_v) > 0.5 ? 1e7 : 0
 ctimer timer 0 1
 rtimer timer 0 1g
 
 .control
 * Under load: three limit cycles at the slowest rise, set by load and the 1 uA divider,
 * for up to 80 mV of hysteresis and strokes. At no load the cycle is slowest and set by
-* the detector's hysteresis, so the record ends 100 ns after the second request that
-* follows the first burst, which gives the post step one whole limit cycle after the
-* skipped first burst, or at 20 us.
+* the detector's hysteresis, so the record ends 100 ns after the fourth request that
+* follows the first burst, or at 30 us. That gives the post step three whole limit cycles
+* after the skipped first burst, or two where a request starts no burst of its own.
 if iload_cs > 0
   let tstop = 0.6u + 3 * 100p * 80m / (iload_cs + 1u)
   if tstop > 12u
     let tstop = 12u
   end
 else
-  let tstop = 20u
+  let tstop = 30u
   stop when v(timer) > 1
 end
 save v(vbb) v(xgen.phi_pass) vcc#branch vcc_bench#branch v(timer)

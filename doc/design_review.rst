@@ -160,7 +160,7 @@ detector's status.
      - The detector drew 42.5 uA, 78.4 uW of the 88.4 uW at no load and 76.5 of 136 uW at 10 uA (schematic leaves, tt), bought for the loop delay on a slow ramp.
      - serious
      - A clocked decision: a 1 uA PMOS-input preamplifier with switched hysteresis, a PMOS latch that samples at each falling edge of the clock driver's buffered clock, and a set-reset latch that holds the decision. The detector gains a clk port, as do vbb_core and vbb_generator.
-     - make power (schematic leaves, tt): the detector's vcc draws 5.9, 6.1 and 6.4 uW at 0, 10 and 20 uA (78.7, 76.5 and 77.2 before), and the generator 18.3, 65.6 and 112.6 uW (87.7, 132.0 and 180.1). Detector bench, with the charge into the clk pin counted: 8.9 uW at tt on the schematic, before the latch was widened, and 18.5 uW on the extracted core in the sign-off run, 7.4 uW of it at the clk pin (row detector_supply, at most 8 uW, missed, in signoff/pending). Standby bench, 0 uA, tt, extracted core: 28.2 uW at the IP's pin (row supply_power_no_load, at most 20 uW, missed, in signoff/pending). Regulation bench at 10 uA, tt, extracted core: 79.5 uW (row supply_power, at most 150 uW, met; 136 uW before).
+     - make power (schematic leaves, tt): the detector's vcc draws 5.9, 6.1 and 6.4 uW at 0, 10 and 20 uA (78.7, 76.5 and 77.2 before), and the generator 18.3, 65.6 and 112.6 uW (87.7, 132.0 and 180.1). Detector bench, with the charge into the clk pin counted: 8.9 uW at tt on the schematic, before the latch was widened, and 18.5 uW on the extracted core in the sign-off run, 7.4 uW of it at the clk pin (row detector_supply, at most 8 uW, missed, in signoff/pending). Standby bench, 0 uA, tt, extracted core: 28.1 uW at the IP's pin (row supply_power_no_load, at most 20 uW, missed, in signoff/pending). Regulation bench at 10 uA, tt, extracted core: 79.5 uW (row supply_power, at most 150 uW, met; 136 uW before).
    * - R4-2
      - The model's fitted fall delay ended near a clock edge, so at 10 uA and tt it gave 1.26 strokes per burst against 2.
      - serious

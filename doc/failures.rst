@@ -586,13 +586,22 @@ At no load the regulation bench's 12 us record held two bursts at tt on the
 extracted core, at 3.13 and 8.63 us, fewer than the three that one whole cycle
 after the skipped first burst needs, and gave no value. Fix: at no load vbb
 starts above the rising trip point, so that the first burst comes at once, and
-the record ends 100 ns after the third rising edge of pump_req, or at 20 us.
-The edges are counted by XSPICE digital parts (a bridge and two toggle
-flip-flops). A first counter, which integrated the rising part of the time
-derivative of a smooth step of the request, counted 2.06 for a request high at
-the start and 0.375 for a 1 ns edge (a test deck), and ended a record after
-two bursts. The record at tt then held three bursts and ended at 4.0 us
-(standby bench, extracted).
+the record ends 100 ns after the fourth rising edge of pump_req after the first
+200 ns, which leaves three whole cycles after the skipped first burst, or at
+30 us. The edges are counted by XSPICE digital parts (a bridge and three toggle
+flip-flops, held in reset for the first 200 ns). Two counters before it failed.
+The first integrated the rising part of the time derivative of a smooth step of
+the request; it counted 2.06 for a request high at the start and 0.375 for a
+1 ns edge (a test deck), and ended a record after two bursts. The second
+counted from 1 ns, with a request already high then taken as an edge, and
+counted two edges where the first burst had one: its records at tt (standby
+bench) and at sf_cold (regulation bench, sign-off run) ended after two bursts
+(extracted). For a while the record ended after one whole cycle, to save CI
+time; that shortened what limit_cycle sees at no load against the 12 us record
+it replaced, and it was taken back to three cycles. In the run at no load after
+that (signoff sim, regulation and standby benches, 42 runs, extracted) 41 records
+held three whole cycles, and one mismatch sample at ss_cold held two: its
+request rose once more than its bursts began, which was not traced.
 
 Main command judging the no-load row
 ------------------------------------

@@ -412,5 +412,5 @@ reads the third table (``make power``, schematic leaves, tt).
    =========  ==========  ==============  ============  ===========  =========  ===========  ======
 
 The detector's vcc rises by 0.6 uW, and the generator at no load reads 19.0 uW
-on the schematic leaves; on the extracted core the standby bench reads 28.2 uW
+on the schematic leaves; on the extracted core the standby bench reads 28.1 uW
 (sign-off run, row supply_power_no_load, missed).

@@ -43,7 +43,7 @@ over the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the row's
 loads. The level detector decides once per clock period with a clocked latch.
 On the extracted core every row that gates is met but three: the detector's own supply
 (18.5 uW at tt against 8 uW, 7.4 uW of it the charge into its clock pin), the
-generator's supply at no load, which that supply holds (28.2 uW against
+generator's supply at no load, which that supply holds (28.1 uW against
 20 uW), and the latch's settling near balance at sf_cold (19.7 ns against
 19 ns). They are listed with their figures in `signoff/pending`, and the design
 failures behind them in doc/failures.rst.
@@ -65,7 +65,7 @@ failures behind them in doc/failures.rst.
 | Project row | Limit | Extracted core, worst (where) | Status |
 |---|---|---|---|
 | Mean vbb at the end of the start-up record, so that a pump that never starts cannot pass startup_time | -1.28 to -1.12 V | -1.173 V (ss_cold) | met |
-| Supply power at the generator's vcc pin at no load | at most 20 uW | 28.16 uW (tt iload=0) | missed |
+| Supply power at the generator's vcc pin at no load | at most 20 uW | 28.13 uW (tt iload=0) | missed |
 | Peak of vbb - N3 during a stroke, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.1925 V (ff_hot vstart=0) | met |
 | Peak of N3 above the clamp n-well, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.3724 V (ff_hot vstart=0) | met |
 | Falling trip point referred to vbb, against -1.20 V | -10 to 10 mV | -3.906 mV (sf_cold) | met |
@@ -89,7 +89,7 @@ failures behind them in doc/failures.rst.
 | Model ripple against transistors at 10 uA, typical | at most 25 % | 2.027 % (tt) | met |
 | Model ripple against transistors at 20 uA, every corner | at most 25 % | 24.7 % (ff_hot) | met |
 
-The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC and LVS, and its own row, the falling trip point of the core alone, reads -1.4, -3.1 and +2.7 mV at tt, ss_cold and ff_hot. Its area is 69,055 um2 and its extracted wiring 3,595 fF. The noise row is an estimate from .noise on a copy of the divider and comparator input stage.
+The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC and LVS, and its own row, the falling trip point of the core alone, reads -1.4, -3.1 and +2.7 mV at tt, ss_cold and ff_hot (core bench, extracted). Its area is 69,055 um2 and its extracted wiring 3,595 fF. The noise row is an estimate from .noise on a copy of the divider and comparator input stage (schematic).
 
 ![vbb_core layout](doc/vbb_core_layout.png)
 
