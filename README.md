@@ -59,7 +59,7 @@ failures behind them in doc/failures.rst.
 | Start-up from enable into 100 pF and 10 uA, to within 5% of final | at most 6 us | 1.629 us (sf_cold) | met |
 | Supply power at 10 uA load, typical, 1.8 V, 27 C | at most 150 uW | 79.5 uW (tt iload=10u) | met |
 | Output power over total supply power at 20 uA, typical | at least 40 % | 18.65 % (tt iload=20u) | stretch, missed |
-| Model ripple against transistors at 20 uA, typical | at most 25 % | 0.8521 % (tt) | met |
+| Model ripple against transistors at 20 uA, typical | at most 25 % | 0.8532 % (tt) | met |
 | Comparator noise contribution to ripple, peak to peak, estimated from .noise | printed | 6.506 mV (ff_hot) | stretch, printed |
 
 | Project row | Limit | Extracted core, worst (where) | Status |
@@ -86,7 +86,7 @@ failures behind them in doc/failures.rst.
 | Ripple at 0 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 21.17 mV (ff_hot) | met |
 | Ripple at 25 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 31.74 mV (ff_hot) | met |
 | Largest load that the model holds with a stroke on every clock edge, q(V_L)/T less the divider | at least 30 uA | 37.27 uA (sf_cold) | met |
-| Model ripple against transistors at 10 uA, typical | at most 25 % | 2.027 % (tt) | met |
+| Model ripple against transistors at 10 uA, typical | at most 25 % | 2.032 % (tt) | met |
 | Model ripple against transistors at 20 uA, every corner | at most 25 % | 24.7 % (ff_hot) | met |
 
 The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC and LVS, and its own row, the falling trip point of the core alone, reads -1.4, -3.1 and +2.7 mV at tt, ss_cold and ff_hot (core bench, extracted). Its area is 69,055 um2 and its extracted wiring 3,595 fF. The noise row is an estimate from .noise on a copy of the divider and comparator input stage (schematic).
