@@ -229,6 +229,17 @@ proc pack_tracks {spans} {
 }
 
 # TRACKS
+# widens a net's span {xmin xmax} in a dict of spans to take in x
+proc span_add {name net x} {
+    upvar $name spans
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] xmin xmax
+        dict set spans $net [list [expr {min($xmin, $x)}] [expr {max($xmax, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+
 # Stubs of a placed row go up or down to metal3 tracks, and nets on both
 # sides join through metal4 risers. Returns {net {above|below {y x1 x2 width}}}.
 proc route_row {above below risers option y0 ceiling} {
@@ -237,12 +248,7 @@ proc route_row {above below risers option y0 ceiling} {
         set spans [dict create]
         foreach stub [set $side] {
             lassign $stub x y net
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] xmin xmax
-                dict set spans $net [list [expr {min($xmin, $x)}] [expr {max($xmax, $x)}]]
-            } else {
-                dict set spans $net [list $x $x]
-            }
+            span_add spans $net $x
         }
         dict for {net xr} $risers {
             lassign [dict get $spans $net] xmin xmax
@@ -406,6 +412,464 @@ proc row {x0 y0 spec args} {
 # end of a track: {y x1 x2 width}
 proc track {tracks net side} {
     return [dict get $tracks $net $side]
+}
+
+# DETECTOR LATCH
+# Drawn by hand in one cell-sized block about its own centre line, so that set and
+# clear, and every pair of inner nodes, carry mirrored wiring. Each chain is one
+# diffusion strip of equal width with gates across it.
+# chain: {kind width vt items}, items alternate source/drain nets and {gate length}
+set latch_rows {
+    {p std {0.42 {left {hold 0.15} hyst {hold_b 0.15} right}}}
+    {p lvt {1.0 {clk {left 0.35} clk}} {1.0 {int_set {left 0.35} latch_tail {right 0.35} int_clear}} {1.0 {clk {right 0.35} clk}}}
+    {p std {0.84 {set {clear 0.15} int_set}} {0.84 {int_clear {set 0.15} clear}}}
+    {p std {0.42 {vcc {clk 0.15} latch_tail {clk 0.15} vcc}}}
+    {p std {0.42 {hold_b {hold 0.15} hold_b_mid {set 0.15} vcc {clear 0.15} hold_mid {hold_b 0.15} hold}}}
+    {n std {0.42 {int_set {clk 0.15} vss {clk 0.15} set}} {0.42 {clear {clk 0.15} vss {clk 0.15} int_clear}}}
+    {n std {0.84 {set {clear 0.15} vss {set 0.15} clear}}}
+    {n std {0.84 {hold_b {set 0.15} vss {clear 0.15} hold}}}
+    {n std {0.42 {hold_b {hold 0.15} vss {hold_b 0.15} hold}}}
+}
+set latch_ports {left right clk vcc vss hyst hold_b hold}
+# where each port leaves the block, and its metal3 level there
+set latch_exits [dict create vcc {top 0} hyst {top 1} left {top 2} right {top 2} hold_b {bottom 0} hold {bottom 2} vss {bottom 1}]
+set sd_length 0.34
+set chain_gap 0.4
+set latch_left {left set int_set hold_b hold_b_mid}
+set latch_crossings [dict create]
+set latch_right {right clear int_clear hold hold_mid}
+
+proc latch_mirror {net} {
+    global latch_left latch_right
+    set index [lsearch $latch_left $net]
+    if {$index >= 0} {return [lindex $latch_right $index]}
+    set index [lsearch $latch_right $net]
+    if {$index >= 0} {return [lindex $latch_left $index]}
+    return $net
+}
+set track_pitch 0.4
+
+# length of a chain along x
+proc chain_length {items} {
+    global sd_length
+    set length 0.0
+    foreach item $items {
+        set length [expr {$length + ([llength $item] == 2 ? [lindex $item 1] : $sd_length)}]
+    }
+    return $length
+}
+
+# draws one chain from x0 with its diffusion centred on yc; returns its stubs
+# {x net side} with side up for sources and drains and down for gates
+proc latch_chain {kind width vt x0 yc items} {
+    global sd_length
+    set transistor [expr {$kind eq "n" ? "nmos" : ($vt eq "lvt" ? "pmoslvt" : "pmos")}]
+    set bottom [expr {$yc - $width / 2.0}]
+    set top [expr {$yc + $width / 2.0}]
+    rect ${kind}diff $x0 $bottom [expr {$x0 + [chain_length $items]}] $top
+    set stubs {}
+    set x $x0
+    foreach item $items {
+        if {[llength $item] == 2} {
+            lassign $item net length
+            set centre [expr {$x + $length / 2.0}]
+            rect $transistor $x $bottom [expr {$x + $length}] $top
+            rect poly $x $top [expr {$x + $length}] [expr {$top + 0.13}]
+            set cut_top [expr {$bottom - 0.285}]
+            set cut_bottom [expr {$cut_top - 0.17}]
+            rect poly $x $cut_top [expr {$x + $length}] $bottom
+            set half [expr {max($length, 0.27) / 2.0}]
+            rect poly [expr {$centre - $half}] [expr {$cut_bottom - 0.08}] [expr {$centre + $half}] [expr {$cut_top + 0.08}]
+            rect polycont [expr {$centre - 0.085}] $cut_bottom [expr {$centre + 0.085}] $cut_top
+            rect locali [expr {$centre - 0.085}] [expr {$cut_bottom - 0.08}] [expr {$centre + 0.085}] [expr {$cut_top + 0.08}]
+            lappend stubs [list $centre $net down]
+            set x [expr {$x + $length}]
+        } else {
+            set centre [expr {$x + $sd_length / 2.0}]
+            rect ${kind}diffc [expr {$centre - 0.085}] [expr {$bottom + 0.06}] [expr {$centre + 0.085}] [expr {$top - 0.06}]
+            rect locali [expr {$centre - 0.085}] [expr {$bottom - 0.02}] [expr {$centre + 0.085}] [expr {$top + 0.02}]
+            lappend stubs [list $centre $item up]
+            set x [expr {$x + $sd_length}]
+        }
+    }
+    return $stubs
+}
+
+# x of each chain's left end in a row centred on x0, and the row's stubs
+proc row_layout {chains x0 gap} {
+    set total [expr {$gap * ([llength $chains] - 1)}]
+    foreach items $chains {set total [expr {$total + [chain_length $items]}]}
+    set x [expr {$x0 - $total / 2.0}]
+    set starts {}
+    foreach items $chains {
+        lappend starts $x
+        set x [expr {$x + [chain_length $items] + $gap}]
+    }
+    return $starts
+}
+
+proc chain_stubs {x0 items} {
+    global sd_length
+    set stubs {}
+    set x $x0
+    foreach item $items {
+        if {[llength $item] == 2} {
+            lappend stubs [list [expr {$x + [lindex $item 1] / 2.0}] [lindex $item 0] down]
+            set x [expr {$x + [lindex $item 1]}]
+        } else {
+            lappend stubs [list [expr {$x + $sd_length / 2.0}] $item up]
+            set x [expr {$x + $sd_length}]
+        }
+    }
+    return $stubs
+}
+
+# packing of spans {net {x1 x2}} into track levels, mirrored nets on one level together
+# so that both sides of the latch get the same tracks
+proc latch_pack {spans gap} {
+    set items {}
+    dict for {net span} $spans {
+        set partner [latch_mirror $net]
+        if {$partner ne $net && [dict exists $spans $partner] && [lsearch $::latch_left $net] < 0} continue
+        set group [list $net]
+        if {$partner ne $net && [dict exists $spans $partner]} {
+            lassign [dict get $spans $net] x1 x2
+            lassign [dict get $spans $partner] ox1 ox2
+            if {$x1 < $ox2 + $gap && $ox1 < $x2 + $gap} {
+                # A crossing pair takes two levels, the lower one by turns.
+                dict incr ::latch_crossings $net
+                set first [expr {[dict get $::latch_crossings $net] % 2 ? $net : $partner}]
+                set second [expr {$first eq $net ? $partner : $net}]
+                set inner [expr {min(abs($x1), abs($x2), abs($ox1), abs($ox2))}]
+                lappend items [list [list $first] $inner] [list [list $second] [expr {$inner + 1e-6}]]
+                continue
+            }
+            lappend group $partner
+        }
+        set inner [tcl::mathfunc::min {*}[lmap member $group {expr {abs([lindex [dict get $spans $member] 0]) < abs([lindex [dict get $spans $member] 1]) ? abs([lindex [dict get $spans $member] 0]) : abs([lindex [dict get $spans $member] 1])}}]]
+        lappend items [list $group $inner]
+    }
+    set taken {}
+    set levels [dict create]
+    set used 0
+    foreach item [lsort -real -index 1 $items] {
+        set group [lindex $item 0]
+        for {set level 0} {1} {incr level} {
+            set free 1
+            foreach member $group {
+                lassign [dict get $spans $member] x1 x2
+                foreach other $taken {
+                    lassign $other other_level ox1 ox2
+                    if {$other_level == $level && $x1 < $ox2 + $gap && $ox1 < $x2 + $gap} {set free 0}
+                }
+            }
+            if {$free} break
+        }
+        foreach member $group {
+            lassign [dict get $spans $member] x1 x2
+            lappend taken [list $level $x1 $x2]
+            dict set levels $member $level
+        }
+        set used [expr {max($used, $level + 1)}]
+    }
+    return [list $levels $used]
+}
+
+# draws the latch centred on x0 below y0; returns {net {x ybottom}} for the ports'
+# metal2 ends and the block's outline
+proc draw_latch {x0 y0} {
+    global latch_rows latch_ports latch_left latch_exits chain_gap track_pitch latch_crossings
+    set latch_crossings [dict create]
+
+    # stubs of every row, and the nets that need more than one stub
+    set row_starts {}
+    set all_stubs {}
+    foreach row $latch_rows {
+        set chains [lmap chain [lrange $row 2 end] {lindex $chain 1}]
+        set starts [row_layout $chains $x0 0.5]
+        lappend row_starts $starts
+        set stubs {}
+        foreach start $starts items $chains {set stubs [concat $stubs [chain_stubs $start $items]]}
+        lappend all_stubs $stubs
+    }
+    set count [dict create]
+    foreach stubs $all_stubs {
+        foreach stub $stubs {dict incr count [lindex $stub 1]}
+    }
+
+    # metal2 risers for nets in more than one band, and for ports. A pair of mirrored
+    # nets takes mirrored risers, and a net that is its own mirror takes two, except clk
+    # on the centre line.
+    set bands [dict create]
+    set xs [dict create]
+    set index 0
+    foreach stubs $all_stubs {
+        foreach stub $stubs {
+            lassign $stub x net side
+            if {[dict get $count $net] < 2 && $net ni $latch_ports} continue
+            dict lappend bands $net "$index $side"
+            dict lappend xs $net [expr {abs($x - $x0)}]
+        }
+        incr index
+    }
+    set rows_count [llength $latch_rows]
+    set wanted {}
+    set spread [dict create]
+    dict for {net list} $bands {
+        if {[llength [lsort -unique $list]] < 2 && $net ni $latch_ports} continue
+        set partner [latch_mirror $net]
+        if {$partner ne $net && $net ni $latch_left} continue
+        set rows [lmap band $list {lindex $band 0}]
+        set first [tcl::mathfunc::min {*}$rows]
+        set last [tcl::mathfunc::max {*}$rows]
+        if {[dict exists $latch_exits $net]} {
+            switch [lindex [dict get $latch_exits $net] 0] {
+                top {set first -1}
+                bottom {set last $rows_count}
+            }
+        }
+        dict set spread $net [list $first $last]
+        dict set spread $partner [list $first $last]
+        set sorted [lsort -real [concat [dict get $xs $net] [dict get $xs $partner]]]
+        lappend wanted [list $net [lindex $sorted [expr {[llength $sorted] / 2}]]]
+    }
+
+    # Risers of different nets that run beside each other keep 0.5 um, or 1 um where
+    # one of them is a preamplifier output or the clock.
+    set risers [dict create]
+    set placed {}
+    set order [lsort -real -index 1 $wanted]
+    set clk_item [lsearch -index 0 -inline $order clk]
+    set order [concat [list $clk_item] [lsearch -index 0 -all -inline -not $order clk]]
+    foreach item $order {
+        lassign $item net distance
+        set partner [latch_mirror $net]
+        lassign [dict get $spread $net] first last
+        set best {}
+        for {set slot [expr {$partner eq $net ? 0 : 1}]} {$slot <= 30} {incr slot} {
+            set offset [expr {$slot * 0.5}]
+            set xs_try [expr {$slot == 0 ? [list $x0] : [list [expr {$x0 - $offset}] [expr {$x0 + $offset}]]}]
+            set free 1
+            foreach x $xs_try {
+                foreach other $placed {
+                    lassign $other other_net other_x other_first other_last
+                    if {$other_first > $last || $other_last < $first} continue
+                    set gap [expr {[lsearch {left right clk} $net] >= 0 || [lsearch {left right clk} $other_net] >= 0 ? 1.0 : 0.5}]
+                    if {abs($x - $other_x) < $gap - 1e-6} {set free 0}
+                }
+            }
+            if {!$free} continue
+            if {$best eq {} || abs($offset - $distance) < abs($best * 0.5 - $distance)} {set best $slot}
+            if {$offset > $distance} break
+        }
+        set offset [expr {$best * 0.5}]
+        if {$best == 0} {
+            dict set risers $net [list $x0]
+            lappend placed [list $net $x0 $first $last]
+        } elseif {$partner eq $net} {
+            dict set risers $net [list [expr {$x0 - $offset}] [expr {$x0 + $offset}]]
+            lappend placed [list $net [expr {$x0 - $offset}] $first $last] [list $net [expr {$x0 + $offset}] $first $last]
+        } else {
+            dict set risers $net [list [expr {$x0 - $offset}]]
+            dict set risers $partner [list [expr {$x0 + $offset}]]
+            lappend placed [list $net [expr {$x0 - $offset}] $first $last] [list $partner [expr {$x0 + $offset}] $first $last]
+        }
+    }
+
+    # tracks: per band, each net's span over its stubs and risers, packed into levels
+    set index 0
+    set levels {}
+    foreach stubs $all_stubs {
+        foreach side {up down} {
+            set spans [dict create]
+            foreach stub $stubs {
+                lassign $stub x net stub_side
+                if {$stub_side ne $side || [dict get $count $net] < 2 && $net ni $latch_ports} continue
+                span_add spans $net $x
+            }
+            dict for {net span} $spans {
+                if {![dict exists $risers $net]} continue
+                lassign $span x1 x2
+                set nearest [lindex [lsort -real -command {apply {{a b} {upvar x1 x1; expr {abs($a - $x1) < abs($b - $x1) ? -1 : 1}}}} [dict get $risers $net]] 0]
+                foreach riser [dict get $risers $net] {
+                    if {[llength [dict get $risers $net]] > 1 && $riser != $nearest && ($riser - $x0) * ($x1 - $x0) < 0 && ($riser - $x0) * ($x2 - $x0) < 0} continue
+                    set x1 [expr {min($x1, $riser)}]
+                    set x2 [expr {max($x2, $riser)}]
+                }
+                dict set spans $net [list $x1 $x2]
+            }
+            lappend levels [list $spans {*}[latch_pack $spans 0.5]]
+        }
+        incr index
+    }
+
+    # rows from the top down
+    set tap_ends [dict create]
+    set stub_tops {}
+    set stub_bottoms {}
+    set y [expr {$y0 - 1.0}]
+    set tap_top $y0
+    set track_y [dict create]
+    set row_bottoms {}
+    set row_tops {}
+    set index 0
+    foreach row $latch_rows starts $row_starts stubs $all_stubs {
+        lassign $row kind vt
+        set chains [lrange $row 2 end]
+        set width [tcl::mathfunc::max {*}[lmap chain $chains {lindex $chain 0}]]
+        lassign [lindex $levels [expr {2 * $index}]] spans placed used
+        set diff_top [expr {$y - 0.3 - $used * $track_pitch - 0.02}]
+        if {$used == 0} {set diff_top [expr {$y - 0.3}]}
+        dict for {net level} $placed {
+            dict set track_y $index up $net [expr {$diff_top + 0.02 + 0.3 + $level * $track_pitch}]
+        }
+        set centre [expr {$diff_top - $width / 2.0}]
+        set top_ends {}
+        set bottom_ends {}
+        foreach start $starts chain $chains {
+            lassign $chain chain_width items
+            latch_chain $kind $chain_width $vt $start $centre $items
+            foreach stub [chain_stubs $start $items] {
+                dict set top_ends [lindex $stub 0] [expr {$centre + $chain_width / 2.0}]
+                dict set bottom_ends [lindex $stub 0] [expr {$centre - $chain_width / 2.0}]
+            }
+        }
+        lappend stub_tops $top_ends
+        lappend stub_bottoms $bottom_ends
+        lappend row_tops $diff_top
+        lappend row_bottoms [expr {$diff_top - $width}]
+        set pad_bottom [expr {$diff_top - $width - 0.535}]
+        lassign [lindex $levels [expr {2 * $index + 1}]] spans placed used
+        dict for {net level} $placed {
+            dict set track_y $index down $net [expr {$pad_bottom - 0.3 - $level * $track_pitch}]
+        }
+        set y [expr {$pad_bottom - 0.3 - max($used - 1, 0) * $track_pitch - 0.3}]
+        incr index
+    }
+    set block_bottom [expr {$y - 0.6}]
+
+    # wells and taps: an n-tap strip above the p-channel rows and a p-tap strip below
+    # the n-channel rows, each joined to its rail's risers
+    set left_end 1e9
+    set right_end -1e9
+    foreach row $latch_rows starts $row_starts {
+        foreach start $starts items [lmap chain [lrange $row 2 end] {lindex $chain 1}] {
+            set left_end [expr {min($left_end, $start)}]
+            set right_end [expr {max($right_end, $start + [chain_length $items])}]
+        }
+    }
+    dict for {net xs} $risers {
+        foreach x $xs {
+            set left_end [expr {min($left_end, $x - 0.3)}]
+            set right_end [expr {max($right_end, $x + 0.3)}]
+        }
+    }
+    set ntap_y [expr {$y0 - 0.5}]
+    set ptap_y [expr {$block_bottom + 0.3}]
+    foreach {diffusion contact ytap} [list nsubdiff nsubdiffcont $ntap_y psubdiff psubdiffcont $ptap_y] {
+        rect $diffusion $left_end [expr {$ytap - 0.145}] $right_end [expr {$ytap + 0.145}]
+        rect $contact [expr {$left_end + 0.15}] [expr {$ytap - 0.085}] [expr {$right_end - 0.15}] [expr {$ytap + 0.085}]
+        rect locali [expr {$left_end + 0.02}] [expr {$ytap - 0.085}] [expr {$right_end - 0.02}] [expr {$ytap + 0.085}]
+    }
+    set p_rows [llength [lsearch -all -index 0 $latch_rows p]]
+    set well_bottom [expr {([lindex $row_bottoms [expr {$p_rows - 1}]] + [lindex $row_tops $p_rows]) / 2.0}]
+    rect nwell [expr {$left_end - 0.4}] $y0 [expr {$right_end + 0.4}] $well_bottom
+    foreach {net ytap} [list vcc $ntap_y vss $ptap_y] {
+        foreach x [dict get $risers $net] {
+            stack $x $ytap locali metal2
+            dict lappend tap_ends $net $ytap
+        }
+    }
+
+    # stubs and tracks
+    set index 0
+    foreach stubs $all_stubs {
+        foreach side {up down} {
+            set spans [lindex [lindex $levels [expr {2 * $index + ($side eq "up" ? 0 : 1)}]] 0]
+            dict for {net span} $spans {
+                set ytrack [dict get $track_y $index $side $net]
+                lassign $span x1 x2
+                hwire metal1 $ytrack $x1 $x2 0.23
+            }
+            foreach stub $stubs {
+                lassign $stub x net stub_side
+                if {$stub_side ne $side || ![dict exists $spans $net]} continue
+                set ytrack [dict get $track_y $index $side $net]
+                set from [expr {$side eq "up" ? [dict get [lindex $stub_tops $index] $x] + 0.02 : [dict get [lindex $stub_bottoms $index] $x] - 0.535}]
+                vwire locali $x $from $ytrack 0.17
+                via locali metal1 $x $ytrack h
+            }
+        }
+        incr index
+    }
+
+    # risers over every track of their net
+    set ports [dict create]
+    dict for {net xs} $risers {
+        set ys {}
+        dict for {index sides} $track_y {
+            dict for {side nets} $sides {
+                if {[dict exists $nets $net]} {lappend ys [dict get $nets $net]}
+            }
+        }
+        foreach x $xs {
+            set reached {}
+            foreach ytrack $ys {
+                set found 0
+                dict for {index sides} $track_y {
+                    dict for {side nets} $sides {
+                        if {![dict exists $nets $net] || [dict get $nets $net] != $ytrack} continue
+                        set spans [lindex [lindex $levels [expr {2 * $index + ($side eq "up" ? 0 : 1)}]] 0]
+                        lassign [dict get $spans $net] x1 x2
+                        if {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6} {set found 1}
+                    }
+                }
+                if {$found} {
+                    via metal1 metal2 $x $ytrack h
+                    lappend reached $ytrack
+                }
+            }
+            if {[dict exists $tap_ends $net]} {lappend reached [lindex [dict get $tap_ends $net] 0]}
+            set low [tcl::mathfunc::min {*}$reached]
+            set high [tcl::mathfunc::max {*}$reached]
+            if {$net in $latch_ports} {
+                lassign [expr {[dict exists $latch_exits $net] ? [dict get $latch_exits $net] : "side 0"}] exit level
+                switch $exit {
+                    top {
+                        set high [expr {$y0 + 0.3 + $level * 0.7}]
+                        set port_y $high
+                    }
+                    bottom {
+                        set low [expr {$block_bottom - 0.8 - $level * 0.7}]
+                        set port_y $low
+                    }
+                    default {set port_y [expr {($low + $high) / 2.0}]}
+                }
+                via metal2 metal3 $x $port_y
+                dict lappend ports $net [list $x $port_y]
+            }
+            vwire metal2 $x $low $high 0.2
+        }
+    }
+
+    # a label on one track of every net
+    set labelled {}
+    set index 0
+    foreach stubs $all_stubs {
+        foreach side {up down} {
+            set spans [lindex [lindex $levels [expr {2 * $index + ($side eq "up" ? 0 : 1)}]] 0]
+            dict for {net span} $spans {
+                if {$net in $labelled} continue
+                lappend labelled $net
+                set x [lindex $span 0]
+                set y [dict get $track_y $index $side $net]
+                box values [u $x] [u $y] [u $x] [u $y]
+                label $net c metal1
+            }
+        }
+        incr index
+    }
+    return [list $ports [expr {$block_bottom - 0.8 - 0.7}] $left_end $right_end]
 }
 
 # RINGS AND WELLS
@@ -681,39 +1145,11 @@ set comparator_n_devices {
     {XMload_right nfet_01v8 1.26 1 1 right right vss vss}
     {XMload_dummy_2 nfet_01v8 1.26 1 1 vss vss vss vss}
 }
-# The latch and its set-reset latch stand at the left ends of their rows, next to
-# the clk column, and mirror about their centres so that set and clear, and the
-# two inner nodes, carry the same wiring. The latch inputs and their kick copies
-# mirror about the centre of their group.
-set latch_p_devices {
-    {XMhold_b_pa pfet_01v8 0.42 0.15 1 hold_b_mid set vcc vcc}
-    {XMhold_b_pb pfet_01v8 0.42 0.15 1 hold_b hold hold_b_mid vcc}
-    {XMlatch_cross_p_set pfet_01v8 0.84 0.15 1 set clear int_set vcc}
-    {XMkick_left pfet_01v8_lvt 1 0.35 1 clk left clk vcc}
-    {XMlatch_in_set pfet_01v8_lvt 1 0.35 1 int_set left latch_tail vcc}
-    {XMlatch_in_clear pfet_01v8_lvt 1 0.35 1 int_clear right latch_tail vcc}
-    {XMkick_right pfet_01v8_lvt 1 0.35 1 clk right clk vcc}
-    {XMlatch_cross_p_clear pfet_01v8 0.84 0.15 1 clear set int_clear vcc}
-    {XMhold_pb pfet_01v8 0.42 0.15 1 hold hold_b hold_mid vcc}
-    {XMhold_pa pfet_01v8 0.42 0.15 1 hold_mid clear vcc vcc}
-    {XMlatch_tail pfet_01v8 0.84 0.15 1 latch_tail clk vcc vcc}
-    {XMhyst_switch_left pfet_01v8 0.42 0.15 1 left hold hyst vcc}
-    {XMhyst_switch_right pfet_01v8 0.42 0.15 1 right hold_b hyst vcc}
+# The latch and its set-reset latch are drawn as one mirrored block (DETECTOR LATCH).
+set hysteresis_devices {
     {XMhyst_source_lower pfet_01v8 0.42 18 1 hyst bias_p hyst_middle vcc}
     {XMhyst_source_middle pfet_01v8 0.42 18 1 hyst_middle bias_p hyst_upper vcc}
     {XMhyst_source_upper pfet_01v8 0.42 18 1 hyst_upper bias_p vcc vcc}
-}
-set latch_n_devices {
-    {XMhold_b_na nfet_01v8 0.84 0.15 1 hold_b set vss vss}
-    {XMhold_b_nb nfet_01v8 0.42 0.15 1 hold_b hold vss vss}
-    {XMreset_int_set nfet_01v8 0.42 0.15 1 int_set clk vss vss}
-    {XMreset_set nfet_01v8 0.42 0.15 1 set clk vss vss}
-    {XMlatch_cross_n_set nfet_01v8 0.84 0.15 1 set clear vss vss}
-    {XMlatch_cross_n_clear nfet_01v8 0.84 0.15 1 clear set vss vss}
-    {XMreset_clear nfet_01v8 0.42 0.15 1 clear clk vss vss}
-    {XMreset_int_clear nfet_01v8 0.42 0.15 1 int_clear clk vss vss}
-    {XMhold_nb nfet_01v8 0.42 0.15 1 hold hold_b vss vss}
-    {XMhold_na nfet_01v8 0.84 0.15 1 hold clear vss vss}
 }
 set control_devices {
     {XMreq_nor_na nfet_01v8 0.42 0.15 1 pump_req hold_b vss vss}
@@ -734,15 +1170,15 @@ set control_devices {
     {XMbias_sense pfet_01v8 1 4 1 bias_ok bias_p vcc vcc}
 }
 # rows of the detector, bottom to top, and the nets that leave them
-set detector_rows [list control $control_devices latch_n $latch_n_devices \
-    latch_p $latch_p_devices comparator_n $comparator_n_devices \
+set detector_rows [list control $control_devices hysteresis $hysteresis_devices \
+    comparator_n $comparator_n_devices \
     comparator_input $comparator_input_devices switch $switch_devices]
 set detector_ports {bias_p vref en pd pump_req clk}
 
 # The differential tracks get twice the usual space, to cut their coupling.
-set row_options [dict create control {} latch_n {space 0.8} latch_p {space 0.8} \
+set row_options [dict create control {} hysteresis {space 0.8} \
     comparator_n {space 0.8} comparator_input {space 0.8} switch $hv_row]
-set linked_nets {left right set clear int_set int_clear hold hold_b}
+set linked_nets {left right hold_b hyst}
 
 # DETECTOR ROW PLACEMENT
 # As row with centred risers, with two additions for the comparator: a net in "fixed" rises
@@ -840,12 +1276,7 @@ proc detector_row {x0 y0 spec args} {
         set spans [dict create]
         foreach stub [set $side] {
             lassign $stub x y net
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] xmin xmax
-                dict set spans $net [list [expr {min($xmin, $x)}] [expr {max($xmax, $x)}]]
-            } else {
-                dict set spans $net [list $x $x]
-            }
+            span_add spans $net $x
         }
         foreach {net xr} [concat $risers $fixed [dict get $option reach]] {
             if {[dict exists $spans $net]} {
@@ -953,7 +1384,7 @@ set mim_column 41.0
 set array_width [expr {([llength $divider_order] - 1) * $unit_pitch}]
 
 # shared nets get a metal4 column between the divider island and the rows
-set column_nets [concat {vss vcc tap divider_top park_hv run_hv} $detector_ports]
+set column_nets [concat {vss vcc tap divider_top park_hv run_hv} [lsearch -all -inline -not $detector_ports clk]]
 set seen [dict create]
 foreach {name spec} $detector_rows {
     foreach entry $spec {
@@ -976,13 +1407,9 @@ set rows_x [expr {$detector_right - $rows_width - 12.0}]
 set columns_left [expr {$rows_x - 2.0 - ([llength $column_nets] + 2) * $column_pitch}]
 set column_x [dict create]
 set x [expr {$rows_x - 2.0}]
-# The clk column has a free pitch on each side, so that it couples little to its
-# neighbours.
 foreach net $column_nets {
-    if {$net eq "clk"} {set x [expr {$x - $column_pitch}]}
     dict set column_x $net $x
     set x [expr {$x - $column_pitch}]
-    if {$net eq "clk"} {set x [expr {$x - $column_pitch}]}
 }
 set island_right [expr {$columns_left - 4.0}]
 set array_x [expr {$island_right - 6.5 - $array_width}]
@@ -1012,12 +1439,16 @@ foreach net $linked_nets {
     }
     dict set link_x $net [expr {([tcl::mathfunc::max {*}$lows] + [tcl::mathfunc::min {*}$highs]) / 2.0}]
 }
-# The preamplifier's outputs keep three pitches from the latch's links: a latch output
+# The preamplifier's outputs keep three pitches from every other link: a latch output
 # 1.2 um from right put 2 fF on it, whose kick at each decision the preamplifier had not
-# lost by the next sample, so the decision leaned on the last one.
+# lost by the next sample, so the decision leaned on the last one. Left and right keep
+# their places, and the clk port rises on its own metal4 line from its pin to the latch,
+# which stands centred between them.
 set differential_nets {left right}
-set taken {}
-foreach item [lsort -real -index 1 [lmap {net x} $link_x {list $net $x}]] {
+set latch_x [expr {([dict get $link_x left] + [dict get $link_x right]) / 2.0}]
+set taken [list left [dict get $link_x left] right [dict get $link_x right] clk $latch_x]
+set others [lsearch -all -inline -not -regexp [lmap {net x} $link_x {list $net $x}] {^(left|right) }]
+foreach item [lsort -real -index 1 $others] {
     lassign $item net x
     set clear 0
     while {!$clear} {
@@ -1204,6 +1635,9 @@ foreach {name spec} $detector_rows {
     set pitch [expr {0.4 + ([dict exists $options space] ? [dict get $options space] : 0.4)}]
     set gates [llength [lsort -unique [lmap entry $spec {lindex $entry 6}]]]
     set row_y [expr {$row_y + 1.5 + $gates * $pitch}]
+    # The switch row's tracks run to the columns past the level shifter's, so it
+    # stands above them.
+    if {$name eq "switch"} {set row_y [expr {max($row_y, $shifter_top + 2.0 + $gates * $pitch)}]}
     set reach {}
     set fixed {}
     foreach entry $spec {
@@ -1216,7 +1650,7 @@ foreach {name spec} $detector_rows {
         set built [row $rows_x $row_y $spec {*}$options reach $reach]
     } else {
         set built [detector_row $rows_x $row_y $spec {*}$options reach $reach fixed $fixed \
-            avoid [dict values $link_x]]
+            avoid [concat [dict values $link_x] $latch_x]]
     }
     dict set detector $name $built
     set row_y 0
@@ -1227,6 +1661,43 @@ foreach {name spec} $detector_rows {
         }
     }
     set row_y [expr {$row_y + 1.5}]
+
+    # The latch stands above the control row, centred between the links of left and
+    # right. A first drawing in a scratch cell gives its height.
+    if {$name eq "control"} {
+        load latch_scratch
+        lassign [draw_latch $latch_x 0.0] scratch_ports latch_depth
+        load $top
+        set latch_top [expr {$row_y + 0.5 - $latch_depth}]
+        lassign [draw_latch $latch_x $latch_top] latch_ports_at latch_bottom latch_left_end latch_right_end
+        set row_y [expr {$latch_top + 3.0}]
+    }
+}
+
+# latch ports: metal3 from each port to its link or column
+set latch_link_y [dict create]
+dict for {net points} $latch_ports_at {
+    set xs [lmap point $points {lindex $point 0}]
+    set y [lindex $points 0 1]
+    if {$net eq "hold"} {
+        pad metal3 {*}[lindex $points 0] 0.5
+        continue
+    }
+    if {[dict exists $link_x $net]} {
+        set target [dict get $link_x $net]
+    } elseif {$net eq "clk"} {
+        set target $latch_x
+    } else {
+        set target [dict get $column_x $net]
+    }
+    set x1 [tcl::mathfunc::min $target {*}$xs]
+    set x2 [tcl::mathfunc::max $target {*}$xs]
+    if {$x2 - $x1 < 1.0} {
+        set x1 [expr {($x1 + $x2) / 2.0 - 0.5}]
+        set x2 [expr {$x1 + 1.0}]
+    }
+    hwire metal3 $y $x1 $x2 0.3
+    dict lappend latch_link_y $net $y
 }
 
 # comparator links
@@ -1240,33 +1711,9 @@ dict for {net x} $link_x {
             }
         }
     }
+    if {[dict exists $latch_link_y $net]} {lappend ys {*}[dict get $latch_link_y $net]}
     vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
     foreach y $ys {via metal3 metal4 $x $y}
-}
-
-# Balance of the latch's outputs. The set-reset latch's wiring puts more capacitance
-# on clear than on set, and the latch decides on a few percent of difference. Each
-# output's link runs on below its rows by its stub of metal4, with lengths chosen by
-# the core bench's trip error at tt, ss_cold and ff_hot on the extracted core.
-set output_stubs {set 31.0 clear 12.0}
-dict for {net stub} $output_stubs {
-    set ys {}
-    foreach {name spec} $detector_rows {
-        if {![dict exists $detector $name $net]} continue
-        foreach side {above below} {
-            if {[dict exists $detector $name $net $side]} {lappend ys [lindex [dict get $detector $name $net $side] 0]}
-        }
-    }
-    set low [tcl::mathfunc::min {*}$ys]
-    vwire metal4 [dict get $link_x $net] [expr {$low - $stub}] $low 0.3
-}
-
-# inner nets that the benches probe
-foreach net {set clear hold hold_b left right} {
-    set sides [dict get $detector latch_p $net]
-    set side [expr {[dict exists $sides above] ? "above" : "below"}]
-    lassign [dict get $sides $side] y x1 x2
-    net_label $net metal3 $x1 $y
 }
 
 # DETECTOR COLUMNS
@@ -1279,6 +1726,9 @@ foreach {name spec} $detector_rows {
         dict lappend ends $net [lindex [dict get $sides $side] 0]
     }
 }
+foreach net {vcc vss} {
+    dict lappend ends $net {*}[dict get $latch_link_y $net]
+}
 dict lappend ends tap $line_tap
 dict lappend ends divider_top $line_top
 foreach net {park_hv run_hv} {
@@ -1288,7 +1738,7 @@ dict lappend ends park_hv $park_line
 dict lappend ends vss $vss_rail
 dict lappend ends vcc $vcc_rail
 foreach net $detector_ports {
-    dict lappend ends $net $pin_row
+    if {$net ne "clk"} {dict lappend ends $net $pin_row}
 }
 dict for {net ys} $ends {
     set x [dict get $column_x $net]
@@ -1297,6 +1747,10 @@ dict for {net ys} $ends {
         if {$y != $pin_row} {via metal3 metal4 $x $y}
     }
 }
+dict set column_x clk $latch_x
+set clk_y [dict get $latch_link_y clk]
+vwire metal4 $latch_x $pin_row $clk_y 0.3
+via metal3 metal4 $latch_x $clk_y
 foreach net $detector_ports {
     pad metal4 [dict get $column_x $net] $pin_row 0.6 3.0
     port_label $net metal4 [dict get $column_x $net] $pin_row
