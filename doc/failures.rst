@@ -630,3 +630,48 @@ The set stub was chosen again: 21 um read -9.4, -6.3 and -8.5 mV at tt, ss_cold
 and ff_hot, 26 um -5.4, -5.1 and -2.9 mV, 29 um -3.0, -4.3 and +0.7 mV, and
 31 um, kept, -1.4, -3.1 and +2.7 mV (core bench). The detector's supply at tt
 rose from 17.5 to 18.5 uW (detector bench, extracted).
+
+Latch drawn in the detector's rows
+----------------------------------
+
+Drawn in the detector's transistor rows, each device of the latch and its
+set-reset latch stood in its own guard ring, and every net rose to metal3
+tracks and ran along metal4 links. That put 26 fF of wiring on clk, 18 to
+22 fF on set and clear, 9 to 12 fF on the inner nodes and 18 to 25 fF on hold
+and hold_b (signoff extract). The detector drew 18.5 uW at tt against its 8 uW
+row, and near balance at sf_cold its decision settled 19.7 ns after the rising
+edge against 19 ns (detector bench, sign-off run, extracted). Fix: the latch and
+the set-reset latch form one compact block, mirrored about its centre line.
+Each row is a few shared-diffusion chains, sources and drains rise on local
+interconnect to metal1 tracks, gates drop to metal1 tracks, metal2 risers join
+a net's tracks, and mirrored nets share a track level. The clk port rises on
+its own metal4 line from its pin to the block. The wiring fell to 13.5 fF on
+clk, 6.1 and 6.3 fF on set and clear, 4.4 fF on each inner node, 8.3 fF on
+hold and 18.0 fF on hold_b, which runs on to the request gate (signoff
+extract).
+
+Drawing the block took four mends. With the tail in the row of the cross
+pair's gates, whose tracks cross, clk coupled 1.07 fF into set and 0.82 fF
+into clear; the tail has a row of its own (0.99 and 0.97 fF). The clk line
+first rose at the x of the hold_b link and shorted the two (LVS); the links
+now keep clear of it. The exits of hold and hold_b shared a metal3 level, so
+the hold_b line crossed the landing of hold (LVS); hold leaves on a level of
+its own. With the latch rows gone the detector's top row came down onto the
+level shifter's metal3 tracks (DRC); it stands above them.
+
+Power cuts on the latch block
+-----------------------------
+
+Four changes to the drawn block cut the detector's supply and were not kept
+(signoff sim, extracted core). Cross pairs and set-reset pull-downs at
+0.42 um gave 12.71 uW at tt, against 13.26 uW, but held near balance at
+ss_cold a decision was still unresolved a period later (settle 30.0 ns against
+19 ns). The same without the kick copies gave 12.00 uW at tt and 19.88 uW at
+no load (standby bench), but the core's falling trip point at ff_hot moved to
++11.5 mV (core bench, against 10 mV) and the loop delay at ff_hot read
+40.43 ns (against 40 ns). With the kick copies kept, the inner-node resets
+left out and the set-reset pull-downs at 0.42 um, the detector drew 11.84 uW
+at tt and the generator 20.99 uW at no load, but the held inner nodes carried
+each decision into the next: the hysteresis rose from 5.0 to 11.3 mV at tt and
+the loop delay read 40.18 ns at sf_cold. The same with the pull-downs at
+0.84 um drew 12.19 uW and 21.15 uW and read 40.23 ns at sf_cold.

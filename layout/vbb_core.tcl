@@ -415,10 +415,12 @@ proc track {tracks net side} {
 }
 
 # DETECTOR LATCH
-# Drawn by hand in one cell-sized block about its own centre line, so that set and
-# clear, and every pair of inner nodes, carry mirrored wiring. Each chain is one
-# diffusion strip of equal width with gates across it.
-# chain: {kind width vt items}, items alternate source/drain nets and {gate length}
+# The latch and its set-reset latch form one compact block, mirrored about its centre
+# line so that set and clear, and each pair of inner nodes, carry mirrored wiring.
+# Each row is {kind vt chain ...}, and each chain {width items} is one diffusion
+# strip whose items alternate source or drain nets and gates {net length}. Sources
+# and drains rise on local interconnect to metal1 tracks above their row, gates drop
+# to tracks below it, and metal2 risers join a net's tracks.
 set latch_rows {
     {p std {0.42 {left {hold 0.15} hyst {hold_b 0.15} right}}}
     {p lvt {1.0 {clk {left 0.35} clk}} {1.0 {int_set {left 0.35} latch_tail {right 0.35} int_clear}} {1.0 {clk {right 0.35} clk}}}
@@ -430,13 +432,14 @@ set latch_rows {
     {n std {0.84 {hold_b {set 0.15} vss {clear 0.15} hold}}}
     {n std {0.42 {hold_b {hold 0.15} vss {hold_b 0.15} hold}}}
 }
+# hold leaves the block only to mirror hold_b
 set latch_ports {left right clk vcc vss hyst hold_b hold}
 # where each port leaves the block, and its metal3 level there
 set latch_exits [dict create vcc {top 0} hyst {top 1} left {top 2} right {top 2} hold_b {bottom 0} hold {bottom 2} vss {bottom 1}]
 set sd_length 0.34
-set chain_gap 0.4
+set chain_gap 0.5
+set track_pitch 0.4
 set latch_left {left set int_set hold_b hold_b_mid}
-set latch_crossings [dict create]
 set latch_right {right clear int_clear hold hold_mid}
 
 proc latch_mirror {net} {
@@ -447,7 +450,6 @@ proc latch_mirror {net} {
     if {$index >= 0} {return [lindex $latch_left $index]}
     return $net
 }
-set track_pitch 0.4
 
 # length of a chain along x
 proc chain_length {items} {
@@ -524,9 +526,9 @@ proc chain_stubs {x0 items} {
     return $stubs
 }
 
-# packing of spans {net {x1 x2}} into track levels, mirrored nets on one level together
-# so that both sides of the latch get the same tracks
-proc latch_pack {spans gap} {
+# packing of spans {net {x1 x2}} into track levels, nearest the centre line x0 first,
+# with mirrored nets on one level so that both sides of the latch get the same tracks
+proc latch_pack {spans gap x0} {
     set items {}
     dict for {net span} $spans {
         set partner [latch_mirror $net]
@@ -540,13 +542,16 @@ proc latch_pack {spans gap} {
                 dict incr ::latch_crossings $net
                 set first [expr {[dict get $::latch_crossings $net] % 2 ? $net : $partner}]
                 set second [expr {$first eq $net ? $partner : $net}]
-                set inner [expr {min(abs($x1), abs($x2), abs($ox1), abs($ox2))}]
+                set inner [expr {min(abs($x1 - $x0), abs($x2 - $x0), abs($ox1 - $x0), abs($ox2 - $x0))}]
                 lappend items [list [list $first] $inner] [list [list $second] [expr {$inner + 1e-6}]]
                 continue
             }
             lappend group $partner
         }
-        set inner [tcl::mathfunc::min {*}[lmap member $group {expr {abs([lindex [dict get $spans $member] 0]) < abs([lindex [dict get $spans $member] 1]) ? abs([lindex [dict get $spans $member] 0]) : abs([lindex [dict get $spans $member] 1])}}]]
+        set inner 1e9
+        foreach member $group {
+            foreach end [dict get $spans $member] {set inner [expr {min($inner, abs($end - $x0))}]}
+        }
         lappend items [list $group $inner]
     }
     set taken {}
@@ -575,8 +580,8 @@ proc latch_pack {spans gap} {
     return [list $levels $used]
 }
 
-# draws the latch centred on x0 below y0; returns {net {x ybottom}} for the ports'
-# metal2 ends and the block's outline
+# draws the latch centred on x0 below y0; returns the ports {net {{x y} ...}} where
+# their metal3 starts, the block's bottom and its left and right ends
 proc draw_latch {x0 y0} {
     global latch_rows latch_ports latch_left latch_exits chain_gap track_pitch latch_crossings
     set latch_crossings [dict create]
@@ -586,7 +591,7 @@ proc draw_latch {x0 y0} {
     set all_stubs {}
     foreach row $latch_rows {
         set chains [lmap chain [lrange $row 2 end] {lindex $chain 1}]
-        set starts [row_layout $chains $x0 0.5]
+        set starts [row_layout $chains $x0 $chain_gap]
         lappend row_starts $starts
         set stubs {}
         foreach start $starts items $chains {set stubs [concat $stubs [chain_stubs $start $items]]}
@@ -598,8 +603,8 @@ proc draw_latch {x0 y0} {
     }
 
     # metal2 risers for nets in more than one band, and for ports. A pair of mirrored
-    # nets takes mirrored risers, and a net that is its own mirror takes two, except clk
-    # on the centre line.
+    # nets takes mirrored risers, and a net that is its own mirror takes one on the
+    # centre line where that is free, or a mirrored pair. clk is placed first.
     set bands [dict create]
     set xs [dict create]
     set index 0
@@ -698,7 +703,7 @@ proc draw_latch {x0 y0} {
                 }
                 dict set spans $net [list $x1 $x2]
             }
-            lappend levels [list $spans {*}[latch_pack $spans 0.5]]
+            lappend levels [list $spans {*}[latch_pack $spans 0.5 $x0]]
         }
         incr index
     }
@@ -708,7 +713,6 @@ proc draw_latch {x0 y0} {
     set stub_tops {}
     set stub_bottoms {}
     set y [expr {$y0 - 1.0}]
-    set tap_top $y0
     set track_y [dict create]
     set row_bottoms {}
     set row_tops {}
