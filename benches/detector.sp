@@ -70,6 +70,28 @@ xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
 save v(vbb) v(pump_req) v(vref) v(xcore.x_detector.tap) v(clk)
 + v(xcore.x_detector.set) v(xcore.x_detector.clear) i(vref_src) i(vcore) i(vclk_pin)
 
+* MODEL FIGURES
+* full=0 serves the model, which takes only the divider current and the sampling
+* instant, so both are read over 15 periods with vbb held instead of over the 3.2 us
+* triangle. The held level is the triangle's mean from 100 to 3200 ns, not -1.20 V: the
+* model's 20 uA burst at ff_hot gains a second stroke when the current is 0.04% lower,
+* and at -1.20 V it is 0.07% lower.
+if full_cs = 0
+  alterparam mode = 3
+  alterparam vhold = -1.20129
+  reset
+  tran 0.1n 400n
+  let half = vdd_cs/2
+  meas tran ivref_avg avg i(vref_src) from=100n to=400n
+  let ivref_ua = -ivref_avg*1e6
+  meas tran clk_rise when v(clk)=half rise=1 from=200n
+  meas tran sample_fall when v(clk)=half fall=1 from=clk_rise
+  let sample_ns = (sample_fall - clk_rise)*1e9
+  print ivref_ua
+  print sample_ns
+  quit
+end
+
 * RAMP
 tran 0.5n 3200n 0 0.1n
 let half = vdd_cs/2
@@ -106,10 +128,6 @@ print supply_uw
 print clk_pin_uw
 print sample_ns
 set sample_time = $&sample_ns
-* full=0 stops here, with the divider current and the sampling instant that the model takes.
-if full_cs = 0
-  quit
-end
 
 * FALLING TRIP POINT FROM REST
 * The latch's recent decisions move its trip point by a few mV on the drawn core, so the

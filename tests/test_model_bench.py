@@ -16,6 +16,13 @@ def test_pump_deck_takes_the_well_voltage():
     assert ".end" not in body.splitlines()
 
 
+def test_detector_deck_for_the_model_holds_the_well():
+    body = model_bench.bench_body("detector", {"full": "0"})
+    assert ".param mode=0 vhold=-1.2 voffset=0 full=0" in body
+    assert body.index("alterparam mode = 3") < body.index("tran 0.5n 3200n")
+    assert body.index("quit") < body.index("tran 0.5n 3200n")
+
+
 def test_regulation_deck_holds_the_generator():
     body = model_bench.bench_body("regulation", {"iload": "20u"})
     assert body.startswith(".param iload=20u")
