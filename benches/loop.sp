@@ -36,11 +36,12 @@ c_pump_req_route pump_req 0 5f
 c_clk_buf_route clk_buf 0 10f
 
 * WELL RAMPS
-* First run (fast=0): a slow triangle (0.0375 mV/ns) for the thresholds. Second run
-* (fast=1): eight pairs of 0.25 mV/ns ramps over 60 mV, down and up, 602.5 ns apart.
-* Each pair starts 2.5 ns later against the 20 ns clock than the one before, so the
-* upper crossings fall at eight phases spread evenly over one period. The well is forced
-* through 10 ohm so that the strokes do not move it.
+* First run (fast=0): a slow triangle (0.0375 mV/ns) for the thresholds, stopped at
+* 3100 ns, once the rising crossing and its stroke are past. Second run (fast=1): eight
+* pairs of 0.25 mV/ns ramps over 60 mV, down and up, 602.5 ns apart. Each pair starts
+* 2.5 ns later against the 20 ns clock than the one before, so the upper crossings fall
+* at eight phases spread evenly over one period. The well is forced through 10 ohm so
+* that the strokes do not move it.
 .param fast=0 full=1
 .csparam full_cs={full}
 vslow ramp fast_ramp pwl(0 '(1-fast)*-1.17' 100n '(1-fast)*-1.17' 1700n '(1-fast)*-1.23'
@@ -58,12 +59,12 @@ rwell ramp vbb 10
 
 .control
 save v(vbb) v(ramp) v(pump_req) v(phi_pass) v(clk)
-tran 0.5n 3400n 0 0.1n
+tran 0.5n 3100n 0 0.1n
 
 * THRESHOLDS ON THE SLOW RAMP
 * Crossings are taken on the ramp itself, since each stroke spikes vbb by a few mV.
 meas tran slow_off when v(pump_req)=vdd_cs/2 fall=1 from=100n to=1800n
-meas tran slow_on when v(pump_req)=vdd_cs/2 rise=1 from=1800n to=3500n
+meas tran slow_on when v(pump_req)=vdd_cs/2 rise=1 from=1800n to=3100n
 meas tran lower_v find v(ramp) at=slow_off
 meas tran upper_v find v(ramp) at=slow_on
 let hysteresis_mv = (upper_v - lower_v) * 1000

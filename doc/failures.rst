@@ -630,3 +630,34 @@ The set stub was chosen again: 21 um read -9.4, -6.3 and -8.5 mV at tt, ss_cold
 and ff_hot, 26 um -5.4, -5.1 and -2.9 mV, 29 um -3.0, -4.3 and +0.7 mV, and
 31 um, kept, -1.4, -3.1 and +2.7 mV (core bench). The detector's supply at tt
 rose from 17.5 to 18.5 uW (detector bench, extracted).
+
+Shorter loop bench records
+--------------------------
+
+The loop bench spends about 330 s a corner. Its records were shortened in four
+ways to save CI time, and each moved one sampled decision into another clock
+period at one of tt, ss_cold and ff_hot, against the current deck (loop bench,
+extracted):
+
+- The slow triangle from -1.179 to -1.221 V at the same slope, and the fast
+  pairs turned at -1.225 V with holds of 20 and 2.5 ns: lower_v read -1.20474
+  against -1.20403 V at ss_cold, and the hysteresis 10.94 against 10.24 mV.
+  At tt and ff_hot the thresholds and the four delays agreed to 3 uV and 3 ps.
+- The triangle whole, stopped at 3100 ns, with the same pairs: upper_v read
+  -1.19859 against -1.19785 V at ff_hot, and the loop delay 40.90 against
+  37.94 ns.
+- The pairs alone turned at -1.225 V with a 20 ns hold: the fall at the seventh
+  phase came 17.0 against 33.3 ns after its crossing at ss_cold.
+- The pairs alone 2.5 ns apart at the top, 522.5 ns in all: tt and ss_cold
+  agreed to 0.23 ns, but at ff_hot the fall at the third phase came 12.4 against
+  31.9 ns after its crossing, and t_off_ns read 29.43 against 31.90 ns.
+
+Steps of at most 0.2 ns instead of 0.1 ns moved upper_v by 0.75 mV and the loop
+delay by 2.96 ns at ff_hot. The figures are taken where a crossing falls just
+after a sampling edge, the threshold on the triangle and the worst of the eight
+phases on the pairs, so a change in the run's time points can move that
+crossing across the edge. The corners of the pairs' source set time points in
+the first run too, where the source is held at zero: the triangle stopped at
+3100 ns with the pairs as they were printed every figure to the last digit at
+all three corners. Fix: the first run stops at 3100 ns, and the ramps and steps
+are kept.
