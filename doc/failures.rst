@@ -661,3 +661,19 @@ the first run too, where the source is held at zero: the triangle stopped at
 3100 ns with the pairs as they were printed every figure to the last digit at
 all three corners. Fix: the first run stops at 3100 ns, and the ramps and steps
 are kept.
+
+Cheaper settings for the regulation bench
+-----------------------------------------
+
+Three settings were tried on the regulation deck to save CI time (extracted
+core, against the current deck). ngspice's KLU solver kept every figure within
+0.01% at no load at tt and ff_hot and at 25 uA at ss_cold and ff_hot, but at
+20 uA and tt it gave 1.57 strokes a burst against 1.77, a cycle of 95.7 against
+107.7 ns and a spur of -50.3 against -47.0 dBV, and at no load and ss_cold one
+burst came a period later. At 25 uA and tt it changed the first and last bursts
+and moved vbb_mean by 0.29 mV. KLU with device bypass gave a burst of two
+strokes where the deck gives three at no load and ss_cold, and a cycle of 2.83
+against 3.18 us. A trtol of 3 or 7 took the same 32,922 time points as 1 at no
+load and tt, so it saves nothing, while 0.1 took twice as many on a 1 us record.
+The deck keeps the default solver. Under load the limit cycle takes bursts of
+one or two strokes, and a change of rounding alone can move which it takes.
