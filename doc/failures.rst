@@ -631,6 +631,19 @@ and ff_hot, 26 um -5.4, -5.1 and -2.9 mV, 29 um -3.0, -4.3 and +0.7 mV, and
 31 um, kept, -1.4, -3.1 and +2.7 mV (core bench). The detector's supply at tt
 rose from 17.5 to 18.5 uW (detector bench, extracted).
 
+Model's burst at ff_hot and 20 uA
+---------------------------------
+
+To save the model bench a 3.2 us detector run, the divider current was first
+read with vbb held at -1.20 V. It read 0.065 to 0.075% lower than over the
+triangle at tt, ss_cold and ff_hot (1.17559 against 1.17635 uA at ff_hot), and
+the model fitted to the ff_hot blocks then gave 1.09 strokes a burst and
+32.2 mV of ripple at 20 uA, against one stroke and 24.8 mV (extracted core). The
+model turns to the second stroke between 1.1759 and 1.1756 uA, 0.04 to 0.06%
+below the current that it takes, so model_ripple_error_corners at ff_hot rests
+on that margin. Fix: vbb is held at the triangle's mean, -1.20129 V, where the
+current reads 0.011 to 0.022% lower and the model keeps one stroke.
+
 Shorter loop bench records
 --------------------------
 
