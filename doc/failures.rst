@@ -675,3 +675,63 @@ at tt and the generator 20.99 uW at no load, but the held inner nodes carried
 each decision into the next: the hysteresis rose from 5.0 to 11.3 mV at tt and
 the loop delay read 40.18 ns at sf_cold. The same with the pull-downs at
 0.84 um drew 12.19 uW and 21.15 uW and read 40.23 ns at sf_cold.
+
+Model's burst at ff_hot and 20 uA
+---------------------------------
+
+To save the model bench a 3.2 us detector run, the divider current was first
+read with vbb held at -1.20 V. It read 0.065 to 0.075% lower than over the
+triangle at tt, ss_cold and ff_hot (1.17559 against 1.17635 uA at ff_hot), and
+the model fitted to the ff_hot blocks then gave 1.09 strokes a burst and
+32.2 mV of ripple at 20 uA, against one stroke and 24.8 mV (extracted core). The
+model turns to the second stroke between 1.1759 and 1.1756 uA, 0.04 to 0.06%
+below the current that it takes, so model_ripple_error_corners at ff_hot rests
+on that margin. Fix: vbb is held at the triangle's mean, -1.20129 V, where the
+current reads 0.011 to 0.022% lower and the model keeps one stroke.
+
+Shorter loop bench records
+--------------------------
+
+The loop bench spends about 330 s a corner. Its records were shortened in four
+ways to save CI time, and each moved one sampled decision into another clock
+period at one of tt, ss_cold and ff_hot, against the current deck (loop bench,
+extracted):
+
+- The slow triangle from -1.179 to -1.221 V at the same slope, and the fast
+  pairs turned at -1.225 V with holds of 20 and 2.5 ns: lower_v read -1.20474
+  against -1.20403 V at ss_cold, and the hysteresis 10.94 against 10.24 mV.
+  At tt and ff_hot the thresholds and the four delays agreed to 3 uV and 3 ps.
+- The triangle whole, stopped at 3100 ns, with the same pairs: upper_v read
+  -1.19859 against -1.19785 V at ff_hot, and the loop delay 40.90 against
+  37.94 ns.
+- The pairs alone turned at -1.225 V with a 20 ns hold: the fall at the seventh
+  phase came 17.0 against 33.3 ns after its crossing at ss_cold.
+- The pairs alone 2.5 ns apart at the top, 522.5 ns in all: tt and ss_cold
+  agreed to 0.23 ns, but at ff_hot the fall at the third phase came 12.4 against
+  31.9 ns after its crossing, and t_off_ns read 29.43 against 31.90 ns.
+
+Steps of at most 0.2 ns instead of 0.1 ns moved upper_v by 0.75 mV and the loop
+delay by 2.96 ns at ff_hot. The figures are taken where a crossing falls just
+after a sampling edge, the threshold on the triangle and the worst of the eight
+phases on the pairs, so a change in the run's time points can move that
+crossing across the edge. The corners of the pairs' source set time points in
+the first run too, where the source is held at zero: the triangle stopped at
+3100 ns with the pairs as they were printed every figure to the last digit at
+all three corners. Fix: the first run stops at 3100 ns, and the ramps and steps
+are kept.
+
+Cheaper settings for the regulation bench
+-----------------------------------------
+
+Three settings were tried on the regulation deck to save CI time (extracted
+core, against the current deck). ngspice's KLU solver kept every figure within
+0.01% at no load at tt and ff_hot and at 25 uA at ss_cold and ff_hot, but at
+20 uA and tt it gave 1.57 strokes a burst against 1.77, a cycle of 95.7 against
+107.7 ns and a spur of -50.3 against -47.0 dBV, and at no load and ss_cold one
+burst came a period later. At 25 uA and tt it changed the first and last bursts
+and moved vbb_mean by 0.29 mV. KLU with device bypass gave a burst of two
+strokes where the deck gives three at no load and ss_cold, and a cycle of 2.83
+against 3.18 us. A trtol of 3 or 7 took the same 32,922 time points as 1 at no
+load and tt, so it saves nothing, while 0.1 took twice as many on a 1 us record.
+The deck keeps the default solver. Under load the limit cycle takes bursts of
+one or two strokes, and a change of rounding alone can move which it takes.
