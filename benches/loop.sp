@@ -3,6 +3,10 @@ Loop: vbb_core and the clock driver on slow and 0.25 mV/ns vbb ramps, delay to t
 * The latch decides on a few mV; with the default truncation-error control the step
 * grows past it and the decision is lost (doc/failures.rst).
 .option trtol=1
+* At tt on the extracted core ngspice's first Newton attempt at the operating point
+* overflowed in a res_xhigh_po expression, and the error fails the run. Gmin stepping
+* from the start finds the same point.
+.option noopiter
 
 * SUPPLIES AND INPUTS
 vcc vcc 0 {vdd}
