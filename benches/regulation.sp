@@ -3,6 +3,10 @@
 * The latch decides on a few mV; with the default truncation-error control the step
 * grows past it and the decision is lost (doc/failures.rst).
 .option trtol=1
+* With some mismatch samples ngspice's first Newton attempt at the operating point
+* overflowed in a res_xhigh_po expression, and the error fails the run. Gmin stepping
+* from the start avoids it.
+.option noopiter
 
 * SUPPLIES AND REFERENCES
 * The generator's vcc pin has its own source, so that the supply figures leave out the

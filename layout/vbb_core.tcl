@@ -436,9 +436,6 @@ set latch_rows {
 set latch_ports {left right clk vcc vss hyst hold_b hold}
 # where each port leaves the block, and its metal3 level there
 set latch_exits [dict create vcc {top 0} hyst {top 1} left {top 2} right {top 2} hold_b {bottom 0} hold {bottom 2} vss {bottom 1}]
-# A metal2 stub below the riser of set moves the core's trip point up, so that the
-# mean vbb sits near -1.20 V; its length is chosen by the core bench.
-set latch_stubs [dict create set 3.0]
 set sd_length 0.34
 set chain_gap 0.5
 set track_pitch 0.4
@@ -586,7 +583,7 @@ proc latch_pack {spans gap x0} {
 # draws the latch centred on x0 below y0; returns the ports {net {{x y} ...}} where
 # their metal3 starts, the block's bottom and its left and right ends
 proc draw_latch {x0 y0} {
-    global latch_rows latch_ports latch_left latch_exits latch_stubs chain_gap track_pitch latch_crossings
+    global latch_rows latch_ports latch_left latch_exits chain_gap track_pitch latch_crossings
     set latch_crossings [dict create]
 
     # stubs of every row, and the nets that need more than one stub
@@ -839,7 +836,6 @@ proc draw_latch {x0 y0} {
             if {[dict exists $tap_ends $net]} {lappend reached [lindex [dict get $tap_ends $net] 0]}
             set low [tcl::mathfunc::min {*}$reached]
             set high [tcl::mathfunc::max {*}$reached]
-            if {[dict exists $latch_stubs $net]} {set low [expr {$low - [dict get $latch_stubs $net]}]}
             if {$net in $latch_ports} {
                 lassign [expr {[dict exists $latch_exits $net] ? [dict get $latch_exits $net] : "side 0"}] exit level
                 switch $exit {
@@ -1155,9 +1151,9 @@ set comparator_n_devices {
 }
 # The latch and its set-reset latch are drawn as one mirrored block (DETECTOR LATCH).
 set hysteresis_devices {
-    {XMhyst_source_lower pfet_01v8 0.42 18 1 hyst bias_p hyst_middle vcc}
-    {XMhyst_source_middle pfet_01v8 0.42 18 1 hyst_middle bias_p hyst_upper vcc}
-    {XMhyst_source_upper pfet_01v8 0.42 18 1 hyst_upper bias_p vcc vcc}
+    {XMhyst_source_lower pfet_01v8 0.42 12 1 hyst bias_p hyst_middle vcc}
+    {XMhyst_source_middle pfet_01v8 0.42 12 1 hyst_middle bias_p hyst_upper vcc}
+    {XMhyst_source_upper pfet_01v8 0.42 12 1 hyst_upper bias_p vcc vcc}
 }
 set control_devices {
     {XMreq_nor_na nfet_01v8 0.42 0.15 1 pump_req hold_b vss vss}
