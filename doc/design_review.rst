@@ -160,12 +160,12 @@ detector's status.
      - The detector drew 42.5 uA, 78.4 uW of the 88.4 uW at no load and 76.5 of 136 uW at 10 uA (schematic leaves, tt), bought for the loop delay on a slow ramp.
      - serious
      - A clocked decision: a 1 uA PMOS-input preamplifier with switched hysteresis, a PMOS latch that samples at each falling edge of the clock driver's buffered clock, and a set-reset latch that holds the decision. The detector gains a clk port, as do vbb_core and vbb_generator.
-     - make power (schematic leaves, tt): the detector's vcc draws 5.9, 6.1 and 6.4 uW at 0, 10 and 20 uA (78.7, 76.5 and 77.2 before), and the generator 18.3, 65.6 and 112.6 uW (87.7, 132.0 and 180.1). Detector bench, with the charge into the clk pin counted: 8.9 uW at tt on the schematic, before the latch was widened, and 18.5 uW on the extracted core in the sign-off run, 7.4 uW of it at the clk pin (row detector_supply, at most 8 uW, missed, in signoff/pending). Standby bench, 0 uA, tt, extracted core: 28.1 uW at the IP's pin (row supply_power_no_load, at most 20 uW, missed, in signoff/pending). Regulation bench at 10 uA, tt, extracted core: 79.5 uW (row supply_power, at most 150 uW, met; 136 uW before).
+     - make power (schematic leaves, tt): the generator draws 18.3, 65.6 and 112.6 uW at 0, 10 and 20 uA with the first clocked detector (87.7, 132.0 and 180.1 before), and 21.9, 68.5 and 114.2 uW with the wire-load estimates of the drawn latch block. Detector bench, with the charge into the clk pin counted (sign-off run, extracted core): 13.3 uW at tt, 5.4 uW of it at the clk pin, with the latch drawn as one mirrored block, against 18.5 uW with the latch drawn in rows (row detector_supply, at most 8 uW, missed, in signoff/pending). Standby bench, 0 uA, tt: 22.8 uW at the IP's pin, 28.1 uW before (row supply_power_no_load, at most 20 uW, missed, in signoff/pending). Regulation bench at 10 uA, tt: 72.4 uW (row supply_power, at most 150 uW, met).
    * - R4-2
      - The model's fitted fall delay ended near a clock edge, so at 10 uA and tt it gave 1.26 strokes per burst against 2.
      - serious
      - The model samples vbb t_sample after each rising edge against V_L or V_H as the held decision selects, and strokes at the next edge (detector bench sample_ns, loop bench stroke_ns).
-     - Model bench at the five corners, rows model_ripple_error (20 uA, tt), model_ripple_error_10u (10 uA, tt) and model_ripple_error_corners (20 uA, every corner); their figures and status are in the sign-off report, and any row missed stands in signoff/pending.
+     - Model bench at the five corners, sign-off run, extracted core: ripple error at 20 uA 17.8, 14.6, 30.4, 0.5 and 11.6% and at 10 uA 35.1, 18.9, 38.4, 17.7 and 8.9% at tt, ss_cold, ff_hot, sf_cold and fs_cold. model_ripple_error (20 uA, tt) is met; model_ripple_error_10u and model_ripple_error_corners (ff_hot) are missed after three recorded attempts and stand in signoff/pending (design failures, "Model agreement with the latch block").
    * - R4-3
      - The regulation bench's supply figure held the bench's clock, en and pd buffers and the sink's reference, 3.1 uW.
      - minor
@@ -175,9 +175,9 @@ detector's status.
      - 8 of 600 runs of the 100-sample mismatch sweep gave no value: dynamic gmin stepping overflowed in a res_xhigh_po expression.
      - moderate
      - ``.option gminsteps=0`` was put in every bench that meets the divider's operating point, so that source stepping finds it. In the sign-off run it left the operating points of the regulation, unregulated, park and loop benches to ngspice's transient fallback, and in the power bench put vbb at +0.6 V at the start of the 10 uA record. It was taken out again, and the benches keep dynamic gmin stepping. The failsafe bench printed the same overflow at sf_cold and fs_cold with or without the option; in the last sign-off run, with the latch widened, its runs at every corner gave values (row failsafe_ibias_open met, 13.5 mV at most), and why the overflow went away was not looked into.
-     - Not mended: make mismatch has not been run again with the clocked detector, and signoff/pending keeps the failed runs.
+     - Not mended: make mismatch has not been run again with the clocked detector (a start took 130 to 280 s for each no-load run on the schematic, about 2 h for the 600 runs, and was stopped), and signoff/pending keeps the failed runs. The loop and regulation benches now go to gmin stepping at once (.option noopiter), after the first Newton attempt overflowed in the loop bench at tt and in one mismatch sample of the regulation bench (design failures, "Operating-point overflow in the loop and regulation benches").
    * - R4-7
      - At 4 C vcc^2 f the clocked detector's nodes of 10 to 15 fF cost 6.5 to 9.7 uW, over the 8 uW target.
      - serious
-     - Minimum devices on every clocked node but the latch's tail and cross pairs (0.84 um, for the decision time at the cold corners), and the detector bench counts the clock pin's charge with the detector's own vcc.
-     - Detector bench, supply_uw and clk_pin_uw at every corner. On the extracted core the clk net carries 26 fF of wiring against the 4 fF estimate, set and clear 17 to 20 fF, and the detector reads 13.2 to 30.3 uW over the corners, 18.5 uW at tt (sign-off run; row detector_supply, missed at tt, in signoff/pending; design failures, "Clocked detector on the extracted core").
+     - Minimum devices on every clocked node but the latch's tail and cross pairs (0.84 um, for the decision time at the cold corners), the latch and set-reset latch drawn as one mirrored block with short clocked wires, and the detector bench counts the clock pin's charge with the detector's own vcc.
+     - Detector bench, supply_uw and clk_pin_uw at every corner (sign-off run, extracted core): 10.1 to 22.4 uW over the corners, 13.3 uW at tt, 5.4 uW of it at the clk pin. In the block the clk net carries 13.6 fF of wiring and set and clear 6.1 and 6.3 fF, against 26 and 17 to 20 fF in rows (signoff extract). Row detector_supply is missed at tt and stands in signoff/pending; the cuts tried on the block are in the design failures ("Power cuts on the latch block").

@@ -648,7 +648,10 @@ a net's tracks, and mirrored nets share a track level. The clk port rises on
 its own metal4 line from its pin to the block. The wiring fell to 13.5 fF on
 clk, 6.1 and 6.3 fF on set and clear, 4.4 fF on each inner node, 8.3 fF on
 hold and 18.0 fF on hold_b, which runs on to the request gate (signoff
-extract).
+extract). In the sign-off run the detector then drew 13.3 uW at tt, 5.4 uW of
+it at the clk pin, and settled within 11.1 to 15.5 ns (detector bench,
+extracted); the core ran its benches faster too, and CI's make check fell
+from 2253 to 1703 s.
 
 Drawing the block took four mends. With the tail in the row of the cross
 pair's gates, whose tracks cross, clk coupled 1.07 fF into set and 0.82 fF
@@ -735,3 +738,59 @@ against 3.18 us. A trtol of 3 or 7 took the same 32,922 time points as 1 at no
 load and tt, so it saves nothing, while 0.1 took twice as many on a 1 us record.
 The deck keeps the default solver. Under load the limit cycle takes bursts of
 one or two strokes, and a change of rounding alone can move which it takes.
+
+Operating-point overflow in the loop and regulation benches
+-----------------------------------------------------------
+
+With the latch drawn as one block, the loop bench at tt failed in the sign-off
+run: ngspice's first Newton attempt at the operating point overflowed in a
+res_xhigh_po expression ("out of range for ^"), and a log with an error fails
+the run, which took the model bench's fit at tt with it. Dynamic gmin stepping
+then found the operating point and the record ran to its end. The regulation
+bench met the same overflow in one mismatch sample at tt and no load. Fix: both
+benches set ``.option noopiter``, which goes to gmin stepping at once. The loop
+bench at tt then printed the same thresholds, delays and hysteresis as the
+failed run, to the last digit, and the regulation bench gave that sample a
+value, with the mean vbb of the other eleven samples and the nominal run within
+0.4 mV of the runs without the option (signoff sim, extracted).
+
+Mean vbb with mismatch after the latch block
+--------------------------------------------
+
+In the first sign-off run with the latch block, the 12-sample mismatch row
+read -1.2858 V at ff_hot and -1.2806 V at tt at 3 sigma, both at no load,
+against -1.28 V. The twelve samples' sigma at ff_hot was 25 mV, against 24 mV
+with the latch drawn in rows, and the mean had moved down. The block's trip
+point at ff_hot sat 3.2 mV below that of the latch drawn in rows, whose set
+stub had put it at +2.7 mV, and its hysteresis at tt and ff_hot read 5 to 6 mV
+against 8 to 9 mV (detector bench), so at no load the nominal mean read
+-1.2097 V at ff_hot and -1.2065 V at tt. A 3 um metal2 stub below the riser of
+set moved the core's trip point by +3.6, +2.0 and +7.6 mV at tt, ss_cold and
+ff_hot (core bench; 2.5 um on set read +1.5, -2.6 and +5.9 mV, 4 um +4.2, -1.8
+and +9.5 mV, and 4 um on clear -7.4, -6.2 and -8.5 mV), and the row read
+-1.2779 V at ff_hot and -1.2759 V at tt (signoff sim, 12 samples). The next
+sign-off run, though, read a loop delay of 40.12 ns at sf_cold, as the heavier
+set decided later. Fix: no stub, and the hysteresis source is three 0.42/12
+devices in place of 0.42/18, for 1.5 times the current. The detector bench
+then read 10.3 and 9.1 mV of hysteresis at tt and ff_hot, the regulation bench
+3-sigma bands of -1.2683 to -1.1585 V at ff_hot and -1.2666 to -1.1626 V at tt
+at no load, with a sigma of 17 to 18 mV, and the loop bench 37.1 ns at sf_cold
+(signoff sim, extracted). Why the samples' spread fell with the larger
+hysteresis was not looked into.
+
+Model agreement with the latch block
+------------------------------------
+
+With the latch drawn as one block, the model bench read ripple errors of 33.9%
+at 20 uA and 34.7% at 10 uA at tt (extracted core), against 0.85% and 2.0%
+with the latch drawn in rows. The transistors took 1.77 strokes a burst at
+20 uA and 1.38 at 10 uA where the model took one. The model samples vbb against
+the slow triangle's thresholds, whose hysteresis read 3.6 mV at tt (loop
+bench), and after a stroke the transistors' latch keeps the request one sample
+longer than those thresholds allow. With the 3 um stub on set the errors read
+32.7% and 40.6% at tt. With the hysteresis source at 0.42/12 they read 15.9%
+and 38.9% at tt (transistors 2.3 and 2 strokes, model 1.91 and 1) and 30.4% and
+38.4% at ff_hot (signoff sim, extracted), and in the sign-off run 17.8% and
+35.1% at tt and 30.4% and 38.4% at ff_hot. The model has no term for the
+preamplifier's response to a stroke's step and has not been refitted, so
+model_ripple_error_10u and model_ripple_error_corners stay pending.

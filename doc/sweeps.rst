@@ -265,9 +265,11 @@ prints the same overflow at sf_cold and fs_cold with or without it. The table ab
 continuous-time detector; ``make mismatch`` has not been run again with the
 clocked detector, and signoff/pending says so.
 
-The 12-sample row in CI (extracted core) reads -1.2575 V at 3 sigma, at
-ss_cold and 0 uA, from a smaller draw whose 3-sigma estimate is itself
-uncertain by about a fifth.
+The 12-sample row in CI (extracted core, latch drawn as one block) reads
+-1.2690 V at 3 sigma, at ff_hot and 0 uA, from a smaller draw whose 3-sigma
+estimate is itself uncertain by about a fifth. ``make mismatch`` was started
+again with the clocked detector and stopped: each no-load run took 130 to
+280 s on the schematic, about 2 h for the 600 runs on 8 cores.
 
 Spectra
 -------
@@ -414,3 +416,24 @@ reads the third table (``make power``, schematic leaves, tt).
 The detector's vcc rises by 0.6 uW, and the generator at no load reads 19.0 uW
 on the schematic leaves; on the extracted core the standby bench reads 28.1 uW
 (sign-off run, row supply_power_no_load, missed).
+
+With the latch and its set-reset latch drawn as one mirrored block, the
+detector's wire-load estimates were raised to the block's extracted wiring
+(clk 14 fF, set and clear 6 fF, inner nodes 4 fF, hold 8 fF, hold_b 17 fF,
+left and right 17 fF, against 2 to 8 fF before), and the same bench reads the
+fourth table (``make power``, schematic leaves, tt).
+
+.. table:: Supply power by block at tt with the drawn latch's wire loads (make power, schematic leaves, one source per block)
+
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+   Load (uA)  Pump stage  Level detector  Clock driver  Bias mirror  Generator  Bench parts  Output
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+   0          1.6         7.7             10.7          1.8          21.9       3.2          0.0
+   10         17.5        8.3             40.9          1.8          68.5       3.2          12.0
+   20         33.1        8.5             70.8          1.8          114.2      3.2          24.0
+   =========  ==========  ==============  ============  ===========  =========  ===========  ======
+
+Against the third table the detector gains 1.2 to 1.5 uW and the clock driver,
+which charges the detector's clk pin, 1.6 uW at no load, both from the larger
+estimates. The schematic leaves now read 21.9 uW at no load, close to what the
+standby bench reads on the extracted core (22.8 uW, sign-off run).

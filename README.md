@@ -40,56 +40,57 @@ The figures come from `signoff run signoff/bias_pump.toml`, the run that CI
 makes, with vbb_core extracted from its layout (Magic, capacitance only) and
 the clock driver and mirror as schematics with estimated wire loads. Worst is
 over the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the row's
-loads. The level detector decides once per clock period with a clocked latch.
-On the extracted core every row that gates is met but three: the detector's own supply
-(18.5 uW at tt against 8 uW, 7.4 uW of it the charge into its clock pin), the
-generator's supply at no load, which that supply holds (28.1 uW against
-20 uW), and the latch's settling near balance at sf_cold (19.7 ns against
-19 ns). They are listed with their figures in `signoff/pending`, and the design
-failures behind them in doc/failures.rst.
+loads. The level detector decides once per clock period with a clocked latch,
+drawn with its set-reset latch as one mirrored block.
+On the extracted core every row that gates is met but four: the detector's own
+supply (13.3 uW at tt against 8 uW, 5.4 uW of it the charge into its clock pin),
+the generator's supply at no load, which that supply holds (22.8 uW against
+20 uW), and the model's ripple agreement at 10 uA and tt (35.1% against 25%)
+and at 20 uA and ff_hot (30.4% against 25%). They are listed with their figures
+in `signoff/pending`, and the design failures behind them in doc/failures.rst.
 
 | Row of the specification | Limit | Extracted core, worst (where) | Status |
 |---|---|---|---|
-| Unregulated \|Vbb\|/Vcc, no load, 1.62 V, every process and temperature corner | at least 0.9 V/V | 0.9221 V/V (ff_hot temp=-40 vdd=1.62) | met |
-| Mean Vbb at 10 uA load, typical corner alone | -1.28 to -1.12 V | -1.203 V (tt iload=10u) | met |
+| Unregulated \|Vbb\|/Vcc, no load, 1.62 V, every process and temperature corner | at least 0.9 V/V | 0.9199 V/V (ff_hot temp=85 vdd=1.62) | met |
+| Mean Vbb at 10 uA load, typical corner alone | -1.28 to -1.12 V | -1.206 V (tt iload=10u) | met |
 | Mean Vbb over 0 to 25 uA load, untrimmed | -1.28 to -1.12 V | -1.207 V (ff_hot iload=0) | met |
-| Mean Vbb over 0 to 25 uA load with 3-sigma mismatch, untrimmed | -1.28 to -1.12 V | -1.279 V (ff_hot iload=25u, 3sigma of 12 samples) | met |
-| Vbb ripple, peak to peak, at 20 uA load | at most 60 mV | 32.93 mV (ff_hot iload=20u) | met |
-| Regulation loop stability: bounded limit cycle, peak to peak, at no load and full load | at most 60 mV | 41.05 mV (ff_hot iload=25u) | met |
-| Start-up from enable into 100 pF and 10 uA, to within 5% of final | at most 6 us | 1.629 us (sf_cold) | met |
-| Supply power at 10 uA load, typical, 1.8 V, 27 C | at most 150 uW | 79.5 uW (tt iload=10u) | met |
-| Output power over total supply power at 20 uA, typical | at least 40 % | 18.65 % (tt iload=20u) | stretch, missed |
-| Model ripple against transistors at 20 uA, typical | at most 25 % | 0.8532 % (tt) | met |
+| Mean Vbb over 0 to 25 uA load with 3-sigma mismatch, untrimmed | -1.28 to -1.12 V | -1.269 V (ff_hot iload=0, 3sigma of 12 samples) | met |
+| Vbb ripple, peak to peak, at 20 uA load | at most 60 mV | 35.64 mV (ff_hot iload=20u) | met |
+| Regulation loop stability: bounded limit cycle, peak to peak, at no load and full load | at most 60 mV | 40.83 mV (ff_hot iload=25u) | met |
+| Start-up from enable into 100 pF and 10 uA, to within 5% of final | at most 6 us | 1.628 us (sf_cold) | met |
+| Supply power at 10 uA load, typical, 1.8 V, 27 C | at most 150 uW | 72.38 uW (tt iload=10u) | met |
+| Output power over total supply power at 20 uA, typical | at least 40 % | 19.68 % (tt iload=20u) | stretch, missed |
+| Model ripple against transistors at 20 uA, typical | at most 25 % | 17.77 % (tt) | met |
 | Comparator noise contribution to ripple, peak to peak, estimated from .noise | printed | 6.506 mV (ff_hot) | stretch, printed |
 
 | Project row | Limit | Extracted core, worst (where) | Status |
 |---|---|---|---|
-| Mean vbb at the end of the start-up record, so that a pump that never starts cannot pass startup_time | -1.28 to -1.12 V | -1.173 V (ss_cold) | met |
-| Supply power at the generator's vcc pin at no load | at most 20 uW | 28.13 uW (tt iload=0) | missed |
-| Peak of vbb - N3 during a stroke, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.1925 V (ff_hot vstart=0) | met |
-| Peak of N3 above the clamp n-well, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.3724 V (ff_hot vstart=0) | met |
-| Falling trip point referred to vbb, against -1.20 V | -10 to 10 mV | -3.906 mV (sf_cold) | met |
-| Detector supply power, vcc pin and clock pin, pump at rest | at most 8 uW | 18.53 uW (tt) | missed |
-| Rising clock edge to a resolved latch, longest of 50 periods held from rest at the level that balances the latch, an unresolved period counted whole | at most 19 ns | 19.69 ns (sf_cold) | missed |
+| Mean vbb at the end of the start-up record, so that a pump that never starts cannot pass startup_time | -1.28 to -1.12 V | -1.171 V (ss_cold) | met |
+| Supply power at the generator's vcc pin at no load | at most 20 uW | 22.79 uW (tt iload=0) | missed |
+| Peak of vbb - N3 during a stroke, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.1931 V (ff_hot vstart=0) | met |
+| Peak of N3 above the clamp n-well, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.3723 V (ff_hot vstart=0) | met |
+| Falling trip point referred to vbb, against -1.20 V | -10 to 10 mV | -6.967 mV (ss_cold) | met |
+| Detector supply power, vcc pin and clock pin, pump at rest | at most 8 uW | 13.29 uW (tt) | missed |
+| Rising clock edge to a resolved latch, longest of 50 periods held from rest at the level that balances the latch, an unresolved period counted whole | at most 19 ns | 15.53 ns (ss_cold) | met |
 | Current drawn from vref while regulating | at most 1.5 uA | 1.176 uA (ff_hot) | met |
-| Parked vbb from -1.20 V with en low, clock running and stopped | -50 to 50 mV | 0.007103 mV (fs_cold clk_on=0) | met |
-| Current drawn from vref while parked | at most 10 nA | 0.574 nA (ff_hot clk_on=1) | met |
+| Parked vbb from -1.20 V with en low, clock running and stopped | -50 to 50 mV | 0.007462 mV (fs_cold clk_on=0) | met |
+| Current drawn from vref while parked | at most 10 nA | 0.5652 nA (ff_hot clk_on=1) | met |
 | Least dead time between clamp and pass device, both edges | at least 0.5 ns | 0.8176 ns (ff_hot) | met |
 | A high pulse shorter than the dead time makes no pass-device pulse (1 if swallowed) | at least 1 | 1  (tt) | met |
 | Clock edge to the end of the phi_pump edge, the longer half period | at most 10 ns | 9.305 ns (ss_cold) | met |
-| Delay from the upper threshold crossing on a rising 0.25 mV/ns vbb ramp to the next stroke | at most 40 ns | 38.7 ns (sf_cold) | met |
+| Delay from the upper threshold crossing on a rising 0.25 mV/ns vbb ramp to the next stroke | at most 40 ns | 37.47 ns (ff_hot) | met |
 | Comparator tail current, two mirror units, from the 1 uA bench sink | 1.5 to 3 uA | 1.937 uA (sf_cold) | met |
-| Largest voltage across the pump driver's output devices, gate to drain, drain to source and gate to source | at most 5.5 V | 2.272 V (ff_hot vstart=0) | met |
-| Highest pump_req with ibias left open while vbb crosses both thresholds | -100 to 100 mV | 13.51 mV (ss_cold) | met |
-| Mean vbb at 0 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.206 V (ff_hot) | met |
-| Mean vbb at 25 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.197 V (ss_cold) | met |
-| Ripple at 0 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 21.17 mV (ff_hot) | met |
-| Ripple at 25 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 31.74 mV (ff_hot) | met |
-| Largest load that the model holds with a stroke on every clock edge, q(V_L)/T less the divider | at least 30 uA | 37.27 uA (sf_cold) | met |
-| Model ripple against transistors at 10 uA, typical | at most 25 % | 2.032 % (tt) | met |
-| Model ripple against transistors at 20 uA, every corner | at most 25 % | 24.7 % (ff_hot) | met |
+| Largest voltage across the pump driver's output devices, gate to drain, drain to source and gate to source | at most 5.5 V | 2.274 V (ff_hot vstart=0) | met |
+| Highest pump_req with ibias left open while vbb crosses both thresholds | -100 to 100 mV | 1.413 mV (ff_hot) | met |
+| Mean vbb at 0 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.205 V (ff_hot) | met |
+| Mean vbb at 25 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.198 V (ss_cold) | met |
+| Ripple at 0 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 21.16 mV (ff_hot) | met |
+| Ripple at 25 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 31.75 mV (ff_hot) | met |
+| Largest load that the model holds with a stroke on every clock edge, q(V_L)/T less the divider | at least 30 uA | 37.16 uA (sf_cold) | met |
+| Model ripple against transistors at 10 uA, typical | at most 25 % | 35.1 % (tt) | missed |
+| Model ripple against transistors at 20 uA, every corner | at most 25 % | 30.44 % (ff_hot) | missed |
 
-The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC and LVS, and its own row, the falling trip point of the core alone, reads -1.4, -3.1 and +2.7 mV at tt, ss_cold and ff_hot (core bench, extracted). Its area is 69,055 um2 and its extracted wiring 3,595 fF. The noise row is an estimate from .noise on a copy of the divider and comparator input stage (schematic).
+The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC and LVS, and its own row, the falling trip point of the core alone, reads -2.5, -6.6 and -2.5 mV at tt, ss_cold and ff_hot (core bench, extracted). Its area is 69,949 um2 and its extracted wiring 3,524 fF. The noise row is an estimate from .noise on a copy of the divider and comparator input stage (schematic).
 
 ![vbb_core layout](doc/vbb_core_layout.png)
 
