@@ -650,8 +650,7 @@ clk, 6.1 and 6.3 fF on set and clear, 4.4 fF on each inner node, 8.3 fF on
 hold and 18.0 fF on hold_b, which runs on to the request gate (signoff
 extract). In the sign-off run the detector then drew 13.3 uW at tt, 5.4 uW of
 it at the clk pin, and settled within 11.1 to 15.5 ns (detector bench,
-extracted); the core ran its benches faster too, and CI's make check fell
-from 2253 to 1703 s.
+extracted).
 
 Drawing the block took four mends. With the tail in the row of the cross
 pair's gates, whose tracks cross, clk coupled 1.07 fF into set and 0.82 fF
