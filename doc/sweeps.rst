@@ -421,7 +421,8 @@ With the latch and its set-reset latch drawn as one mirrored block, the
 detector's wire-load estimates were raised to the block's extracted wiring
 (clk 14 fF, set and clear 6 fF, inner nodes 4 fF, hold 8 fF, hold_b 17 fF,
 left and right 17 fF, against 2 to 8 fF before), and the same bench reads the
-fourth table (``make power``, schematic leaves, tt).
+fourth table (``make power``, schematic leaves, tt). It was run with the
+hysteresis source still at 0.42/18 and has not been run again with 0.42/12.
 
 .. table:: Supply power by block at tt with the drawn latch's wire loads (make power, schematic leaves, one source per block)
 
