@@ -645,7 +645,7 @@ the set-reset latch form one compact block, mirrored about its centre line.
 Each row is a few shared-diffusion chains, sources and drains rise on local
 interconnect to metal1 tracks, gates drop to metal1 tracks, metal2 risers join
 a net's tracks, and mirrored nets share a track level. The clk port rises on
-its own metal4 line from its pin to the block. The wiring fell to 13.5 fF on
+its own metal4 line from its pin to the block. The wiring fell to 13.6 fF on
 clk, 6.1 and 6.3 fF on set and clear, 4.4 fF on each inner node, 8.3 fF on
 hold and 18.0 fF on hold_b, which runs on to the request gate (signoff
 extract). In the sign-off run the detector then drew 13.3 uW at tt, 5.4 uW of

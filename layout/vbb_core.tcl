@@ -461,15 +461,13 @@ proc chain_length {items} {
     return $length
 }
 
-# draws one chain from x0 with its diffusion centred on yc; returns its stubs
-# {x net side} with side up for sources and drains and down for gates
+# draws one chain from x0 with its diffusion centred on yc
 proc latch_chain {kind width vt x0 yc items} {
     global sd_length
     set transistor [expr {$kind eq "n" ? "nmos" : ($vt eq "lvt" ? "pmoslvt" : "pmos")}]
     set bottom [expr {$yc - $width / 2.0}]
     set top [expr {$yc + $width / 2.0}]
     rect ${kind}diff $x0 $bottom [expr {$x0 + [chain_length $items]}] $top
-    set stubs {}
     set x $x0
     foreach item $items {
         if {[llength $item] == 2} {
@@ -484,17 +482,14 @@ proc latch_chain {kind width vt x0 yc items} {
             rect poly [expr {$centre - $half}] [expr {$cut_bottom - 0.08}] [expr {$centre + $half}] [expr {$cut_top + 0.08}]
             rect polycont [expr {$centre - 0.085}] $cut_bottom [expr {$centre + 0.085}] $cut_top
             rect locali [expr {$centre - 0.085}] [expr {$cut_bottom - 0.08}] [expr {$centre + 0.085}] [expr {$cut_top + 0.08}]
-            lappend stubs [list $centre $net down]
             set x [expr {$x + $length}]
         } else {
             set centre [expr {$x + $sd_length / 2.0}]
             rect ${kind}diffc [expr {$centre - 0.085}] [expr {$bottom + 0.06}] [expr {$centre + 0.085}] [expr {$top - 0.06}]
             rect locali [expr {$centre - 0.085}] [expr {$bottom - 0.02}] [expr {$centre + 0.085}] [expr {$top + 0.02}]
-            lappend stubs [list $centre $item up]
             set x [expr {$x + $sd_length}]
         }
     }
-    return $stubs
 }
 
 # x of each chain's left end in a row centred on x0, and the row's stubs
@@ -510,6 +505,8 @@ proc row_layout {chains x0 gap} {
     return $starts
 }
 
+# stubs of a chain from x0: {x net side}, side up for sources and drains and down
+# for gates
 proc chain_stubs {x0 items} {
     global sd_length
     set stubs {}
@@ -1673,7 +1670,7 @@ foreach {name spec} $detector_rows {
         lassign [draw_latch $latch_x 0.0] scratch_ports latch_depth
         load $top
         set latch_top [expr {$row_y + 0.5 - $latch_depth}]
-        lassign [draw_latch $latch_x $latch_top] latch_ports_at latch_bottom latch_left_end latch_right_end
+        set latch_ports_at [lindex [draw_latch $latch_x $latch_top] 0]
         set row_y [expr {$latch_top + 3.0}]
     }
 }
