@@ -5,7 +5,7 @@ LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
 CORE_LEAVES := pump_stage level_detector
 
-.PHONY: all netlists lvs-netlist layout sim plots characteristics spectra crossings mismatch power check test signoff clean
+.PHONY: all netlists lvs-netlist layout sim plots characteristics spectra crossings mismatch power charge check test signoff clean
 
 all: netlists
 
@@ -103,6 +103,19 @@ power: netlists
 	-signoff sim sweeps/power.toml power --corner tt --at iload=0,10u,20u --samples 0 --out build/power
 	PYTHONPATH=. $(PYTHON) sweeps/power.py build/power/spec >build/power/table.rst
 	@cat build/power/table.rst
+
+# The charge bench integrates one stroke of copies of the clock driver and the pump stage
+# with a 0 V meter on every device terminal at vcc. signoff empties its --out folder and
+# refuses one holding other files, so the runs go to build/charge/sim, beside the copies.
+METERED := build/charge/clock_driver_metered.spice build/charge/pump_stage_metered.spice
+
+build/charge/%_metered.spice: build/xschem/%.spice sweeps/meter.py
+	$(PYTHON) sweeps/meter.py $< $@
+
+charge: $(METERED)
+	-signoff sim sweeps/charge.toml charge --corner tt --samples 0 --out build/charge/sim
+	PYTHONPATH=. $(PYTHON) sweeps/charge.py build/charge/sim/spec >build/charge/table.rst
+	@cat build/charge/table.rst
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 Level detector of vbb_core with the bias mirror: trip points, divider tracking, sampling instant, decisions near balance and supply, pump at rest
 
-.param mode=0 vhold=-1.2 voffset=0 full=1
+.param mode=0 vhold=-1.2 voffset=0 tstep=100n full=1
 .csparam full_cs={full}
 .csparam vdd_cs={vdd}
 * The latch decides on a few mV; with the default truncation-error control, or with
@@ -53,13 +53,13 @@ xlatch pump_req 0 0 vcc vcc latch_in sky130_fd_sc_hd__inv_1
 
 * WELL
 * mode 0: slow triangle over both thresholds, 1.07 mV a period, for the trip points.
-* mode 1: a 20 mV step down at 100 ns, for the tap's settling.
+* mode 1: a 20 mV step down over 1 ns from tstep, for the tap's settling.
 * mode 3: vbb held at vhold + voffset from the operating point on, with the held decision
 * starting high, so that the divider has no step to settle from: after a step it settles
 * over microseconds, as its resistors and capacitors divide in slightly different ratios.
 vramp ramp 0 pwl(0 '(mode==0)*-1.16' 100n '(mode==0)*-1.16' 1600n '(mode==0)*-1.24'
 + 1700n '(mode==0)*-1.24' 3200n '(mode==0)*-1.16')
-vstep step ramp pwl(0 '(mode==1)*(vhold+0.02)' 100n '(mode==1)*(vhold+0.02)' 101n '(mode==1)*vhold')
+vstep step ramp pwl(0 '(mode==1)*(vhold+0.02)' {tstep} '(mode==1)*(vhold+0.02)' {tstep+1n} '(mode==1)*vhold')
 vheld well_src step '(mode==3)*(vhold+voffset)'
 rwell well_src vbb 10
 xwell vbb 0 sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1
@@ -89,6 +89,20 @@ if full_cs = 0
   let sample_ns = (sample_fall - clk_rise)*1e9
   print ivref_ua
   print sample_ns
+
+  * Preamplifier response: vbb steps 20 mV down, from above the lower threshold to below
+  * it as a stroke takes it, centred 3.5 ns after the rising edge at 105.1 ns as a stroke's
+  * transfer is. The edge's kick on the outputs then comes before the step, as in the loop.
+  alterparam mode = 1
+  alterparam vhold = -1.215
+  alterparam tstep = 108.1n
+  reset
+  save v(xcore.x_detector.left) v(xcore.x_detector.right)
+  tran 0.1n 134n
+  let spread = v(xcore.x_detector.left) - v(xcore.x_detector.right)
+  meas tran preamp_cross when spread=0 cross=1 from=108.6n
+  let react_ns = (preamp_cross - 108.6n)*1e9
+  print react_ns
   quit
 end
 

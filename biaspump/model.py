@@ -29,6 +29,7 @@ class Parameters:
     v_low: float  # V, a pumping decision ends at a sample below
     v_high: float  # V, a resting decision ends at a sample above
     t_sample: float  # s, rising clock edge to the detector's sample
+    t_react: float  # s, a step in vbb to the preamplifier's outputs crossing
     t_stroke: float  # s, rising clock edge to pass turn-on
     t_transfer: float  # s, pass turn-on to the end of the charge transfer
     lift: float  # V, start-of-stroke step
@@ -71,7 +72,7 @@ class Parameters:
         for name in ("c_well", "period", "t_sample", "t_transfer"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive ({getattr(self, name):g})")
-        for name in ("t_stroke", "i_divider", "clock_phase"):
+        for name in ("t_stroke", "t_react", "i_divider", "clock_phase"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative ({getattr(self, name):g})")
         if not self.v_low < self.v_high:
@@ -82,6 +83,11 @@ class Parameters:
         if self.t_sample >= self.period:
             raise ModelError(
                 f"t_sample must fall within one clock period ({self.t_sample:g} s against "
+                f"{self.period:g} s)"
+            )
+        if self.t_react >= self.period:
+            raise ModelError(
+                f"t_react must be shorter than one clock period ({self.t_react:g} s against "
                 f"{self.period:g} s)"
             )
         if self.t_stroke + LIFT_TIME + self.t_transfer >= self.period:
@@ -156,9 +162,10 @@ def simulate(parameters, iload, bursts=24, start=None, max_periods=400_000, max_
     strokes, samples, decisions = [], [], []
     run = ended = 0
     move(p.clock_phase)
+    first = 0
     for count in range(max_periods):
         edge = p.clock_phase + count * p.period
-        first = len(points) - 1
+        previous, first = first, len(points) - 1
 
         # stroke at edge + t_stroke while the held decision is pumping
         pumping = decision
@@ -174,11 +181,13 @@ def simulate(parameters, iload, bursts=24, start=None, max_periods=400_000, max_
         move(edge + p.period)
 
         # sample at edge + t_sample against V_L while pumping, V_H while resting
-        # A sample taken before this edge's stroke has ended sees the stroke in part or not
-        # at all, as the latch would. Its decision still gates the next edge only.
+        # The latch reads the preamplifier, which shows vbb as it was t_react earlier, so a
+        # stroke that ends less than t_react before the sample is seen in part or not at
+        # all, and a t_react beyond t_sample reaches into the period before. The decision
+        # still gates the next edge only.
         sample = edge + p.t_sample
-        period_time, period_vbb = zip(*points[first:])
-        sampled = float(np.interp(sample, period_time, period_vbb))
+        period_time, period_vbb = zip(*points[previous:])
+        sampled = float(np.interp(sample - p.t_react, period_time, period_vbb))
         decision = sampled > p.threshold(decision)
         samples.append(sample)
         decisions.append(decision)

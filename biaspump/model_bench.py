@@ -140,7 +140,7 @@ def fit(well, pump_rest, pump_regulated, loop, detector, period=20e-9):
 
     # thresholds and the two timings left in the loop
     v_low, v_high, stroke_ns = need(loop, "loop", "lower_v", "upper_v", "stroke_ns")
-    i_divider_ua, sample_ns = need(detector, "detector", "ivref_ua", "sample_ns")
+    i_divider_ua, sample_ns, react_ns = need(detector, "detector", "ivref_ua", "sample_ns", "react_ns")
 
     # linear charge transfer whose half-stroke time matches the pump bench's
     t_transfer = half_ns * 1e-9 * (lift + step) / (lift + 0.5 * step)
@@ -153,6 +153,7 @@ def fit(well, pump_rest, pump_regulated, loop, detector, period=20e-9):
         v_low=v_low,
         v_high=v_high,
         t_sample=sample_ns * 1e-9,
+        t_react=react_ns * 1e-9,
         t_stroke=stroke_ns * 1e-9,
         t_transfer=t_transfer,
         lift=lift,

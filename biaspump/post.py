@@ -1,3 +1,4 @@
+import csv
 import os
 import re
 import sys
@@ -143,6 +144,103 @@ def power(environ):
     return figures
 
 
+# metered blocks of the charge bench, by the deck's instance and the leaf cell
+METERED = {"clock": ("xclock", "clock_driver"), "pump": ("xpump", "pump_stage")}
+METER_TABLES = "build/charge/{cell}_metered.csv"  # written by sweeps/meter.py
+
+
+def _meter_table(path):
+    try:
+        with open(path, newline="") as table:
+            rows = list(csv.DictReader(table))
+    except OSError as error:
+        raise PostError(f"cannot read the meter table {path} ({error.strerror}): run make charge") from None
+    if not rows or any(not row.get("meter") or not row.get("net") for row in rows):
+        raise PostError(f"{path} lists no meters, or a meter without its net")
+    return rows
+
+
+def _charge(time, current, window):
+    start, stop = window
+    return mean(time, current, start, stop) * (stop - start)
+
+
+def charge(environ):
+    run_dir = Path(_setting(environ, "SIGNOFF_DIR"))
+    vdd = _number_setting(environ, "SIGNOFF_VDD")
+
+    raw = read_raw(run_dir / "charge.raw")
+    time = raw.time
+
+    # WINDOWS
+    # The counted stroke is the last one. The period before it holds the request's rise,
+    # so the idle period is the one before that.
+    edges = crossings(time, raw["clock"], 0.5 * vdd, "rising")
+    strokes = crossings(time, raw["phase"], 0.5 * vdd, "rising")
+    if len(strokes) == 0:
+        raise PostError("phi_pass never rises: the bench made no stroke")
+    index = int((edges <= strokes[-1]).sum()) - 1
+    if index < 2 or index + 2 >= len(edges):
+        raise PostError(
+            f"the stroke at {strokes[-1] * 1e9:.1f} ns needs two clock periods before it and one after"
+        )
+    idle = (edges[index - 2], edges[index - 1])
+    request = (edges[index - 1], edges[index])
+    stroke = (edges[index], edges[index + 1])
+    after = (edges[index + 1], edges[index + 2])
+    if ((strokes >= idle[0]) & (strokes < stroke[0])).any():
+        raise PostError(f"phi_pass rises within the two periods before the stroke at {stroke[0] * 1e9:.1f} ns")
+
+    # METERS BY DRIVEN NET
+    nets = {}
+    for block, (instance, cell) in METERED.items():
+        table = Path(METER_TABLES.format(cell=cell))
+        rows = _meter_table(table)
+        listed = {f"v.{instance}.{row['meter']}".lower() for row in rows}
+        in_raw = {name.lower()[2:-1] for name in raw.vectors if name.lower().startswith(f"i(v.{instance}.")}
+        if listed != in_raw:
+            unknown = sorted(in_raw - listed) + sorted(listed - in_raw)
+            raise PostError(f"{table} and the run disagree on the meters ({', '.join(unknown[:3])}): run make charge")
+        for row in rows:
+            net = re.sub(r"\W", "_", row["net"].lower())
+            current = raw[f"v.{instance}.{row['meter']}"]
+            sums = nets.setdefault(f"{block}_{net}", [0.0, 0.0])
+            sums[0] += _charge(time, current, stroke)
+            sums[1] += _charge(time, current, idle)
+
+    # TOTALS
+    supply = raw["isupply"]
+    total = {name: _charge(time, supply, window)
+             for name, window in (("stroke", stroke), ("idle", idle), ("request", request), ("after", after))}
+    meters_stroke = sum(sums[0] for sums in nets.values())
+    meters_idle = sum(sums[1] for sums in nets.values())
+    pumped = _charge(time, raw["ipumped"], stroke) - _charge(time, raw["ipumped"], idle)
+    if pumped <= 0:
+        raise PostError(f"the stroke pumped {pumped * 1e15:.4g} fC out of vbb, it must be positive")
+    own = total["stroke"] - total["idle"]
+
+    figures = []
+    for name, (stroke_charge, idle_charge) in nets.items():
+        figures += [(f"{name}_stroke_fc", stroke_charge * 1e15), (f"{name}_idle_fc", idle_charge * 1e15)]
+    figures += [
+        ("total_stroke_fc", total["stroke"] * 1e15),
+        ("total_idle_fc", total["idle"] * 1e15),
+        ("meters_stroke_fc", meters_stroke * 1e15),
+        ("meters_idle_fc", meters_idle * 1e15),
+        ("remainder_stroke_fc", (total["stroke"] - meters_stroke) * 1e15),
+        ("remainder_idle_fc", (total["idle"] - meters_idle) * 1e15),
+        ("pumped_fc", pumped * 1e15),
+        ("ideal_uw_per_ua", vdd),
+        ("overhead_uw_per_ua", (own - pumped) * vdd / pumped),
+        ("idle_uw", total["idle"] * vdd / (idle[1] - idle[0]) * 1e6),
+        ("request_fc", (total["request"] - total["idle"]) * 1e15),
+        ("tail_fc", (total["after"] - total["idle"]) * 1e15),
+        ("stroke_start_ns", stroke[0] * 1e9),
+        ("idle_start_ns", idle[0] * 1e9),
+    ]
+    return figures
+
+
 def startup(environ):
     run_dir = Path(_setting(environ, "SIGNOFF_DIR"))
     vdd = _number_setting(environ, "SIGNOFF_VDD")
@@ -160,7 +258,7 @@ def startup(environ):
     return [("settle_us", settle * 1e6), ("final_v", final)]
 
 
-BENCHES = {"regulation": regulation, "power": power, "startup": startup}
+BENCHES = {"regulation": regulation, "power": power, "charge": charge, "startup": startup}
 
 
 # COMMAND LINE

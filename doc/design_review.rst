@@ -181,3 +181,8 @@ detector's status.
      - serious
      - Minimum devices on every clocked node but the latch's tail and cross pairs (0.84 um, for the decision time at the cold corners), the latch and set-reset latch drawn as one mirrored block with short clocked wires, and the detector bench counts the clock pin's charge with the detector's own vcc.
      - Detector bench, supply_uw and clk_pin_uw at every corner (sign-off run, extracted core): 10.1 to 22.4 uW over the corners, 13.3 uW at tt, 5.4 uW of it at the clk pin. In the block the clk net carries 13.6 fF of wiring and set and clear 6.1 and 6.3 fF, against 26 and 17 to 20 fF in rows (signoff extract). Row detector_supply is missed at tt and stands in signoff/pending; the cuts tried on the block are in the design failures ("Power cuts on the latch block").
+   * - R4-8
+     - The power targets did not add up to the stretch (15.1 uW fixed and 2.6 uW/uA give 35.8%), and the coupling-capacitor formula (2.1 times the pumped energy) disagreed with the measured 1.6 uW/uA of the pump stage.
+     - serious (stretch)
+     - Targets that add up (14.1 uW fixed, 0.55 uW/uA of overhead, 39.5%), and the losses ranked from a measured charge account of one stroke per supply net (make charge), not from a formula.
+     - make charge (schematic leaves, tt, vbb = -1.20 V): overhead 2.88 uW/uA before, 2.03 after the larger Cp and the narrower pass device, 1.98 with the clock driver's timers changed; pumped charge 1.34 to 1.80 pC a stroke. Regulation bench at 20 uA, tt (extracted core): efficiency 19.7% before, 23.6% after, three attempts in the sweep notes ("Attempts on the stretch"). The stretch is missed and signoff/pending keeps it with the analysis.

@@ -793,3 +793,60 @@ and 38.9% at tt (transistors 2.3 and 2 strokes, model 1.91 and 1) and 30.4% and
 35.1% at tt and 30.4% and 38.4% at ff_hot. The model has no term for the
 preamplifier's response to a stroke's step and has not been refitted, so
 model_ripple_error_10u and model_ripple_error_corners stay pending.
+
+Pump pair and capacitor sizes against N3 at the cold start
+----------------------------------------------------------
+
+Three ways to cut the per-stroke charge further moved N3 past its design
+target of 0.40 V above the clamp's well, or gained too little. Each ran on the
+pump bench at the five corners, on the schematic leaves with attempt 1's
+sizes (see the sweep notes, "Attempts on the stretch").
+
+- A narrower phi_pump pull-up (W = 44 or 48 in place of 54) saved 1.2% of the
+  vcc charge per stroke at tt, but N3 rose to 0.53 and 0.48 V above the well
+  at ss_cold from vbb = 0 V (0.43 V with W = 54). The slower rise is still
+  under way when the clamp's gate is released.
+- Cp at 45 x 45 um (4.05 pF) cut the vcc charge per pumped charge at tt from
+  2.65 to 2.39, but N3 read 0.59 V above the well at sf_cold from 0 V, and the
+  stroke at ff_hot grew to 2.25 pC, which would take the ripple and the limit
+  cycle at ff_hot close to 60 mV.
+- The complement capacitors at 5 x 5 um in place of 7 x 7 saved 16 fC of the
+  vcc charge per stroke at tt (0.4%), and the clamp's gate reached only
+  -1.39 V at sf_cold against -1.48 V, as the restores' gates swing less.
+
+Fix: none of the three was kept. The pull-up stays at W = 54, Cp at 40 x 40 um
+and the complement capacitors at 7 x 7 um.
+
+Timer pull-downs gated from above on every timer
+------------------------------------------------
+
+In the clock driver the four timers discharge through a long-L NMOS. Moving
+the minimum-length switch above the long device, with the long device's gate
+tied to vcc, saved 50 fC per stroke period on the clock bench at tt, but the
+pump pair's gate delays fell to 0.56 to 0.67 ns and the kick on phi_pump grew,
+so N3 went 0.197 V below vbb against 0.129 V at tt (pump bench, vbb = -1.2 V).
+Half-size timer capacitors with longer devices left 0.09 ns of margin on the
+dead time or lost the delay's dependence on L. Fix: the switch sits above the
+long device on the clamp and pass timers only, and below it on the pull-up
+and pull-down timers, with those two timers' capacitors narrowed (1.6 to 1.35
+and 1.5 to 1.3 um). The dead time reads 0.71 ns at ff_hot and the half period
+9.09 ns at ss_cold (clock bench, signoff sim).
+
+Model agreement with the larger pump capacitor
+----------------------------------------------
+
+With Cp at 40 x 40 um the sign-off run read a ripple error of 38.4% at tt and
+20 uA (model bench, extracted core), over the 25% of the locked row, and 41.6%
+at 10 uA. Each stroke now takes vbb well below V_L, so the model, whose sample
+saw the whole stroke, stopped after one stroke, while the transistors took
+two. Cause: the latch reads the 1 uA preamplifier, whose outputs need several
+nanoseconds to cross after a stroke's step, and the model had no term for
+that. Fix: the model samples vbb as it was t_react before the sample, and the
+detector bench measures t_react as the time from a 20 mV step down across the
+lower threshold to the preamplifier's outputs crossing. With the step at 5.4 ns
+after a sampling edge, so that the next rising edge kicked the outputs during
+the response, t_react read 7.2 to 10.0 ns and the model took a third stroke at
+tt (25.6%, model bench, signoff sim). With the step centred 3.5 ns after a
+rising edge, where a stroke's transfer falls, it read 6.6 to 8.4 ns, and the
+ripple error was 3.4 to 18.1% at 20 uA and 2.3 to 14.7% at 10 uA over the five
+corners (model bench, signoff sim, extracted core, 1.41 um divider units).

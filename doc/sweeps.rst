@@ -438,3 +438,120 @@ Against the third table the detector gains 1.2 to 1.5 uW and the clock driver,
 which charges the detector's clk pin, 1.6 uW at no load, both from the larger
 estimates. The schematic leaves now read 21.9 uW at no load, close to what the
 standby bench reads on the extracted core (22.8 uW, sign-off run).
+
+Charge account of one stroke
+----------------------------
+
+``make charge`` runs the charge bench at tt and 1.8 V. The bench holds vbb
+at -1.20 V with a source and drives one counted stroke, after two strokes
+that settle the gate nodes, through copies of the clock driver and pump stage
+schematics in which ``sweeps/meter.py`` has put a 0 V meter on every device
+terminal at vcc. ``sweeps/charge.py`` groups the meters by the net that each
+device drives and ranks them. Pumped charge is the charge into the vbb source
+during the stroke's period. The own charge of a net is its charge in the
+stroke's period less its charge in an idle period, and the overhead is the
+own charge of every net less the pumped charge, in uW per uA of load at
+1.8 V. The detector is not in this bench, so the idle period leaves out the
+detector's clk pin.
+
+The table gives the own charge per stroke in fC for the largest nets, before
+the changes and after the first two attempts below. Every figure is from the
+schematic leaves.
+
+.. table:: Charge per stroke at tt, vbb = -1.20 V (make charge, schematic leaves)
+
+   ==========================  =======  =========  =========
+   Net                         Before   Attempt 1  Attempt 2
+   ==========================  =======  =========  =========
+   clock_driver/phi_pump       1667.6   2109.3     2102.6
+   pump_stage/clamp_drive      320.1    320.0      320.7
+   pump_stage/pass_drive       300.5    225.6      225.5
+   pump_stage/pass_drive_b     163.3    161.9      162.1
+   clock_driver/pullup_gate    160.5    160.6      155.9
+   pump_stage/clamp_drive_b    110.5    110.2      110.3
+   pump_stage/clamp_drive_n    88.4     88.7       89.3
+   clock_driver/phi_clamp      75.8     75.0       66.1
+   pump_stage/pass_drive_n     64.2     51.3       51.5
+   clock_driver/pulldown_gate  61.3     62.5       63.4
+   clock_driver/phi_pass       58.6     58.6       60.6
+   pump_stage/clamp_delay      47.9     47.9       48.2
+   pump_stage/pass_delay       43.4     43.5       43.5
+   35 more nets                321.2    330.3      320.7
+   All nets                    3473.2   3825.5     3780.4
+   Pumped                      1337.1   1798.0     1798.8
+   Overhead (uW/uA)            2.88     2.03       1.98
+   ==========================  =======  =========  =========
+
+The phi_pump pull-up delivers the pumped charge and, on top of it, 304 to
+331 fC that charge n3's own capacitance (wire, the clamp's and the pass
+device's drains) and Cp's bottom plate. The rest of the overhead is switched
+capacitance spread over many nets. The gate nodes of the clamp and the pass
+device, reached through their coupling capacitors, are the largest items
+(clamp_drive and pass_drive, 546 fC together after attempt 2), then the two
+complement nodes that drive the restores (272 fC), the pump pair's gates
+(219 fC), and the delay and drive logic. Current through both halves of a
+stage at once is about 14 fC per stroke in the clock driver (a copy of the
+clock bench with a meter on each leg), so slow timer ramps are not where the charge goes. The
+idle period draws 45.3 fC, 4.08 uW at 50 MHz, most of it clk_buf.
+
+Attempts on the stretch
+-----------------------
+
+The specification's stretch asks for 40% of the supply at the output at 20 uA
+and tt. Each attempt below was judged by the charge account, by the standby
+bench at 0 uA and by the regulation bench at 10 and 20 uA, all at tt. Supply
+and efficiency come from the IP's vcc pin, on the extracted core with the
+clock driver and mirror as schematics, unless the line says otherwise.
+
+.. table:: Supply and efficiency at tt for each attempt (standby and regulation benches, signoff sim)
+
+   ================================  =========  =========  =========  ===========
+   Design                            0 uA (uW)  10 uA (uW)  20 uA (uW)  20 uA (%)
+   ================================  =========  =========  =========  ===========
+   Before (sign-off run)             22.79      72.38      122.22     19.68
+   Attempt 1, pump stage             21.85      62.43      103.20     23.35
+   Attempt 2, with the clock timers  21.83      62.20      102.04     23.63
+   Attempt 2, schematic leaves       20.94      58.93      96.76      24.84
+   Attempt 3, schematic leaves       18.97      58.77      97.06      24.81
+   ================================  =========  =========  =========  ===========
+
+- Attempt 1 spreads each stroke's fixed cost over a larger charge. Cp goes
+  from 35 x 35 to 40 x 40 um (2.45 to 3.2 pF), so a stroke at vbb = -1.20 V
+  pumps 1.80 pC in place of 1.34 pC, and the pass device, which moved the
+  old stroke in a fifth of its window, goes from W = 40 to 24 with its
+  coupling capacitor from 17 x 17 to 13 x 13 um and its driver from 12/3 to
+  7/2. The clamp keeps W = 72, since N3 above the clamp's well is set by the
+  start from 0 V at ss_cold (0.41 V on the extracted core). Overhead falls from
+  2.88 to 2.03 uW/uA and the supply at 20 uA from 122.2 to 103.2 uW. Kept.
+- Attempt 2 adds the clock driver's changes: the clamp and pass timers' long
+  pull-downs gated from above and the pull-up and pull-down timers' from
+  below, smaller timer capacitors, and a 3 um pull-up driver in the pump pair's
+  gate path. The clock driver's own overhead falls by 6% and the overhead to
+  1.98 uW/uA, with the dead time at 0.71 ns (ff_hot) and the half period at
+  9.09 ns (ss_cold). Kept.
+- Attempt 3 halves the divider's current, the one fixed load that each stroke
+  has to pump back, by doubling the unit length (L = 203.07 um), on the
+  schematic leaves. The no-load supply falls by 1.97 uW. At 10 and 20 uA the
+  change is within the spread of the limit cycle (the 20 uA run took 2.14
+  strokes a burst against 2), and the efficiency at 20 uA does not move. The
+  divider array would be twice as tall, so the core was not redrawn with it.
+  Not kept.
+
+Three more variants were run on the pump bench alone and dropped (design
+failures, "Pump pair and capacitor sizes against N3 at the cold start"): a
+narrower phi_pump pull-up (W = 44 or 48), Cp at 45 x 45 um, and the
+complement capacitors at 5 x 5 um.
+
+The stretch stays missed at 23.6%. At 20 uA the output is 24.1 uW and the
+pumped charge alone costs 37.8 uW (20 uA and the 1 uA divider at 1.8 V), so
+even with no overhead the fixed load caps the efficiency. That fixed load is
+the detector (13.3 uW on the extracted core, with its clk pin), the idle clock
+(4.1 uW) and the mirror (1.8 uW), about 19 uW, against the 14 uW that the
+stretch needs. On top of that, each uA of load still costs 1.98 uW of
+overhead against the 0.55 uW/uA target. Both would have to fall by a factor
+of about 1.4 and 3.6. The account shows no single net that holds the
+overhead: the largest, the clamp's gate node, is 18% of the pumped charge,
+and Cp cannot grow further, since the ripple and the limit cycle at ff_hot
+grow with it (a 45 x 45 um Cp pumps 2.25 pC a stroke at ff_hot, 57% more
+than the 35 x 35 um one, which read 35.6 mV of ripple and 40.8 mV of limit
+cycle against 60 mV).

@@ -910,7 +910,7 @@ box values 0 0 0 0
 # {name generator W L nf drain gate source body}, as in the pump stage schematic
 set island_devices {
     {XMpark nfet_g5v0d10v5 10 0.5 1 vss park_hv vbb_park vbb}
-    {XMpass nfet_g5v0d10v5 40 0.5 4 n3 pass_gate vbb vbb}
+    {XMpass nfet_g5v0d10v5 24 0.5 4 n3 pass_gate vbb vbb}
     {XMpass_restore nfet_g5v0d10v5 2 0.5 1 pass_gate pass_gate_b vbb vbb}
     {XMpass_restore_b nfet_g5v0d10v5 2 0.5 1 pass_gate_b pass_gate vbb vbb}
 }
@@ -934,8 +934,8 @@ set gate_order_devices {
     {XMpass_nand_na nfet_01v8 3 0.15 1 pass_drive_n phi_pass pass_nand_mid vss}
     {XMpass_nand_pb pfet_01v8 1 0.15 1 pass_drive_n pass_delay vcc vcc}
     {XMpass_nand_pa pfet_01v8 1 0.15 1 pass_drive_n phi_pass vcc vcc}
-    {XMpass_drive_p pfet_01v8 12 0.15 2 pass_drive pass_drive_n vcc vcc}
-    {XMpass_drive_n nfet_01v8 3 0.15 2 pass_drive pass_drive_n vss vss}
+    {XMpass_drive_p pfet_01v8 7 0.15 2 pass_drive pass_drive_n vcc vcc}
+    {XMpass_drive_n nfet_01v8 2 0.15 2 pass_drive pass_drive_n vss vss}
     {XMclamp_nand_na nfet_01v8 1 0.15 1 clamp_drive_b phi_clamp clamp_nand_mid vss}
     {XMclamp_nand_nb nfet_01v8 1 0.15 1 clamp_nand_mid clamp_delay vss vss}
     {XMclamp_nand_pa pfet_01v8 2 0.15 1 clamp_drive_b phi_clamp vcc vcc}
@@ -954,8 +954,8 @@ set gate_order_devices {
 # {name W L top bottom}; the top plate is the first terminal in the netlist
 set pump_capacitors {
     {XCpass_gate_b 7 7 pass_gate_b pass_drive_b}
-    {XCpass_gate 17 17 pass_gate pass_drive}
-    {XCpump 35 35 n3 phi_pump}
+    {XCpass_gate 13 13 pass_gate pass_drive}
+    {XCpump 40 40 n3 phi_pump}
     {XCclamp_gate 24 24 clamp_gate clamp_drive}
     {XCclamp_gate_b 7 7 clamp_gate_b clamp_drive_b}
 }
@@ -1101,7 +1101,8 @@ plate_drop [mim_drop XCclamp_gate_b] $mim_bottom $clamp clamp_gate_b
 lassign [track $island n3 above] y x1 x2
 plate_drop [expr {($x1 + $x2) / 2.0}] $mim_bottom $island n3
 lassign [track $clamp n3 above] y x1 x2
-plate_drop [expr {min(($x1 + $x2) / 2.0, $cp_left + 34.0)}] $mim_bottom $clamp n3
+set cp_width [lindex [lsearch -inline -index 0 $pump_capacitors XCpump] 1]
+plate_drop [expr {min(($x1 + $x2) / 2.0, $cp_left + $cp_width - 1.0)}] $mim_bottom $clamp n3
 
 # DETECTOR SIZES
 # Each divider half is eight equal units, upper and lower interleaved in one

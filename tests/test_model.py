@@ -10,6 +10,7 @@ BASE = dict(
     v_low=-1.205,
     v_high=-1.195,
     t_sample=10.5e-9,
+    t_react=0.0,
     t_stroke=1e-9,
     t_transfer=1e-9,
     lift=0.0,
@@ -67,6 +68,41 @@ def test_sample_ahead_of_the_stroke_adds_one():
     assert found.strokes_per_burst == 2
     assert found.burst_period == pytest.approx(16 * PERIOD, rel=1e-9)
     assert found.ripple == pytest.approx(2 * STEP - SLOPE * (PERIOD + 1e-9), abs=1e-7)
+
+
+def test_slow_preamplifier_adds_one():
+    # A preamplifier that shows vbb 10 ns late makes the sample at 10.5 ns read vbb as it
+    # was 0.5 ns after the edge, before the stroke, as in the case above.
+    late = figures(parameters(t_react=10e-9), 10e-6)
+    early = figures(parameters(t_sample=0.5e-9), 10e-6)
+    assert late.strokes_per_burst == early.strokes_per_burst == 2
+    assert late.burst_period == pytest.approx(early.burst_period, rel=1e-9)
+    assert late.ripple == pytest.approx(early.ripple, abs=1e-9)
+
+
+def test_preamplifier_slower_than_the_sample_reads_the_period_before():
+    # With t_react 2 ns beyond t_sample the sample reads vbb 2 ns before this period's edge
+    model = parameters(t_react=12.5e-9)
+    record = simulate(model, 10e-6, bursts=3)
+    edges = model.clock_phase + model.period * np.arange(len(record.samples))
+    assert np.all(record.samples - model.t_react < edges)
+    found = figures(model, 10e-6)
+    assert found.regulating
+    assert found.strokes_per_burst == 2
+
+
+def test_preamplifier_faster_than_the_transfer_sees_the_whole_stroke():
+    # The transfer ends 2.01 ns after the edge, so a 5 ns response still sees all of it
+    assert figures(parameters(t_react=5e-9), 10e-6).strokes_per_burst == 1
+
+
+@pytest.mark.parametrize(
+    "t_react, message",
+    [(-1e-9, "t_react must not be negative"), (20e-9, "t_react must be shorter than one clock period")],
+)
+def test_preamplifier_response_outside_the_sample(t_react, message):
+    with pytest.raises(ModelError, match=message):
+        parameters(t_react=t_react)
 
 
 def test_heavy_load_takes_two_strokes():

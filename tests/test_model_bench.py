@@ -18,8 +18,9 @@ def test_pump_deck_takes_the_well_voltage():
 
 def test_detector_deck_for_the_model_holds_the_well():
     body = model_bench.bench_body("detector", {"full": "0"})
-    assert ".param mode=0 vhold=-1.2 voffset=0 full=0" in body
-    assert body.index("alterparam mode = 3") < body.index("tran 0.5n 3200n")
+    assert ".param mode=0 vhold=-1.2 voffset=0 tstep=100n full=0" in body
+    assert body.index("alterparam mode = 3") < body.index("alterparam mode = 1")
+    assert body.index("alterparam tstep = 108.1n") < body.index("tran 0.5n 3200n")
     assert body.index("quit") < body.index("tran 0.5n 3200n")
 
 
@@ -93,7 +94,7 @@ FIGURES = {
     "pump_rest": {"stroke_v": 0.0, "stroke_pc": 2.0, "vbb_lift_mv": 4.0, "transfer_half_ns": 1.0},
     "pump_regulated": {"stroke_v": -1.2, "stroke_pc": 1.25, "vbb_lift_mv": 3.0, "transfer_half_ns": 1.5},
     "loop": {"lower_v": -1.212, "upper_v": -1.188, "stroke_ns": 5.5},
-    "detector": {"ivref_ua": 1.02, "sample_ns": 10.6},
+    "detector": {"ivref_ua": 1.02, "sample_ns": 10.6, "react_ns": 3.5},
 }
 
 
@@ -109,6 +110,7 @@ def test_fit_takes_the_figures():
     assert values["c_well"] == pytest.approx(102e-12)
     assert values["v_low"] == -1.212 and values["v_high"] == -1.188
     assert values["t_sample"] == pytest.approx(10.6e-9)
+    assert values["t_react"] == pytest.approx(3.5e-9)
     assert values["t_stroke"] == pytest.approx(5.5e-9)
     assert values["i_divider"] == pytest.approx(1.02e-6)
     assert values["lift"] == pytest.approx(3e-3)
@@ -142,6 +144,7 @@ def test_fitted_model_takes_two_strokes_at_10u():
         ("loop", "stroke_ns"),
         ("detector", "ivref_ua"),
         ("detector", "sample_ns"),
+        ("detector", "react_ns"),
     ],
 )
 def test_fit_without_a_figure_fails(bench, name):

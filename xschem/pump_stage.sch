@@ -12,13 +12,13 @@ C {ipin.sym} -400 10 0 0 {name=p4 lab=phi_clamp}
 C {ipin.sym} -400 40 0 0 {name=p5 lab=phi_pump}
 C {ipin.sym} -400 70 0 0 {name=p6 lab=phi_pass}
 T {PUMP CAPACITOR} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cpump model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cpump model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=n3}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=phi_pump}
-T {2.5 pF: 15 to 20 mV strokes on 100 pF,
-33 uA at 1.62 V and vbb = -1.2 V.
+T {3.2 pF: 20 to 26 mV strokes on 100 pF, a larger charge
+for the same gate and driver charge on every stroke.
 Top plate on n3, the less loaded side.} 20 40 0 0 0.15 0.15 {}
-C {capa.sym} 100 0 0 0 {name=Cpump_bottom lvs_ignore=open m=1 value=28f}
+C {capa.sym} 100 0 0 0 {name=Cpump_bottom lvs_ignore=open m=1 value=37f}
 C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=phi_pump}
 C {lab_pin.sym} 100 30 0 0 {name=l4 lab=vss}
 T {bottom plate estimate} 110 -10 0 0 0.15 0.15 {}
@@ -35,14 +35,14 @@ C {lab_pin.sym} 420 0 0 0 {name=l10 lab=vss}
 T {n-well at ground: n3 is held below
 0.5 V by the clamp while phi_pump rises.
 W=72 keeps that rise under 0.4 V at ff_hot.} 440 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mpass W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mpass W=24 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l11 lab=n3}
 C {lab_pin.sym} 680 0 0 0 {name=l12 lab=pass_gate}
 C {lab_pin.sym} 720 30 0 0 {name=l13 lab=vbb}
 C {lab_pin.sym} 720 0 0 0 {name=l14 lab=vbb}
 T {p-well at vbb in deep n-well.
-Ron near 150 ohm holds vbb - n3
-under 0.5 V at the limited fall.} 740 40 0 0 0.15 0.15 {}
+W=24 holds vbb - n3 under 0.35 V at the
+limited fall, 3 ns of transfer at ss_cold.} 740 40 0 0 0.15 0.15 {}
 T {DEEP N-WELL} 1000 -140 0 0 0.3 0.3 {}
 C {capa.sym} 1000 0 0 0 {name=Cpwell_junction lvs_ignore=open m=1 value=150f}
 C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=vcc}
@@ -88,11 +88,11 @@ C {lab_pin.sym} 800 370 0 0 {name=l33 lab=clamp_gate}
 C {lab_pin.sym} 800 430 0 0 {name=l34 lab=vss}
 T {wire load estimate} 810 390 0 0 0.15 0.15 {}
 T {PASS GATE BOOST} 0 660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cpass_gate model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cpass_gate model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l35 lab=pass_gate}
 C {lab_pin.sym} 0 830 0 0 {name=l36 lab=pass_drive}
-T {0.6 pF: the high level is 0.88 vcc above vbb.} 20 840 0 0 0.15 0.15 {}
-C {capa.sym} 100 800 0 0 {name=Cpass_drive_bottom lvs_ignore=open m=1 value=31f}
+T {0.34 pF: the high level is 0.82 vcc above vbb.} 20 840 0 0 0.15 0.15 {}
+C {capa.sym} 100 800 0 0 {name=Cpass_drive_bottom lvs_ignore=open m=1 value=18f}
 C {lab_pin.sym} 100 770 0 0 {name=l37 lab=pass_drive}
 C {lab_pin.sym} 100 830 0 0 {name=l38 lab=vss}
 T {bottom plate estimate} 110 790 0 0 0.15 0.15 {}
@@ -239,12 +239,12 @@ C {lab_pin.sym} 420 1870 0 0 {name=l137 lab=pass_nand_mid}
 C {lab_pin.sym} 380 1900 0 0 {name=l138 lab=pass_delay}
 C {lab_pin.sym} 420 1930 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 420 1900 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1700 0 0 {name=Mpass_drive_p W=12 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1700 0 0 {name=Mpass_drive_p W=7 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1670 0 0 {name=l141 lab=vcc}
 C {lab_pin.sym} 680 1700 0 0 {name=l142 lab=pass_drive_n}
 C {lab_pin.sym} 720 1730 0 0 {name=l143 lab=pass_drive}
 C {lab_pin.sym} 720 1700 0 0 {name=l144 lab=vcc}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1800 0 0 {name=Mpass_drive_n W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1800 0 0 {name=Mpass_drive_n W=2 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1770 0 0 {name=l145 lab=pass_drive}
 C {lab_pin.sym} 680 1800 0 0 {name=l146 lab=pass_drive_n}
 C {lab_pin.sym} 720 1830 0 0 {name=l147 lab=vss}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 1100 1770 0 0 {name=l165 lab=pass_drive_b}
 C {lab_pin.sym} 1100 1830 0 0 {name=l166 lab=vss}
 T {bottom plate estimate} 1110 1790 0 0 0.15 0.15 {}
 T {WIRE LOADS} 1400 -140 0 0 0.3 0.3 {}
-C {capa.sym} 1400 0 0 0 {name=Cpump_fringe lvs_ignore=open m=1 value=108f}
+C {capa.sym} 1400 0 0 0 {name=Cpump_fringe lvs_ignore=open m=1 value=123f}
 C {lab_pin.sym} 1400 -30 0 0 {name=l900 lab=n3}
 C {lab_pin.sym} 1400 30 0 0 {name=l901 lab=phi_pump}
 T {plate fringe estimate} 1410 -10 0 0 0.15 0.15 {}
@@ -282,7 +282,7 @@ C {capa.sym} 1600 0 0 0 {name=Cclamp_gate_fringe lvs_ignore=open m=1 value=51f}
 C {lab_pin.sym} 1600 -30 0 0 {name=l902 lab=clamp_gate}
 C {lab_pin.sym} 1600 30 0 0 {name=l903 lab=clamp_drive}
 T {plate fringe estimate} 1610 -10 0 0 0.15 0.15 {}
-C {capa.sym} 1800 0 0 0 {name=Cpass_gate_fringe lvs_ignore=open m=1 value=27f}
+C {capa.sym} 1800 0 0 0 {name=Cpass_gate_fringe lvs_ignore=open m=1 value=21f}
 C {lab_pin.sym} 1800 -30 0 0 {name=l904 lab=pass_gate}
 C {lab_pin.sym} 1800 30 0 0 {name=l905 lab=pass_drive}
 T {plate fringe estimate} 1810 -10 0 0 0.15 0.15 {}
