@@ -49,8 +49,8 @@ detector's status.
    * - DR6
      - A 3 pF pump capacitor and three strokes of ripple exceed 60 mV at ff_hot.
      - serious
-     - Cp is 2.48 pF (35 x 35 um). The request must fall within 15 ns of the crossing stroke at ff_hot.
-     - pump bench prints stroke_pc (1.48 pC at ff_hot from -1.20 V, so a 14.8 mV stroke). The ripple row is met at every corner, worst 34.2 mV at ff_hot.
+     - Cp was 2.48 pF (35 x 35 um), and is 3.2 pF (40 x 40 um) since the charge account of one stroke (R4-8): a larger stroke carries the same gate and driver charge. The clocked decision keeps the burst at ff_hot to two strokes at 20 uA.
+     - pump bench prints stroke_pc (1.84 pC at ff_hot from -1.20 V, an 18.4 mV stroke). Sign-off run, extracted core: ripple at 20 uA worst 45.9 mV and limit cycle at 25 uA worst 47.5 mV, both at ff_hot, against 60 mV.
    * - DR7
      - Ripple comes in whole strokes, so a model with period-level timing fails the 25% agreement row by chance.
      - serious
@@ -160,12 +160,12 @@ detector's status.
      - The detector drew 42.5 uA, 78.4 uW of the 88.4 uW at no load and 76.5 of 136 uW at 10 uA (schematic leaves, tt), bought for the loop delay on a slow ramp.
      - serious
      - A clocked decision: a 1 uA PMOS-input preamplifier with switched hysteresis, a PMOS latch that samples at each falling edge of the clock driver's buffered clock, and a set-reset latch that holds the decision. The detector gains a clk port, as do vbb_core and vbb_generator.
-     - make power (schematic leaves, tt): the generator draws 18.3, 65.6 and 112.6 uW at 0, 10 and 20 uA with the first clocked detector (87.7, 132.0 and 180.1 before), and 21.9, 68.5 and 114.2 uW with the wire-load estimates of the drawn latch block. Detector bench, with the charge into the clk pin counted (sign-off run, extracted core): 13.3 uW at tt, 5.4 uW of it at the clk pin, with the latch drawn as one mirrored block, against 18.5 uW with the latch drawn in rows (row detector_supply, at most 8 uW, missed, in signoff/pending). Standby bench, 0 uA, tt: 22.8 uW at the IP's pin, 28.1 uW before (row supply_power_no_load, at most 20 uW, missed, in signoff/pending). Regulation bench at 10 uA, tt: 72.4 uW (row supply_power, at most 150 uW, met).
+     - make power (schematic leaves, tt): the generator draws 18.3, 65.6 and 112.6 uW at 0, 10 and 20 uA with the first clocked detector (87.7, 132.0 and 180.1 before), and 21.9, 68.5 and 114.2 uW with the wire-load estimates of the drawn latch block. Detector bench, with the charge into the clk pin counted (sign-off run, extracted core): 13.3 uW at tt, 5.4 uW of it at the clk pin, with the latch drawn as one mirrored block, against 18.5 uW with the latch drawn in rows (row detector_supply, at most 8 uW, missed, in signoff/pending). Standby bench, 0 uA, tt: 21.8 uW at the IP's pin, 22.8 uW before the per-stroke changes of R4-8 and 28.1 uW before the latch block (row supply_power_no_load, at most 20 uW, missed, in signoff/pending). Regulation bench at 10 uA, tt: 62.2 uW, 72.4 uW before the per-stroke changes (row supply_power, at most 150 uW, met).
    * - R4-2
      - The model's fitted fall delay ended near a clock edge, so at 10 uA and tt it gave 1.26 strokes per burst against 2.
      - serious
-     - The model samples vbb t_sample after each rising edge against V_L or V_H as the held decision selects, and strokes at the next edge (detector bench sample_ns, loop bench stroke_ns).
-     - Model bench at the five corners, sign-off run, extracted core: ripple error at 20 uA 17.8, 14.6, 30.4, 0.5 and 11.6% and at 10 uA 35.1, 18.9, 38.4, 17.7 and 8.9% at tt, ss_cold, ff_hot, sf_cold and fs_cold. model_ripple_error (20 uA, tt) is met; model_ripple_error_10u and model_ripple_error_corners (ff_hot) are missed after three recorded attempts and stand in signoff/pending (design failures, "Model agreement with the latch block").
+     - The model samples vbb t_sample after each rising edge, as the preamplifier shows it t_react earlier, against V_L or V_H as the held decision selects, and strokes at the next edge (detector bench sample_ns and react_ns, loop bench stroke_ns).
+     - Model bench at the five corners, sign-off run, extracted core: ripple error at 20 uA 16.1, 3.5, 3.4, 11.0 and 18.1% and at 10 uA 3.3, 8.6, 4.4, 14.7 and 2.3% at tt, ss_cold, ff_hot, sf_cold and fs_cold, all rows met, with the preamplifier's response t_react (6.6 to 8.4 ns, detector bench) in the model. Without that term the 20 uA error at tt read 38.4% once Cp was 3.2 pF (design failures, "Model agreement with the larger pump capacitor").
    * - R4-3
      - The regulation bench's supply figure held the bench's clock, en and pd buffers and the sink's reference, 3.1 uW.
      - minor
@@ -185,4 +185,4 @@ detector's status.
      - The power targets did not add up to the stretch (15.1 uW fixed and 2.6 uW/uA give 35.8%), and the coupling-capacitor formula (2.1 times the pumped energy) disagreed with the measured 1.6 uW/uA of the pump stage.
      - serious (stretch)
      - Targets that add up (14.1 uW fixed, 0.55 uW/uA of overhead, 39.5%), and the losses ranked from a measured charge account of one stroke per supply net (make charge), not from a formula.
-     - make charge (schematic leaves, tt, vbb = -1.20 V): overhead 2.88 uW/uA before, 2.03 after the larger Cp and the narrower pass device, 1.98 with the clock driver's timers changed; pumped charge 1.34 to 1.80 pC a stroke. Regulation bench at 20 uA, tt (extracted core): efficiency 19.7% before, 23.6% after, three attempts in the sweep notes ("Attempts on the stretch"). The stretch is missed and signoff/pending keeps it with the analysis.
+     - make charge (schematic leaves, tt, vbb = -1.20 V): overhead 2.88 uW/uA before, 2.03 after the larger Cp and the narrower pass device, 1.98 with the clock driver's timers changed; pumped charge 1.34 to 1.80 pC a stroke. Regulation bench at 20 uA, tt (sign-off run, extracted core): efficiency 19.7% before, 23.6% after, supply 72.4 to 62.2 uW at 10 uA, three attempts in the sweep notes ("Attempts on the stretch"). The stretch is missed and signoff/pending keeps it with the analysis.

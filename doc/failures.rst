@@ -850,3 +850,22 @@ tt (25.6%, model bench, signoff sim). With the step centred 3.5 ns after a
 rising edge, where a stroke's transfer falls, it read 6.6 to 8.4 ns, and the
 ripple error was 3.4 to 18.1% at 20 uA and 2.3 to 14.7% at 10 uA over the five
 corners (model bench, signoff sim, extracted core, 1.41 um divider units).
+
+Divider at half the current
+---------------------------
+
+The divider's 1 uA flows from vref into the well and must be pumped back at
+every load, about 3.8 uW at the overhead of the second attempt on the stretch.
+Its units were narrowed from 1.41 to 0.69 um at the same length (2.4 Mohm a
+half), which halved the current. The sign-off run on the redrawn core read
+19.61 uW at no load (row supply_power_no_load met), but loop_delay read
+40.78 ns at ff_hot against its 40 ns (37.5 ns in the sign-off run before
+the stroke changes), the falling trip point
+moved by -1.1 to -2.4 mV over the corners (core bench -4.1, -7.8 and -4.9 mV at
+tt, ss_cold and ff_hot), and the model bench stopped at sf_cold, where the
+preamplifier's response (10.15 ns) exceeded the sample time that the model
+then allowed. Every 0 uA regulation run took about twice as long, because the
+no-load limit cycle doubles, and the spec step took 2,107 s against 1,676 s.
+Why the higher tap resistance slows the loop at ff_hot was not looked into.
+Fix: the units stay at 1.41 um. The model now takes a preamplifier response up
+to a whole period.

@@ -265,9 +265,11 @@ prints the same overflow at sf_cold and fs_cold with or without it. The table ab
 continuous-time detector; ``make mismatch`` has not been run again with the
 clocked detector, and signoff/pending says so.
 
-The 12-sample row in CI (extracted core, latch drawn as one block) reads
--1.2690 V at 3 sigma, at ff_hot and 0 uA, from a smaller draw whose 3-sigma
-estimate is itself uncertain by about a fifth. ``make mismatch`` was started
+The 12-sample row in CI (extracted core, latch drawn as one block, 3.2 pF pump
+capacitor) reads a 3-sigma band from -1.2574 V (ff_hot, 0 uA) to -1.1369 V
+(ss_cold, 25 uA), from a smaller draw whose 3-sigma estimate is itself
+uncertain by about a fifth. With the 2.5 pF capacitor it read -1.2690 V at
+ff_hot and 0 uA. ``make mismatch`` was started
 again with the clocked detector and stopped: each no-load run took 130 to
 280 s on the schematic, about 2 h for the 600 runs on 8 cores.
 
@@ -511,8 +513,7 @@ clock driver and mirror as schematics, unless the line says otherwise.
    Before (sign-off run)             22.79      72.38      122.22     19.68
    Attempt 1, pump stage             21.85      62.43      103.20     23.35
    Attempt 2, with the clock timers  21.83      62.20      102.04     23.63
-   Attempt 2, schematic leaves       20.94      58.93      96.76      24.84
-   Attempt 3, schematic leaves       18.97      58.77      97.06      24.81
+   Attempt 3, divider at 0.5 uA      19.61      60.47      98.1       24.53
    ================================  =========  =========  =========  ===========
 
 - Attempt 1 spreads each stroke's fixed cost over a larger charge. Cp goes
@@ -529,13 +530,18 @@ clock driver and mirror as schematics, unless the line says otherwise.
   gate path. The clock driver's own overhead falls by 6% and the overhead to
   1.98 uW/uA, with the dead time at 0.71 ns (ff_hot) and the half period at
   9.09 ns (ss_cold). Kept.
-- Attempt 3 halves the divider's current, the one fixed load that each stroke
-  has to pump back, by doubling the unit length (L = 203.07 um), on the
-  schematic leaves. The no-load supply falls by 1.97 uW. At 10 and 20 uA the
-  change is within the spread of the limit cycle (the 20 uA run took 2.14
-  strokes a burst against 2), and the efficiency at 20 uA does not move. The
-  divider array would be twice as tall, so the core was not redrawn with it.
-  Not kept.
+- Attempt 3 halves the divider's current, the one fixed load that the pump
+  has to carry back at every load, with res_xhigh_po units 0.69 um wide in
+  place of 1.41 um at the same length, so the array keeps its size. On the
+  schematic leaves a doubled unit length had read 1.97 uW less at no load. In
+  the sign-off run on the redrawn core the no-load supply read 19.61 uW, under
+  the 20 uW row, and the efficiency at 20 uA 24.5% (the 20 uA figure follows
+  from it). Three rows moved the wrong way: loop_delay read 40.78 ns at ff_hot
+  against 40 ns, the falling trip point -8.06 mV at ss_cold against -6.97 mV,
+  and every 0 uA regulation run took about twice as long (245 s against 109 s
+  at tt), since the no-load limit cycle is twice as long, which put the sign-off
+  run's spec step at 2,107 s against 1,676 s. Not kept (design failures,
+  "Divider at half the current").
 
 Three more variants were run on the pump bench alone and dropped (design
 failures, "Pump pair and capacitor sizes against N3 at the cold start"): a

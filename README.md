@@ -42,55 +42,57 @@ the clock driver and mirror as schematics with estimated wire loads. Worst is
 over the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold) and the row's
 loads. The level detector decides once per clock period with a clocked latch,
 drawn with its set-reset latch as one mirrored block.
-On the extracted core every row that gates is met but four: the detector's own
-supply (13.3 uW at tt against 8 uW, 5.4 uW of it the charge into its clock pin),
-the generator's supply at no load, which that supply holds (22.8 uW against
-20 uW), and the model's ripple agreement at 10 uA and tt (35.1% against 25%)
-and at 20 uA and ff_hot (30.4% against 25%). They are listed with their figures
-in `signoff/pending`, and the design failures behind them in doc/failures.rst.
+On the extracted core every row that gates is met but two: the detector's own
+supply (13.3 uW at tt against 8 uW, 5.4 uW of it the charge into its clock pin)
+and the generator's supply at no load, which that supply holds (21.8 uW against
+20 uW). Both are listed with their figures in `signoff/pending`, and the
+design failures behind them in doc/failures.rst. A stroke pumps 1.80 pC from
+a 3.2 pF pump capacitor, and the clock driver and pump stage spend 1.98 uW per
+uA of load above the pumped charge (charge account, sweep notes), against
+2.88 uW/uA with the 2.5 pF capacitor.
 
 | Row of the specification | Limit | Extracted core, worst (where) | Status |
 |---|---|---|---|
-| Unregulated \|Vbb\|/Vcc, no load, 1.62 V, every process and temperature corner | at least 0.9 V/V | 0.9199 V/V (ff_hot temp=85 vdd=1.62) | met |
-| Mean Vbb at 10 uA load, typical corner alone | -1.28 to -1.12 V | -1.206 V (tt iload=10u) | met |
-| Mean Vbb over 0 to 25 uA load, untrimmed | -1.28 to -1.12 V | -1.207 V (ff_hot iload=0) | met |
-| Mean Vbb over 0 to 25 uA load with 3-sigma mismatch, untrimmed | -1.28 to -1.12 V | -1.269 V (ff_hot iload=0, 3sigma of 12 samples) | met |
-| Vbb ripple, peak to peak, at 20 uA load | at most 60 mV | 35.64 mV (ff_hot iload=20u) | met |
-| Regulation loop stability: bounded limit cycle, peak to peak, at no load and full load | at most 60 mV | 40.83 mV (ff_hot iload=25u) | met |
-| Start-up from enable into 100 pF and 10 uA, to within 5% of final | at most 6 us | 1.628 us (sf_cold) | met |
-| Supply power at 10 uA load, typical, 1.8 V, 27 C | at most 150 uW | 72.38 uW (tt iload=10u) | met |
-| Output power over total supply power at 20 uA, typical | at least 40 % | 19.68 % (tt iload=20u) | stretch, missed |
-| Model ripple against transistors at 20 uA, typical | at most 25 % | 17.77 % (tt) | met |
+| Unregulated \|Vbb\|/Vcc, no load, 1.62 V, every process and temperature corner | at least 0.9 V/V | 0.9416 V/V (ff_hot temp=85 vdd=1.62) | met |
+| Mean Vbb at 10 uA load, typical corner alone | -1.28 to -1.12 V | -1.207 V (tt iload=10u) | met |
+| Mean Vbb over 0 to 25 uA load, untrimmed | -1.28 to -1.12 V | -1.21 V (ff_hot iload=0) | met |
+| Mean Vbb over 0 to 25 uA load with 3-sigma mismatch, untrimmed | -1.28 to -1.12 V | -1.137 V (ss_cold iload=25u, 3sigma of 12 samples) | met |
+| Vbb ripple, peak to peak, at 20 uA load | at most 60 mV | 45.91 mV (ff_hot iload=20u) | met |
+| Regulation loop stability: bounded limit cycle, peak to peak, at no load and full load | at most 60 mV | 47.52 mV (ff_hot iload=25u) | met |
+| Start-up from enable into 100 pF and 10 uA, to within 5% of final | at most 6 us | 1.348 us (sf_cold) | met |
+| Supply power at 10 uA load, typical, 1.8 V, 27 C | at most 150 uW | 62.2 uW (tt iload=10u) | met |
+| Output power over total supply power at 20 uA, typical | at least 40 % | 23.62 % (tt iload=20u) | stretch, missed |
+| Model ripple against transistors at 20 uA, typical | at most 25 % | 16.11 % (tt) | met |
 | Comparator noise contribution to ripple, peak to peak, estimated from .noise | printed | 6.506 mV (ff_hot) | stretch, printed |
 
 | Project row | Limit | Extracted core, worst (where) | Status |
 |---|---|---|---|
 | Mean vbb at the end of the start-up record, so that a pump that never starts cannot pass startup_time | -1.28 to -1.12 V | -1.171 V (ss_cold) | met |
-| Supply power at the generator's vcc pin at no load | at most 20 uW | 22.79 uW (tt iload=0) | missed |
-| Peak of vbb - N3 during a stroke, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.1931 V (ff_hot vstart=0) | met |
-| Peak of N3 above the clamp n-well, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.3723 V (ff_hot vstart=0) | met |
+| Supply power at the generator's vcc pin at no load | at most 20 uW | 21.83 uW (tt iload=0) | missed |
+| Peak of vbb - N3 during a stroke, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.3307 V (ff_hot vstart=0) | met |
+| Peak of N3 above the clamp n-well, from vbb = 0 V and -1.20 V | at most 0.5 V | 0.4079 V (ss_cold vstart=0) | met |
 | Falling trip point referred to vbb, against -1.20 V | -10 to 10 mV | -6.967 mV (ss_cold) | met |
 | Detector supply power, vcc pin and clock pin, pump at rest | at most 8 uW | 13.29 uW (tt) | missed |
 | Rising clock edge to a resolved latch, longest of 50 periods held from rest at the level that balances the latch, an unresolved period counted whole | at most 19 ns | 15.53 ns (ss_cold) | met |
 | Current drawn from vref while regulating | at most 1.5 uA | 1.176 uA (ff_hot) | met |
-| Parked vbb from -1.20 V with en low, clock running and stopped | -50 to 50 mV | 0.007462 mV (fs_cold clk_on=0) | met |
-| Current drawn from vref while parked | at most 10 nA | 0.5652 nA (ff_hot clk_on=1) | met |
-| Least dead time between clamp and pass device, both edges | at least 0.5 ns | 0.8176 ns (ff_hot) | met |
+| Parked vbb from -1.20 V with en low, clock running and stopped | -50 to 50 mV | 0.008442 mV (ff_hot clk_on=1) | met |
+| Current drawn from vref while parked | at most 10 nA | 0.5685 nA (ff_hot clk_on=1) | met |
+| Least dead time between clamp and pass device, both edges | at least 0.5 ns | 0.7074 ns (ff_hot) | met |
 | A high pulse shorter than the dead time makes no pass-device pulse (1 if swallowed) | at least 1 | 1  (tt) | met |
-| Clock edge to the end of the phi_pump edge, the longer half period | at most 10 ns | 9.305 ns (ss_cold) | met |
-| Delay from the upper threshold crossing on a rising 0.25 mV/ns vbb ramp to the next stroke | at most 40 ns | 37.47 ns (ff_hot) | met |
+| Clock edge to the end of the phi_pump edge, the longer half period | at most 10 ns | 9.091 ns (ss_cold) | met |
+| Delay from the upper threshold crossing on a rising 0.25 mV/ns vbb ramp to the next stroke | at most 40 ns | 37.28 ns (ff_hot) | met |
 | Comparator tail current, two mirror units, from the 1 uA bench sink | 1.5 to 3 uA | 1.937 uA (sf_cold) | met |
-| Largest voltage across the pump driver's output devices, gate to drain, drain to source and gate to source | at most 5.5 V | 2.274 V (ff_hot vstart=0) | met |
+| Largest voltage across the pump driver's output devices, gate to drain, drain to source and gate to source | at most 5.5 V | 2.212 V (ff_hot vstart=0) | met |
 | Highest pump_req with ibias left open while vbb crosses both thresholds | -100 to 100 mV | 1.413 mV (ff_hot) | met |
-| Mean vbb at 0 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.205 V (ff_hot) | met |
-| Mean vbb at 25 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.198 V (ss_cold) | met |
-| Ripple at 0 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 21.16 mV (ff_hot) | met |
-| Ripple at 25 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 31.75 mV (ff_hot) | met |
-| Largest load that the model holds with a stroke on every clock edge, q(V_L)/T less the divider | at least 30 uA | 37.16 uA (sf_cold) | met |
-| Model ripple against transistors at 10 uA, typical | at most 25 % | 35.1 % (tt) | missed |
-| Model ripple against transistors at 20 uA, every corner | at most 25 % | 30.44 % (ff_hot) | missed |
+| Mean vbb at 0 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.219 V (ff_hot) | met |
+| Mean vbb at 25 uA from the model fitted to the blocks | -1.28 to -1.12 V | -1.208 V (ff_hot) | met |
+| Ripple at 0 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 48.12 mV (ff_hot) | met |
+| Ripple at 25 uA, peak to peak, from the model fitted to the blocks | at most 60 mV | 46.98 mV (ff_hot) | met |
+| Largest load that the model holds with a stroke on every clock edge, q(V_L)/T less the divider | at least 30 uA | 49.8 uA (sf_cold) | met |
+| Model ripple against transistors at 10 uA, typical | at most 25 % | 3.322 % (tt) | met |
+| Model ripple against transistors at 20 uA, every corner | at most 25 % | 18.14 % (fs_cold) | met |
 
-The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC and LVS, and its own row, the falling trip point of the core alone, reads -2.5, -6.6 and -2.5 mV at tt, ss_cold and ff_hot (core bench, extracted). Its area is 69,949 um2 and its extracted wiring 3,524 fF. The noise row is an estimate from .noise on a copy of the divider and comparator input stage (schematic).
+The drawn core (`signoff run signoff/vbb_core.toml`) passes DRC and LVS, and its own row, the falling trip point of the core alone, reads -2.5, -6.6 and -2.5 mV at tt, ss_cold and ff_hot (core bench, extracted). Its area is 70,775 um2. The noise row is an estimate from .noise on a copy of the divider and comparator input stage (schematic).
 
 ![vbb_core layout](doc/vbb_core_layout.png)
 
