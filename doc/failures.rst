@@ -824,7 +824,8 @@ In the clock driver the four timers discharge through a long-L NMOS. Moving
 the minimum-length switch above the long device, with the long device's gate
 tied to vcc, saved 50 fC per stroke period on the clock bench at tt, but the
 pump pair's gate delays fell to 0.56 to 0.67 ns and the kick on phi_pump grew,
-so N3 went 0.197 V below vbb against 0.129 V at tt (pump bench, vbb = -1.2 V).
+so N3 went 0.197 V below vbb against 0.129 V at tt (pump bench, extracted core,
+vbb = -1.2 V).
 Half-size timer capacitors with longer devices left 0.09 ns of margin on the
 dead time or lost the delay's dependence on L. Fix: the switch sits above the
 long device on the clamp and pass timers only, and below it on the pull-up

@@ -485,8 +485,9 @@ schematic leaves.
    ==========================  =======  =========  =========
 
 The phi_pump pull-up delivers the pumped charge and, on top of it, 304 to
-331 fC that charge n3's own capacitance (wire, the clamp's and the pass
-device's drains) and Cp's bottom plate. The rest of the overhead is switched
+331 fC. The account does not split that excess, but n3's own capacitance
+(wire, the clamp's and the pass device's drains) and Cp's bottom plate are
+the loads that the pull-up charges besides Cp. The rest of the overhead is switched
 capacitance spread over many nets. The gate nodes of the clamp and the pass
 device, reached through their coupling capacitors, are the largest items
 (clamp_drive and pass_drive, 546 fC together after attempt 2), then the two

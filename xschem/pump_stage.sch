@@ -15,7 +15,7 @@ T {PUMP CAPACITOR} 0 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cpump model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=n3}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=phi_pump}
-T {3.2 pF: 20 to 26 mV strokes on 100 pF, a larger charge
+T {3.2 pF: 1.8 pC a stroke from vbb = -1.2 V at tt, a larger charge
 for the same gate and driver charge on every stroke.
 Top plate on n3, the less loaded side.} 20 40 0 0 0.15 0.15 {}
 C {capa.sym} 100 0 0 0 {name=Cpump_bottom lvs_ignore=open m=1 value=37f}

@@ -48,8 +48,8 @@ and the generator's supply at no load, which that supply holds (21.8 uW against
 20 uW). Both are listed with their figures in `signoff/pending`, and the
 design failures behind them in doc/failures.rst. A stroke pumps 1.80 pC from
 a 3.2 pF pump capacitor, and the clock driver and pump stage spend 1.98 uW per
-uA of load above the pumped charge (charge account, sweep notes), against
-2.88 uW/uA with the 2.5 pF capacitor.
+uA of load above the pumped charge (make charge, schematic leaves, sweep
+notes), against 2.88 uW/uA with the 2.5 pF capacitor.
 
 | Row of the specification | Limit | Extracted core, worst (where) | Status |
 |---|---|---|---|
