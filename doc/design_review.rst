@@ -186,3 +186,8 @@ detector's status.
      - serious (stretch)
      - Targets that add up (14.1 uW fixed, 0.55 uW/uA of overhead, 39.5%), and the losses ranked from a measured charge account of one stroke per supply net (make charge), not from a formula.
      - make charge (schematic leaves, tt, vbb = -1.20 V): overhead 2.88 uW/uA before, 2.03 after the larger Cp and the narrower pass device, 1.98 with the clock driver's timers changed; pumped charge 1.34 to 1.80 pC a stroke. Regulation bench at 20 uA, tt (sign-off run, extracted core): efficiency 19.7% before, 23.6% after, supply 72.4 to 62.2 uW at 10 uA, three attempts in the sweep notes ("Attempts on the stretch"). The stretch is missed and signoff/pending keeps it with the analysis.
+   * - R4-9
+     - The documents read the start-up figure as a settled time, the tap as lag-free after a step, and old spur figures as present.
+     - minor
+     - Documents restated.
+     - None: the time to the settled level is not measured.

@@ -276,6 +276,10 @@ again with the clocked detector and stopped: each no-load run took 130 to
 Spectra
 -------
 
+Every figure in this section was made with the earlier continuous-time
+detector, before the clocked decision, and does not describe the present
+circuit. ``make spectra`` has not been run with the clocked detector.
+
 ``make spectra`` runs the model bench at the five corners on the extracted
 core, so that the model is fitted to each corner's pump, loop and detector
 benches, and sweeps the model from 0 to 25 uA in 2.5 uA steps, 64 bursts at

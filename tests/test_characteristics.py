@@ -53,3 +53,23 @@ def test_garbled_value_fails(tmp_path, characteristics):
     values.write_text(HEADER + "ripple,tt iload=20u,about 27,mV,schematic\n")
     with pytest.raises(ValueError):
         characteristics.table(values)
+
+
+def test_marked_row_has_its_note_below_the_table(tmp_path, characteristics):
+    values = tmp_path / "values.csv"
+    output = tmp_path / "out.rst"
+    values.write_text(HEADER + "startup_time,tt,0.81,us,schematic\nripple,tt iload=20u,26.9,mV,schematic\n")
+    assert characteristics.main([str(values), str(output)]) == 0
+    text = output.read_text()
+    startup = next(line for line in text.splitlines() if line.startswith("Start-up"))
+    assert startup.startswith("Start-up from enable into 100 pF and 10 uA, to within 5% of final (note below the table)")
+    table_end = text.rindex("=" * 10)
+    assert text.index("lies short of the settled level") > table_end
+
+
+def test_no_note_without_its_row(tmp_path, characteristics):
+    values = tmp_path / "values.csv"
+    output = tmp_path / "out.rst"
+    values.write_text(HEADER + "ripple,tt iload=20u,26.9,mV,schematic\n")
+    assert characteristics.main([str(values), str(output)]) == 0
+    assert "settled level" not in output.read_text()

@@ -59,11 +59,15 @@ notes), against 2.88 uW/uA with the 2.5 pF capacitor.
 | Mean Vbb over 0 to 25 uA load with 3-sigma mismatch, untrimmed | -1.28 to -1.12 V | -1.137 V (ss_cold iload=25u, 3sigma of 12 samples) | met |
 | Vbb ripple, peak to peak, at 20 uA load | at most 60 mV | 45.91 mV (ff_hot iload=20u) | met |
 | Regulation loop stability: bounded limit cycle, peak to peak, at no load and full load | at most 60 mV | 47.52 mV (ff_hot iload=25u) | met |
-| Start-up from enable into 100 pF and 10 uA, to within 5% of final | at most 6 us | 1.348 us (sf_cold) | met |
+| Start-up from enable into 100 pF and 10 uA, to within 5% of final | at most 6 us | 1.348 us (sf_cold), see the note below | met |
 | Supply power at 10 uA load, typical, 1.8 V, 27 C | at most 150 uW | 62.2 uW (tt iload=10u) | met |
 | Output power over total supply power at 20 uA, typical | at least 40 % | 23.62 % (tt iload=20u) | stretch, missed |
 | Model ripple against transistors at 20 uA, typical | at most 25 % | 16.11 % (tt) | met |
 | Comparator noise contribution to ripple, peak to peak, estimated from .noise | printed | 6.506 mV (ff_hot) | stretch, printed |
+
+The start-up figure is the time to within 5% of the mean of the last 1.2 us of
+a 6 us record, which lies short of the settled level. The time to the settled
+level is not measured by the project's benches.
 
 | Project row | Limit | Extracted core, worst (where) | Status |
 |---|---|---|---|
