@@ -40,7 +40,7 @@ detector's status.
      - A divider compensated only for its resistors lags vbb by (R/2) C_tap.
      - serious
      - The lower MIM is the upper one plus about 70 fF for the tap's own load.
-     - detector bench prints tap_error_mv on a 0.2 mV/ns ramp (at most 1.28 mV over the corners) and step_delay_ns for a 20 mV step (at most 0.92 ns).
+     - detector bench prints tap_error_mv on a 0.053 mV/ns ramp (at most 1.53 mV over the corners) and step_delay_ns for a 20 mV step (at most 0.92 ns), sign-off run, extracted core.
    * - DR5
      - The divider draws 2 uA instead of 1 uA.
      - minor
